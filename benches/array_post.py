@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# array_post.py  match flags, delay and energy of the array bench
+# ------------------------------------------------------------------------------
+"""Usage: array_post.py PLAN.json [RUN_FOLDER]
+
+Reads array.dat (ngspice wrdata, one time column, vector names on the first
+line) and run.log from RUN_FOLDER (default $SIGNOFF_DIR) and prints the
+figures of the array bench as 'name = value'."""
+
+import json
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from measure import Unreadable, cpu_seconds, crossings, integral, read_waves, value_at, wave   # noqa: E402
+
+
+def supply_energy(time, waves, supply, start, stop):
+    """Energy delivered by a bench source whose current is i(v<supply>) and whose node is <supply>."""
+    power = -wave(waves, f"v({supply})") * wave(waves, f"i(v{supply})")
+    return integral(time, power, start, stop)
+
+
+def search_figures(time, waves, search, words, period, supply):
+    """Flags, delay and energies of one search whose command is taken on the edge at search['edge_ns']."""
+    edge = search["edge_ns"] * 1e-9
+    close = edge + period
+    half = supply / 2
+    lines = [f"v(xmacro.sl{digit})" for digit in range(16)] + [f"v(xmacro.slb{digit})" for digit in range(16)]
+    starts = [moment for line in lines for moment in crossings(time, wave(waves, line), half, edge, close)]
+    if not starts:
+        raise Unreadable(f"no search line moved in the search taken at {search['edge_ns']} ns")
+    latched = crossings(time, wave(waves, "v(xmacro.lat2)"), half, edge, close, +1)
+    if not latched:
+        raise Unreadable(f"lat2 never closed in the search taken at {search['edge_ns']} ns")
+    rises = [moment for word in range(words) for moment in crossings(time, wave(waves, f"v(match{word})"), half, edge, close, +1)]
+    finish = max([latched[-1], *rises])
+    flags = [int(value_at(time, wave(waves, f"v(match{word})"), close) > half) for word in range(words)]
+    return {
+        "flags": flags,
+        "errors": sum(flag != want for flag, want in zip(flags, search["expected"])),
+        "delay_ns": (finish - min(starts)) * 1e9,
+        "energy_pj": sum(supply_energy(time, waves, name, edge, close) for name in ("vdd", "vddml", "ibias")) * 1e12,
+        "vddml_pj": supply_energy(time, waves, "vddml", edge, close) * 1e12,
+    }
+
+
+def word_line_peaks(time, waves, writes, period):
+    """Highest level of each word line outside the cycle in which it is written."""
+    peaks = []
+    for write in writes:
+        line = wave(waves, f"v(xmacro.wl{write['address']})")
+        own = (time >= write["edge_ns"] * 1e-9) & (time <= write["edge_ns"] * 1e-9 + period + 0.5e-9)
+        peaks.append(float(np.max(line[~own])))
+    return peaks
+
+
+def figures(plan, time, waves, log):
+    period = plan["period_ns"] * 1e-9
+    supply = float(np.median(wave(waves, "v(vdd)")))
+    results = [search_figures(time, waves, search, len(plan["words"]), period, supply) for search in plan["searches"]]
+    counted = [result for result, search in zip(results, plan["searches"]) if search["counted"]]
+    by_name = {search["about"]: result for result, search in zip(results, plan["searches"])}
+    matched, missed = by_name["all words match"], by_name["every word misses in the first segment"]
+    figures = {
+        "errors": sum(result["errors"] for result in results),
+        "search_delay_ns": max(result["delay_ns"] for result in counted),
+        "energy_pj": float(np.mean([result["energy_pj"] for result in counted])),
+        "ml_energy_ratio": missed["vddml_pj"] / matched["vddml_pj"],
+        "wl_peak_v": max(word_line_peaks(time, waves, plan["writes"], period)),
+        "cpu_s": cpu_seconds(log),
+    }
+    for index, result in enumerate(results):
+        figures[f"search{index}_errors"] = result["errors"]
+        figures[f"search{index}_delay_ns"] = result["delay_ns"]
+        figures[f"search{index}_energy_pj"] = result["energy_pj"]
+    figures["all_match_vddml_pj"] = matched["vddml_pj"]
+    figures["first_miss_vddml_pj"] = missed["vddml_pj"]
+    return figures
+
+
+def main(argv):
+    if not argv:
+        sys.exit(__doc__)
+    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    try:
+        plan = json.loads(pathlib.Path(argv[0]).read_text())
+        time, waves = read_waves(folder / "array.dat")
+        log = (folder / "run.log").read_text(errors="replace")
+        for name, value in figures(plan, time, waves, log).items():
+            print(f"{name} = {value:.6g}")
+    except (Unreadable, OSError, KeyError, ValueError) as error:
+        print(f"array_post: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

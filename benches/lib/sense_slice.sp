@@ -1,0 +1,13 @@
+*------------------------------------------------------------------------------
+* sense_slice.sp  match-line sensing of one word
+*------------------------------------------------------------------------------
+* ports: ml1 ml2 en1_n dis lat1 share en2 lat2 clamp out1 match vbp vbpc
+*        vddml vddp vss
+.subckt sense_slice ml1 ml2 en1_n dis lat1 share en2 lat2 clamp out1 match
++ vbp vbpc vddml vddp vss
+
+xsense1 ml1 en1_n dis lat1 clamp out1  vbp vbpc vddml vddp vss ml_sense
+xshare  ml1 ml2 out1 share en2 en2_n vddp vss cs_pair
+xsense2 ml2 en2_n dis lat2 clamp match vbp vbpc vddml vddp vss ml_sense2
+
+.ends sense_slice

@@ -1,0 +1,45 @@
+topaz-match sleep bench: sleep with data held, wake, searches
+*------------------------------------------------------------------------------
+* sleep.sp  sleep entry, sleep current, wake and searches
+*------------------------------------------------------------------------------
+.include ../cells/tcam_cell.sp
+.include ../cells/tcam_cell_replica.sp
+.include ../cells/wl_decoder.sp
+.include ../cells/bl_driver.sp
+.include ../cells/sl_driver.sp
+.include ../cells/ml_sense.sp
+.include ../cells/ml_sense2.sp
+.include ../cells/ml_sense_replica.sp
+.include ../cells/ml_sense2_replica.sp
+.include ../cells/cs_pair.sp
+.include ../cells/ml_bias.sp
+.include ../cells/sense_timing.sp
+.include ../cells/sleep_switch.sp
+.include lib/sense_slice.sp
+.include lib/tcam_word.sp
+.include lib/replica_word.sp
+.include lib/topaz_array.sp
+.include macro_bench.inc
+
+* clock, stopped in sleep, and commands
+.include ../tests/cases/sleep_clock.inc
+.model commands d_source(input_file="$ROOT/tests/cases/sleep.vec")
+
+* stored data
+.include ../tests/cases/sleep_ic.inc
+
+* run
+* Nothing switches in sleep, so a 0.5 ns maximum step serves there; the
+* solver's own error control takes short steps around every edge.
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(vdd) v(vddml) i(vvdd) i(vvddml) v(ready) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.lat2) v(xmacro.vddp) v(xmacro.vbp) v(xmacro.vbpc) v(xmacro.bl1_0) v(xmacro.sl0)
+tran 10p 705n 0 0.5n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata sleep.dat v(vdd) v(vddml) i(vvdd) i(vvddml) v(ready) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.lat2) v(xmacro.vddp) v(xmacro.vbp) v(xmacro.vbpc) v(xmacro.bl1_0) v(xmacro.sl0)
+rusage
+.endc
+.end

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------------------
+# test_array_post.py  known answers for the array bench's measures
+# ------------------------------------------------------------------------------
+import importlib.util
+import json
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("array_post", ROOT / "benches/array_post.py")
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+VDD = 1.2
+NS = 1e-9
+
+
+def ramp(time, start, level_from, level_to, width=0.1 * NS):
+    return np.clip((time - start) / width, 0, 1) * (level_to - level_from) + level_from
+
+
+def synthetic(searches, words=16, current=(10e-6, 20e-6)):
+    """Two searches on a 0.001 ns grid: search lines move at 0.2 ns, lat2 closes at the given times."""
+    time = np.arange(0, 12.5 * NS, 0.001 * NS)
+    waves = {"v(vdd)": np.full_like(time, VDD), "v(vddml)": np.full_like(time, VDD), "v(ibias)": np.full_like(time, 0.6),
+             "i(vvdd)": np.full_like(time, -current[0]), "i(vvddml)": np.full_like(time, -current[1]),
+             "i(vibias)": np.full_like(time, -10e-6), "v(xmacro.lat2)": np.zeros_like(time)}
+    for digit in range(16):
+        waves[f"v(xmacro.sl{digit})"] = np.zeros_like(time)
+        waves[f"v(xmacro.slb{digit})"] = np.zeros_like(time)
+    for word in range(words):
+        waves[f"v(match{word})"] = np.zeros_like(time)
+        waves[f"v(xmacro.wl{word})"] = np.zeros_like(time)
+    plan = {"period_ns": 5.0, "words": ["X" * 16] * words, "writes": [], "searches": []}
+    for index, (edge, lat2, match_rise, flags) in enumerate(searches):
+        line = f"v(xmacro.sl{index})"
+        waves[line] = ramp(time, (edge + 0.15) * NS, 0, VDD)
+        waves["v(xmacro.lat2)"] = np.maximum(waves["v(xmacro.lat2)"] * (time < edge * NS),
+                                             ramp(time, (lat2 - 0.05) * NS, 0, VDD)) if index else ramp(time, (lat2 - 0.05) * NS, 0, VDD)
+        for word, flag in enumerate(flags):
+            if flag:
+                waves[f"v(match{word})"] = np.where(time >= edge * NS, ramp(time, (match_rise - 0.05) * NS, 0, VDD), 0)
+        plan["searches"].append({"edge_ns": edge, "expected": list(flags), "counted": True, "about": f"search {index}"})
+    return plan, time, waves
+
+
+def test_delay_ends_at_latch_when_it_closes_after_the_last_flag():
+    plan, time, waves = synthetic([(1.0, 3.0, 2.5, [1] + [0] * 15)])
+    result = post.search_figures(time, waves, plan["searches"][0], 16, 5 * NS, VDD)
+    assert result["delay_ns"] == pytest.approx(3.0 - 1.2, abs=0.002)
+    assert result["errors"] == 0
+
+
+def test_delay_ends_at_the_flag_when_it_rises_after_the_latch():
+    plan, time, waves = synthetic([(1.0, 2.5, 3.1, [0, 1] + [0] * 14)])
+    result = post.search_figures(time, waves, plan["searches"][0], 16, 5 * NS, VDD)
+    assert result["delay_ns"] == pytest.approx(3.1 - 1.2, abs=0.002)
+
+
+def test_a_wrong_flag_is_counted():
+    plan, time, waves = synthetic([(1.0, 3.0, 2.5, [1] + [0] * 15)])
+    plan["searches"][0]["expected"] = [0, 1] + [0] * 14
+    result = post.search_figures(time, waves, plan["searches"][0], 16, 5 * NS, VDD)
+    assert result["errors"] == 2
+
+
+def test_energy_of_a_known_current():
+    plan, time, waves = synthetic([(1.0, 3.0, 2.5, [0] * 16)], current=(10e-6, 20e-6))
+    result = post.search_figures(time, waves, plan["searches"][0], 16, 5 * NS, VDD)
+    expected = (VDD * 10e-6 + VDD * 20e-6 + 0.6 * 10e-6) * 5 * NS * 1e12
+    assert result["energy_pj"] == pytest.approx(expected, rel=1e-3)
+    assert result["vddml_pj"] == pytest.approx(VDD * 20e-6 * 5 * NS * 1e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(2.0, 3.5), (3.5, 2.0)])
+def test_the_worst_delay_is_picked_in_either_order(order):
+    plan, time, waves = synthetic([(1.0, 1.0 + order[0], 0, [0] * 16), (6.0, 6.0 + order[1], 0, [0] * 16)])
+    delays = [post.search_figures(time, waves, search, 16, 5 * NS, VDD)["delay_ns"] for search in plan["searches"]]
+    assert max(delays) == pytest.approx(3.5 - 0.2, abs=0.002)
+    assert delays[0] == pytest.approx(order[0] - 0.2, abs=0.002)
+
+
+def test_a_latch_that_never_closes_fails():
+    plan, time, waves = synthetic([(1.0, 3.0, 2.5, [0] * 16)])
+    waves["v(xmacro.lat2)"][:] = 0
+    with pytest.raises(post.Unreadable):
+        post.search_figures(time, waves, plan["searches"][0], 16, 5 * NS, VDD)
+
+
+def test_a_missing_vector_fails():
+    plan, time, waves = synthetic([(1.0, 3.0, 2.5, [0] * 16)])
+    del waves["v(match3)"]
+    with pytest.raises(post.Unreadable):
+        post.search_figures(time, waves, plan["searches"][0], 16, 5 * NS, VDD)
+
+
+def test_word_line_peak_outside_its_own_write():
+    time = np.arange(0, 20 * NS, 0.01 * NS)
+    waves = {f"v(xmacro.wl{word})": np.zeros_like(time) for word in range(2)}
+    waves["v(xmacro.wl0)"] = np.where((time > 3 * NS) & (time < 5 * NS), VDD, 0.0)
+    waves["v(xmacro.wl0)"] += np.where((time > 12 * NS) & (time < 12.2 * NS), 0.3, 0.0)
+    writes = [{"address": 0, "edge_ns": 1.0}, {"address": 1, "edge_ns": 6.0}]
+    assert post.word_line_peaks(time, waves, writes, 5 * NS) == pytest.approx([0.3, 0.0])
+
+
+def write_dat(folder, names, rows):
+    (folder / "array.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(str(v) for v in row) for row in rows) + "\n")
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    (tmp_path / "array.dat").write_text("time v(a)\n0 1\n1e-9 nonsense\n")
+    with pytest.raises(post.Unreadable):
+        post.read_waves(tmp_path / "array.dat")
+
+
+def test_ragged_waveform_file_fails(tmp_path):
+    write_dat(tmp_path, ["time", "v(a)"], [[0, 1], [1e-9, 1, 2]])
+    with pytest.raises(post.Unreadable):
+        post.read_waves(tmp_path / "array.dat")
+
+
+def test_missing_analysis_time_fails():
+    with pytest.raises(post.Unreadable):
+        post.cpu_seconds("no time here")
+    assert post.cpu_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
+
+
+def test_main_exits_nonzero_without_a_waveform_file(tmp_path):
+    plan = tmp_path / "plan.json"
+    plan.write_text(json.dumps({"period_ns": 5.0, "words": [], "writes": [], "searches": []}))
+    with pytest.raises(SystemExit) as stop:
+        post.main([str(plan), str(tmp_path)])
+    assert stop.value.code == 1
