@@ -12,9 +12,11 @@ all: netlists cases cosim
 # generated sources
 netlists:
 	$(PYTHON) tools/make_netlists.py
+	$(PYTHON) tools/make_mismatch_bench.py
 
 cases:
 	$(PYTHON) tools/make_array_case.py
+	$(PYTHON) tools/make_sleep_case.py
 
 include rtl/Makefile.inc
 

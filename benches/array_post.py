@@ -19,10 +19,36 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import Unreadable, cpu_seconds, crossings, integral, read_waves, value_at, wave   # noqa: E402
 
 
+SUPPLIES = {"vdd": ("v(vdd)", "i(vvdd)"), "vddml": ("v(vddml)", "i(vvddml)"), "ibias": ("v(ibsup)", "i(vibias)")}
+STEPS    = ["sld", "done1", "lat1", "share", "done2"]
+
+
 def supply_energy(time, waves, supply, start, stop):
-    """Energy delivered by a bench source whose current is i(v<supply>) and whose node is <supply>."""
-    power = -wave(waves, f"v({supply})") * wave(waves, f"i(v{supply})")
+    """Energy delivered by one bench source between start and stop."""
+    node, current = SUPPLIES[supply]
+    power = -wave(waves, node) * wave(waves, current)
     return integral(time, power, start, stop)
+
+
+def first_edge(time, waves, edge, close, half):
+    lines = [f"v(xmacro.sl{digit})" for digit in range(16)] + [f"v(xmacro.slb{digit})" for digit in range(16)]
+    starts = [moment for line in lines for moment in crossings(time, wave(waves, line), half, edge, close)]
+    if not starts:
+        raise Unreadable(f"no search line moved in the search taken at {edge * 1e9:g} ns")
+    return min(starts)
+
+
+def sense_steps(time, waves, search, period, supply):
+    """Time of each sense-timing event after the first search-line edge, in ns."""
+    edge = search["edge_ns"] * 1e-9
+    start = first_edge(time, waves, edge, edge + period, supply / 2)
+    steps = {}
+    for name in STEPS:
+        found = crossings(time, wave(waves, f"v(xmacro.{name})"), supply / 2, start, edge + period, +1)
+        if not found:
+            raise Unreadable(f"{name} never rose in the search taken at {search['edge_ns']} ns")
+        steps[name] = (found[0] - start) * 1e9
+    return steps
 
 
 def search_figures(time, waves, search, words, period, supply):
@@ -30,10 +56,7 @@ def search_figures(time, waves, search, words, period, supply):
     edge = search["edge_ns"] * 1e-9
     close = edge + period
     half = supply / 2
-    lines = [f"v(xmacro.sl{digit})" for digit in range(16)] + [f"v(xmacro.slb{digit})" for digit in range(16)]
-    starts = [moment for line in lines for moment in crossings(time, wave(waves, line), half, edge, close)]
-    if not starts:
-        raise Unreadable(f"no search line moved in the search taken at {search['edge_ns']} ns")
+    start = first_edge(time, waves, edge, close, half)
     latched = crossings(time, wave(waves, "v(xmacro.lat2)"), half, edge, close, +1)
     if not latched:
         raise Unreadable(f"lat2 never closed in the search taken at {search['edge_ns']} ns")
@@ -43,7 +66,7 @@ def search_figures(time, waves, search, words, period, supply):
     return {
         "flags": flags,
         "errors": sum(flag != want for flag, want in zip(flags, search["expected"])),
-        "delay_ns": (finish - min(starts)) * 1e9,
+        "delay_ns": (finish - start) * 1e9,
         "energy_pj": sum(supply_energy(time, waves, name, edge, close) for name in ("vdd", "vddml", "ibias")) * 1e12,
         "vddml_pj": supply_energy(time, waves, "vddml", edge, close) * 1e12,
     }
@@ -78,6 +101,9 @@ def figures(plan, time, waves, log):
         figures[f"search{index}_errors"] = result["errors"]
         figures[f"search{index}_delay_ns"] = result["delay_ns"]
         figures[f"search{index}_energy_pj"] = result["energy_pj"]
+    for name in STEPS:
+        figures[f"step_{name}_ns"] = max(sense_steps(time, waves, search, period, supply)[name]
+                                         for search in plan["searches"] if search["counted"])
     figures["all_match_vddml_pj"] = matched["vddml_pj"]
     figures["first_miss_vddml_pj"] = missed["vddml_pj"]
     return figures

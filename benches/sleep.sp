@@ -15,9 +15,11 @@ topaz-match sleep bench: sleep with data held, wake, searches
 .include ../cells/ml_bias.sp
 .include ../cells/sense_timing.sp
 .include ../cells/sleep_switch.sp
+.include ../cells/sense_core.sp
 .include lib/sense_slice.sp
 .include lib/tcam_word.sp
 .include lib/replica_word.sp
+.include lib/core_word.sp
 .include lib/topaz_array.sp
 .include macro_bench.inc
 
@@ -33,7 +35,7 @@ topaz-match sleep bench: sleep with data held, wake, searches
 * solver's own error control takes short steps around every edge.
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save v(vdd) v(vddml) i(vvdd) i(vvddml) v(ready) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.lat2) v(xmacro.vddp) v(xmacro.vbp) v(xmacro.vbpc) v(xmacro.bl1_0) v(xmacro.sl0)
 tran 10p 705n 0 0.5n
 set wr_singlescale

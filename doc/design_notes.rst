@@ -61,3 +61,23 @@ at ss_cold (benches/unit/sleep_switch.sp).
 
 A 4 um pull-down took more than 12 ns to bring vddp below 50 mV at ss_cold.
 At 16 um it takes 8.2 ns (benches/unit/sleep_switch.sp, ss_cold).
+
+6. Supplies cut off the words on long instance lines
+====================================================
+
+The first array run at tt drew no current from vdd or vddml through any
+word. A word's instance line holds more than a hundred nodes, and ngspice
+replaced every node past the hundredth whose name equals a parameter
+(vdd, vddml) with the parameter's value, so those ports became new,
+unconnected nodes. A ten-line deck with a 110-port subcircuit showed the same
+loss, and showed that a subcircuit's own port list is not affected. Every
+composite now lists its supplies first, and tools/make_netlists.py writes
+them first on every long line.
+
+7. Operating point of the full macro
+====================================
+
+A 3 ns run of the array deck at tt took 87 s, of which 48 s went to the
+operating point (dynamic gmin stepping) and most of the rest to the sparse
+solver. With KLU the same 3 ns took 44 s in all. The array and sleep decks
+select KLU. KLU is not used for .noise, which it breaks.

@@ -24,7 +24,7 @@ def ramp(time, start, level_from, level_to, width=0.1 * NS):
 def synthetic(searches, words=16, current=(10e-6, 20e-6)):
     """Two searches on a 0.001 ns grid: search lines move at 0.2 ns, lat2 closes at the given times."""
     time = np.arange(0, 12.5 * NS, 0.001 * NS)
-    waves = {"v(vdd)": np.full_like(time, VDD), "v(vddml)": np.full_like(time, VDD), "v(ibias)": np.full_like(time, 0.6),
+    waves = {"v(vdd)": np.full_like(time, VDD), "v(vddml)": np.full_like(time, VDD), "v(ibsup)": np.full_like(time, VDD),
              "i(vvdd)": np.full_like(time, -current[0]), "i(vvddml)": np.full_like(time, -current[1]),
              "i(vibias)": np.full_like(time, -10e-6), "v(xmacro.lat2)": np.zeros_like(time)}
     for digit in range(16):
@@ -69,7 +69,7 @@ def test_a_wrong_flag_is_counted():
 def test_energy_of_a_known_current():
     plan, time, waves = synthetic([(1.0, 3.0, 2.5, [0] * 16)], current=(10e-6, 20e-6))
     result = post.search_figures(time, waves, plan["searches"][0], 16, 5 * NS, VDD)
-    expected = (VDD * 10e-6 + VDD * 20e-6 + 0.6 * 10e-6) * 5 * NS * 1e12
+    expected = (VDD * 10e-6 + VDD * 20e-6 + VDD * 10e-6) * 5 * NS * 1e12
     assert result["energy_pj"] == pytest.approx(expected, rel=1e-3)
     assert result["vddml_pj"] == pytest.approx(VDD * 20e-6 * 5 * NS * 1e12, rel=1e-3)
 
@@ -133,3 +133,25 @@ def test_main_exits_nonzero_without_a_waveform_file(tmp_path):
     with pytest.raises(SystemExit) as stop:
         post.main([str(plan), str(tmp_path)])
     assert stop.value.code == 1
+
+
+@pytest.mark.parametrize("late", [False, True])
+def test_sense_steps_from_the_first_search_line_edge(late):
+    plan, time, waves = synthetic([(1.0, 3.0, 2.5, [0] * 16)])
+    for name, at in zip(post.STEPS, (1.5, 1.9, 2.1, 2.3, 2.8)):
+        waves[f"v(xmacro.{name})"] = ramp(time, (at - 0.05) * NS, 0, VDD)
+    if late:
+        waves["v(xmacro.slb7)"] = ramp(time, (1.0 + 0.05) * NS, 0, VDD)
+    steps = post.sense_steps(time, waves, plan["searches"][0], 5 * NS, VDD)
+    start = 1.1 if late else 1.2
+    assert steps["sld"] == pytest.approx(1.5 - start, abs=0.002)
+    assert steps["done2"] == pytest.approx(2.8 - start, abs=0.002)
+    assert steps["lat1"] > steps["done1"]
+
+
+def test_a_step_that_never_happens_fails():
+    plan, time, waves = synthetic([(1.0, 3.0, 2.5, [0] * 16)])
+    for name in post.STEPS:
+        waves[f"v(xmacro.{name})"] = np.zeros_like(time)
+    with pytest.raises(post.Unreadable):
+        post.sense_steps(time, waves, plan["searches"][0], 5 * NS, VDD)

@@ -19,6 +19,10 @@ DUMMY_LOAD = 27      # dummy search line: wire and 17 gates, no cells on it
 MATCH_WIRE = 10      # MATCH output to the macro edge
 CONTROL    = 30      # each sense-timing line across 17 slices
 
+# Supplies lead every long instance line: ngspice replaces a node past the
+# hundredth with the parameter of the same name (vdd, vddml).
+SUPPLIES = ["vddml", "vddp", "vdd", "vss"]
+
 
 def continued(head, words, width=100):
     lines, line = [head], "+"
@@ -31,9 +35,9 @@ def continued(head, words, width=100):
 
 
 def macro_ports():
-    return ([f"a{i}" for i in range(4)] + [f"d{i}" for i in range(32)] + ["we", "wl_en"]
+    return (["vdd", "vddml", "vss"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(32)] + ["we", "wl_en"]
             + [f"k{i}" for i in range(32)] + ["sl_en", "search", "hold", "clamp", "sleep", "wake_boost", "ibias"]
-            + [f"match{w}" for w in range(WORDS)] + ["vdd", "vddml", "vss"])
+            + [f"match{w}" for w in range(WORDS)])
 
 
 def topaz_array():
@@ -49,8 +53,7 @@ def topaz_array():
     out += continued(".subckt topaz_array", ports)
 
     out += ["", "* power and bias",
-            "xsleep  sleep vdd vddp vss sleep_switch",
-            "xbias   ibias sleep wake_boost vbp vbpc vddml vss ml_bias"]
+            "xsleep  sleep vdd vddp vss sleep_switch"]
 
     out += ["", "* write path"]
     out += continued("xdecode", [f"a{i}" for i in range(4)] + ["wl_en", "clamp"] + [f"wl{w}" for w in range(WORDS)]
@@ -67,15 +70,17 @@ def topaz_array():
     out += ["", "* sense timing"]
     out.append("xtiming sld hold done1 done2 en1_n lat1 share en2 lat2 dis vddp vss sense_timing")
 
-    out += ["", "* words"]
+    out += ["", "* words, the last one built on the sense core, which holds the bias"]
     search = [name for digit in range(DIGITS) for name in (f"sl{digit}", f"slb{digit}")]
     for word in range(WORDS):
         bits = [f"{name}_{digit}" for digit in range(DIGITS) for name in ("bl1", "bl1b", "bl2", "bl2b")]
-        out += continued(f"xword{word}", bits + [f"wl{word}"] + search
-                         + ["en1_n", "dis", "lat1", "share", "en2", "lat2", "clamp", f"match{word}",
-                            "vbp", "vbpc", "vddml", "vddp", "vdd", "vss", "tcam_word"])
-    out += continued("xreplica", search + ["en1_n", "dis", "lat1", "share", "en2", "done1", "done2",
-                                           "vbp", "vbpc", "vddml", "vddp", "vdd", "vss", "replica_word"])
+        core = word == WORDS - 1
+        out += continued(f"xword{word}", SUPPLIES + bits + [f"wl{word}"] + search
+                         + ["en1_n", "dis", "lat1", "share", "en2", "lat2", "clamp", f"match{word}"]
+                         + (["ibias", "sleep", "wake_boost"] if core else [])
+                         + ["vbp", "vbpc", "core_word" if core else "tcam_word"])
+    out += continued("xreplica", SUPPLIES + search + ["en1_n", "dis", "lat1", "share", "en2", "done1", "done2",
+                                                      "vbp", "vbpc", "replica_word"])
 
     out += ["", "* estimated wire loads"]
     for digit in range(DIGITS):
@@ -128,7 +133,8 @@ def harness():
     out += continued("acommands [", ["rst_n", "op1", "op0"] + inputs[64:68] + inputs[32:64] + inputs[:32] + ["]", "commands"])
     out += ["", "* sequencer, vectors most significant bit first"]
     out += continued("asequencer [", inputs + ["] [", "q_spare"] + [f"q_{name}" for name in outputs] + ["]", "sequencer"])
-    out += ['.model sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/topaz_seq_cosim.vvp"])', ""]
+    out += ["* delay stands for the clock-to-output time of the routed flops; the model's default is 1 ns",
+            '.model sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/topaz_seq_cosim.vvp"] delay=150p)', ""]
     out += ["* bridges and buffers"]
     out += continued("adrive [", [f"q_{name}" for name in outputs] + ["] ["] + [f"p_{name}" for name in outputs] + ["]", "to_analog"])
     out += [".model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)"]

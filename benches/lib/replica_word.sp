@@ -1,12 +1,10 @@
 *------------------------------------------------------------------------------
 * replica_word.sp  replica word that ends each sense window
 *------------------------------------------------------------------------------
-* port order: sl_i slb_i for digits 0 to 15, en1_n dis lat1 share en2 done1
-* done2 vbp vbpc vddml vddp vdd vss
-.subckt replica_word sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6
-+ slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13
-+ sl14 slb14 sl15 slb15 en1_n dis lat1 share en2 done1 done2 vbp vbpc vddml
-+ vddp vdd vss
+.subckt replica_word vddml vddp vdd vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4
++ slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12
++ slb12 sl13 slb13 sl14 slb14 sl15 slb15 en1_n dis lat1 share en2 done1 done2
++ vbp vbpc
 
 * first segment, digits 0 to 3
 xdigit0  sl0 slb0 ml1 vdd vss tcam_cell_replica

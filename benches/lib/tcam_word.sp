@@ -1,19 +1,19 @@
 *------------------------------------------------------------------------------
 * tcam_word.sp  one 16-digit word with its sense slice
 *------------------------------------------------------------------------------
-* port order: bl1_i bl1b_i bl2_i bl2b_i for digits 0 to 15, wl, sl_i slb_i for
-* digits 0 to 15, en1_n dis lat1 share en2 lat2 clamp match vbp vbpc vddml vddp
-* vdd vss
-.subckt tcam_word bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1 bl2_1 bl2b_1 bl1_2
-+ bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3 bl2_3 bl2b_3 bl1_4 bl1b_4 bl2_4 bl2b_4
-+ bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7 bl1b_7 bl2_7
-+ bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10 bl1b_10
-+ bl2_10 bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12 bl2b_12
-+ bl1_13 bl1b_13 bl2_13 bl2b_13 bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15 bl1b_15
-+ bl2_15 bl2b_15 wl sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6
-+ slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13
-+ sl14 slb14 sl15 slb15 en1_n dis lat1 share en2 lat2 clamp match vbp vbpc
-+ vddml vddp vdd vss
+* Supplies come first on every long port list. ngspice turns a node past the
+* hundredth of an instance line into a parameter's value when their names
+* agree, which cut vdd and vddml off the words.
+.subckt tcam_word vddml vddp vdd vss bl1_0 bl1b_0 bl2_0 bl2b_0 bl1_1 bl1b_1
++ bl2_1 bl2b_1 bl1_2 bl1b_2 bl2_2 bl2b_2 bl1_3 bl1b_3 bl2_3 bl2b_3 bl1_4 bl1b_4
++ bl2_4 bl2b_4 bl1_5 bl1b_5 bl2_5 bl2b_5 bl1_6 bl1b_6 bl2_6 bl2b_6 bl1_7 bl1b_7
++ bl2_7 bl2b_7 bl1_8 bl1b_8 bl2_8 bl2b_8 bl1_9 bl1b_9 bl2_9 bl2b_9 bl1_10
++ bl1b_10 bl2_10 bl2b_10 bl1_11 bl1b_11 bl2_11 bl2b_11 bl1_12 bl1b_12 bl2_12
++ bl2b_12 bl1_13 bl1b_13 bl2_13 bl2b_13 bl1_14 bl1b_14 bl2_14 bl2b_14 bl1_15
++ bl1b_15 bl2_15 bl2b_15 wl sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5
++ slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12
++ sl13 slb13 sl14 slb14 sl15 slb15 en1_n dis lat1 share en2 lat2 clamp match
++ vbp vbpc
 
 * first segment, digits 0 to 3
 xdigit0  bl1_0 bl1b_0 bl2_0 bl2b_0 wl sl0 slb0 ml1 vdd vss tcam_cell

@@ -217,19 +217,18 @@ ren2         en2 en2_f 100
 * word under test, far end, and replica, near end
 *------------------------------------------------------------------------------
 * digit i stores 1 for even i and 0 for odd i, written at the start
-xword vddarray 0 0 vddarray 0 vddarray vddarray 0 vddarray 0 0 vddarray 0
-+ vddarray vddarray 0 vddarray 0 0 vddarray 0 vddarray vddarray 0 vddarray 0 0
-+ vddarray 0 vddarray vddarray 0 vddarray 0 0 vddarray 0 vddarray vddarray 0
+xword vddmlw vddp vddarray 0 vddarray 0 0 vddarray 0 vddarray vddarray 0
 + vddarray 0 0 vddarray 0 vddarray vddarray 0 vddarray 0 0 vddarray 0 vddarray
-+ vddarray 0 vddarray 0 0 vddarray 0 vddarray vddarray 0 wl sl0 slb0 sl1 slb1
-+ sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10
-+ slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15 slb15 en1_n_f dis_f
-+ lat1_f share_f en2_f lat2_f 0 match vbp vbpc vddmlw vddp vddarray 0
-+ tcam_word
-xreplica sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7
-+ slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14
-+ slb14 sl15 slb15 en1_n dis lat1 share en2 done1 done2 vbp vbpc vddml vddp
-+ vddarray 0 replica_word
++ vddarray 0 vddarray 0 0 vddarray 0 vddarray vddarray 0 vddarray 0 0 vddarray
++ 0 vddarray vddarray 0 vddarray 0 0 vddarray 0 vddarray vddarray 0 vddarray 0
++ 0 vddarray 0 vddarray vddarray 0 vddarray 0 0 vddarray 0 vddarray vddarray 0
++ wl sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5 slb5 sl6 slb6 sl7 slb7
++ sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12 sl13 slb13 sl14 slb14 sl15
++ slb15 en1_n_f dis_f lat1_f share_f en2_f lat2_f 0 match vbp vbpc tcam_word
+xreplica vddml vddp vddarray 0 sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5
++ slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12
++ sl13 slb13 sl14 slb14 sl15 slb15 en1_n dis lat1 share en2 done1 done2 vbp
++ vbpc replica_word
 cmatch match 0 5f
 
 *------------------------------------------------------------------------------
