@@ -27,6 +27,9 @@ topaz-match array bench: 16 writes and 10 searches on the full macro
 vclk clk 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
 .model commands d_source(input_file="$ROOT/tests/cases/array.vec")
 
+* power-up state of the cells
+.include ../tests/cases/array_ic.inc
+
 * run
 .control
 set num_threads=1

@@ -38,3 +38,17 @@ def pack(word, table):
         high, low = table[digit]
         value |= high << (2 * index + 1) | low << (2 * index)
     return value
+
+
+def cell_node(word, digit, node):
+    """Storage node of one cell; word 15 keeps its first segment inside the sense core."""
+    if word == WORDS - 1 and digit < FIRST:
+        return f"xmacro.xword{word}.xcore.xdigit{digit}.{node}"
+    return f"xmacro.xword{word}.xdigit{digit}.{node}"
+
+
+def storage_conditions(word, digit, d1, d2):
+    """One .ic line setting both bits of a cell to the levels d1 and d2."""
+    nodes = {"d1": d1, "d1b": 1 - d1, "d2": d2, "d2b": 1 - d2}
+    return ".ic " + " ".join(f"v({cell_node(word, digit, node)})={{{level}*vdd}}" for node, level in nodes.items())
+
