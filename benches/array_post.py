@@ -72,13 +72,34 @@ def search_figures(time, waves, search, words, period, supply):
     }
 
 
-def word_line_peaks(time, waves, writes, period):
-    """Highest level of each word line outside the cycle in which it is written."""
-    peaks = []
+def own_pulse(time, line, centre, level):
+    """Samples of the excursion above level that holds the moment centre, or none."""
+    above = line > level
+    mask = np.zeros_like(above)
+    index = int(np.searchsorted(time, centre))
+    if index >= len(time) or not above[index]:
+        return mask
+    start, stop = index, index
+    while start > 0 and above[start - 1]:
+        start -= 1
+    while stop < len(time) - 1 and above[stop + 1]:
+        stop += 1
+    mask[start:stop + 1] = True
+    return mask
+
+
+def word_line_peaks(time, waves, writes, period, supply):
+    """Highest level of each word line outside its own write pulse, by address.
+
+    The own pulse is the excursion above a fiftieth of the supply that holds
+    the middle of the write cycle's second half, where the WL window lies; it
+    may end after the next CLK edge.
+    """
+    peaks = {}
     for write in writes:
         line = wave(waves, f"v(xmacro.wl{write['address']})")
-        own = (time >= write["edge_ns"] * 1e-9) & (time <= write["edge_ns"] * 1e-9 + period + 0.5e-9)
-        peaks.append(float(np.max(line[~own])))
+        own = own_pulse(time, line, write["edge_ns"] * 1e-9 + 0.75 * period, supply / 50)
+        peaks[write["address"]] = float(np.max(line[~own]))
     return peaks
 
 
@@ -89,18 +110,21 @@ def figures(plan, time, waves, log):
     counted = [result for result, search in zip(results, plan["searches"]) if search["counted"]]
     by_name = {search["about"]: result for result, search in zip(results, plan["searches"])}
     matched, missed = by_name["all words match"], by_name["every word misses in the first segment"]
+    peaks = word_line_peaks(time, waves, plan["writes"], period, supply)
     figures = {
         "errors": sum(result["errors"] for result in results),
         "search_delay_ns": max(result["delay_ns"] for result in counted),
         "energy_pj": float(np.mean([result["energy_pj"] for result in counted])),
         "ml_energy_ratio": missed["vddml_pj"] / matched["vddml_pj"],
-        "wl_peak_v": max(word_line_peaks(time, waves, plan["writes"], period)),
+        "wl_peak_v": max(peaks.values()),
         "cpu_s": cpu_seconds(log),
     }
     for index, result in enumerate(results):
         figures[f"search{index}_errors"] = result["errors"]
         figures[f"search{index}_delay_ns"] = result["delay_ns"]
         figures[f"search{index}_energy_pj"] = result["energy_pj"]
+    for address in sorted(peaks):
+        figures[f"wl{address}_peak_v"] = peaks[address]
     for name in STEPS:
         figures[f"step_{name}_ns"] = max(sense_steps(time, waves, search, period, supply)[name]
                                          for search in plan["searches"] if search["counted"])

@@ -16,9 +16,10 @@ xdigit1 bl1_1 bl1b_1 bl2_1 bl2b_1 wl sl1 slb1 ml1 vdd vss tcam_cell
 xdigit2 bl1_2 bl1b_2 bl2_2 bl2b_2 wl sl2 slb2 ml1 vdd vss tcam_cell
 xdigit3 bl1_3 bl1b_3 bl2_3 bl2b_3 wl sl3 slb3 ml1 vdd vss tcam_cell
 
-* sensing of word 15
-xslice  ml1 ml2 en1_n dis lat1 share en2 lat2 clamp out1 match vbp vbpc vddml vddp
-+ vss sense_slice
+* sensing of word 15, the leaves of one sense slice
+xsense1 ml1 en1_n dis lat1 clamp out1  vbp vbpc vddml vddp vss ml_sense
+xshare  ml1 ml2 out1 share en2 en2_n vddp vss cs_pair
+xsense2 ml2 en2_n dis lat2 clamp match vbp vbpc vddml vddp vss ml_sense2
 
 * estimated wire load of ML1, removed once the core is extracted
 cwire1  ml1 vss 4f

@@ -81,3 +81,51 @@ A 3 ns run of the array deck at tt took 87 s, of which 48 s went to the
 operating point (dynamic gmin stepping) and most of the rest to the sparse
 solver. With KLU the same 3 ns took 44 s in all. The array and sleep decks
 select KLU. KLU is not used for .noise, which it breaks.
+
+8. Sequencer ports in d_cosim
+=============================
+
+The first wrapper passed the sequencer's inputs and outputs as two wide
+vectors, and ngspice's Icarus shim moved at most 32 bits through one port.
+The wrapper now cuts each vector into ports of 32 bits or fewer, declared in
+the order of the bracketed node lists. The d_cosim model's own output delay
+of 1 ns also stood in for a clock-to-output time five times longer than the
+kit flops'. The benches set it to 150 ps.
+
+9. Measures that the control section could not read
+===================================================
+
+The mismatch bench first measured in the netlist. Its results were not
+visible to the control section's let and print, so the window margin could
+not be formed from them. Every measure now runs in the control section,
+where a failed measure leaves its vector undefined and the following let
+stops the run with an error.
+
+10. Cost of the array bench
+===========================
+
+Each Newton iteration of the full macro loads about 6000 PSP devices and
+takes about 45 ms at tt, so the array bench's CPU time follows the number of
+iterations. Runs of the first 45 ns of the array deck at tt (reset and four
+writes) gave the figures below.
+
+.. table:: CPU time of the first 45 ns of the array deck at tt
+
+   =====================================  ==========  ==========  ========
+   Variant                                Accepted    Iterations  CPU (s)
+   =====================================  ==========  ==========  ========
+   maximum step 20 ps, reltol 1e-4        3125        9735        517
+   maximum step 100 ps, reltol 1e-4       1691        6983        385
+   maximum step 100 ps, reltol 1e-3       1029        4186        267
+   100 ps, 1e-4, .ic on every cell        1704        7455        778
+   =====================================  ==========  ==========  ========
+
+Setting both nodes of every storage bit by .ic made the operating point
+take about 390 s against 16 s without, although the iterations hardly
+changed. The array bench therefore sets no initial state: the cells start at
+the operating point's balanced solution, which draws 3.6 mA, and resolve
+within the first 2.5 ns, long before the first write at 27.5 ns. No word
+line rose above 5 mV before the first write in that run. A .nodeset on the
+same nodes did not move the operating point away from the balanced
+solution. The sleep bench keeps .ic, because its data must be held from the
+start.

@@ -99,10 +99,26 @@ def test_a_missing_vector_fails():
 def test_word_line_peak_outside_its_own_write():
     time = np.arange(0, 20 * NS, 0.01 * NS)
     waves = {f"v(xmacro.wl{word})": np.zeros_like(time) for word in range(2)}
-    waves["v(xmacro.wl0)"] = np.where((time > 3 * NS) & (time < 5 * NS), VDD, 0.0)
+    waves["v(xmacro.wl0)"] = np.where((time > 3 * NS) & (time < 6.5 * NS), VDD, 0.0)
     waves["v(xmacro.wl0)"] += np.where((time > 12 * NS) & (time < 12.2 * NS), 0.3, 0.0)
     writes = [{"address": 0, "edge_ns": 1.0}, {"address": 1, "edge_ns": 6.0}]
-    assert post.word_line_peaks(time, waves, writes, 5 * NS) == pytest.approx([0.3, 0.0])
+    assert post.word_line_peaks(time, waves, writes, 5 * NS, VDD) == pytest.approx({0: 0.3, 1: 0.0})
+
+
+def test_a_word_line_that_never_opens_is_measured_whole():
+    time = np.arange(0, 20 * NS, 0.01 * NS)
+    waves = {"v(xmacro.wl0)": np.where((time > 12 * NS) & (time < 12.2 * NS), 0.2, 0.0)}
+    writes = [{"address": 0, "edge_ns": 1.0}]
+    assert post.word_line_peaks(time, waves, writes, 5 * NS, VDD) == pytest.approx({0: 0.2})
+
+
+def test_a_pulse_in_the_next_write_is_not_the_own_pulse():
+    time = np.arange(0, 20 * NS, 0.01 * NS)
+    line = np.where((time > 3 * NS) & (time < 5.5 * NS), VDD, 0.0)
+    line += np.where((time > 8.5 * NS) & (time < 9 * NS), 0.5, 0.0)
+    waves = {"v(xmacro.wl0)": line}
+    writes = [{"address": 0, "edge_ns": 0.5}]
+    assert post.word_line_peaks(time, waves, writes, 5 * NS, VDD)[0] == pytest.approx(0.5)
 
 
 def write_dat(folder, names, rows):

@@ -88,7 +88,7 @@ TAIL = """\
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vddp) v(match) v(done1) v(done2) v(xword.xcore.xslice.xsense1.s) v(xword.xcore.xslice.xsense2.s)
+save v(vddp) v(match) v(done1) v(done2) v(xword.xcore.xsense1.s) v(xword.xcore.xsense2.s)
 tran 10p {stop}n 0 10p
 
 * figures
@@ -96,8 +96,8 @@ tran 10p {stop}n 0 10p
 * output in the matching search, the smaller of the two segments.
 meas tran supply find v(vddp) at=4n
 let half = supply/2
-meas tran margin1 trig v(xword.xcore.xslice.xsense1.s) val=$&half fall=1 td={a}n targ v(done1) val=$&half rise=1 td={a}n
-meas tran margin2 trig v(xword.xcore.xslice.xsense2.s) val=$&half fall=1 td={a}n targ v(done2) val=$&half rise=1 td={a}n
+meas tran margin1 trig v(xword.xcore.xsense1.s) val=$&half fall=1 td={a}n targ v(done1) val=$&half rise=1 td={a}n
+meas tran margin2 trig v(xword.xcore.xsense2.s) val=$&half fall=1 td={a}n targ v(done2) val=$&half rise=1 td={a}n
 meas tran flag_match find v(match) at={b}n
 meas tran flag_miss find v(match) at={c}n
 let false_miss = flag_match lt half

@@ -125,8 +125,10 @@ def harness():
         "ribias ibsup ibias 100meg",
         "",
         "* clock into the sequencer",
+        "* One threshold, because a time point between two thresholds reads as X, and",
+        "* the flops take 1 to X and X to 0 as two edges.",
         "aclock [clk] [clk_d] clock_in",
-        ".model clock_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)",
+        ".model clock_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)",
         "",
         "* commands, from the d_source file that each deck names as the model commands",
     ]
