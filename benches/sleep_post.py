@@ -70,6 +70,13 @@ def figures(plan, time, waves, log):
     }
     for index, current in enumerate(currents):
         found[f"window{index}_current_ua"] = current * 1e6
+
+    # bias and gated supply before sleep and at the first search edge after wake
+    before, recovered = plan["sleep_edge_ns"] * 1e-9, after[0]["edge_ns"] * 1e-9
+    for node in ("vbp", "vbpc", "vddp"):
+        line = wave(waves, f"v(xmacro.{node})")
+        found[f"{node}_before_sleep_v"] = value_at(time, line, before)
+        found[f"{node}_after_wake_v"] = value_at(time, line, recovered)
     if correct:
         found["wake_ns"] = (correct[0]["latched"] - plan["wake_edge_ns"] * 1e-9) * 1e9
     else:

@@ -129,3 +129,49 @@ line rose above 5 mV before the first write in that run. A .nodeset on the
 same nodes did not move the operating point away from the balanced
 solution. The sleep bench keeps .ic, because its data must be held from the
 start.
+
+11. Lost writes from a clock read as X
+======================================
+
+The first full array run at tt (signoff sim, array bench, tt) gave four
+wrong flags, all on word 5, and words 5 and 14 were never written: their word
+lines never rose. The clock reached the sequencer through an analog-to-digital
+bridge with two thresholds, 0.45 and 0.55 of the supply. A time point that
+fell between them read as X, and the flops took 1 to X and X to 0 as two
+edges, so the write toggle flipped twice and its word-line pulse shrank to a
+few picoseconds. Whether a time point fell in that band depended on the
+solver's steps, so only two of the sixteen writes were hit. The bridge now has
+one threshold at half the supply. A deck holding only the sequencer, its
+commands and the output bridges then gave sixteen 2.5 ns word-line pulses
+and ten search pulses.
+
+The same deck showed that d_cosim places its output events on the analog
+time points. With no maximum step every pulse collapsed to about 10 ps, at
+1 ns the widths were off by up to 60 ps, and at 100 ps by at most 5 ps.
+Every deck that runs the sequencer therefore sets a maximum step of 100 ps or
+less while the clock runs.
+
+12. Word-line peak read on the own pulse's tail
+===============================================
+
+The same run reported a word-line peak of 0.48 V outside the own write.
+The word line falls about 0.5 ns after the next CLK edge, because wl_en
+closes on that edge and the decoder holds the address back until the line
+is low (design review, R4). The measure's fixed window ended at the edge plus
+0.5 ns and so caught the falling edge of the line's own pulse. The measure now
+removes the line's own excursion, the samples above a fiftieth of the supply
+that hold the middle of the second half of the write cycle, and takes the
+peak of everything else. On the same waveforms the peak became 17.6 mV, the
+own pulse's tail just under the cut.
+
+13. Match-line energy ratio at tt
+=================================
+
+The same run gave an energy ratio of 0.505 against the limit of 0.5: 0.692 pJ
+from vddml with every word missing in ML1 and 1.370 pJ with every word
+matching. Every ML1 source runs until the replica crosses, and done1 came
+1.14 ns after the first search-line edge, because the replica's four source
+units against a word's six left 0.42 ns of margin at tt. The replica's ML1
+source now has five units. The mismatch bench at tt (signoff sim, 40
+samples) then gave a worst window margin of 213.96 ps (sigma 20 ps), with no
+false match or false miss.

@@ -28,7 +28,9 @@ def synthetic(currents=(2e-6, 2e-6), wrong_after_wake=0, ready_ns=20.0):
     waves = {"v(vdd)": np.full_like(time, VDD), "v(xmacro.vddp)": np.where((time > 9 * NS) & (time < 18 * NS), 0.0, VDD),
              "v(ready)": np.where((time > 7 * NS) & (time < ready_ns * NS), 0.0, VDD),
              "i(vvdd)": np.full_like(time, -50e-6), "i(vvddml)": np.zeros_like(time),
-             "v(xmacro.lat2)": np.full_like(time, VDD)}
+             "v(xmacro.lat2)": np.full_like(time, VDD),
+             "v(xmacro.vbp)": np.where((time > 9 * NS) & (time < 19 * NS), VDD, 0.7),
+             "v(xmacro.vbpc)": np.where((time > 9 * NS) & (time < 23 * NS), VDD, 0.4)}
     waves["i(vvdd)"][(time >= 9.9 * NS) & (time < 13 * NS)] = -currents[0]
     waves["i(vvdd)"][(time >= 13 * NS) & (time < 16.1 * NS)] = -currents[1]
     for word in range(words):
@@ -43,7 +45,7 @@ def synthetic(currents=(2e-6, 2e-6), wrong_after_wake=0, ready_ns=20.0):
             waves["v(match0)"] = np.where((time > (edge + 0.5) * NS) & (time < (edge + 5.4) * NS),
                                           ramp(time, (edge + 1.45) * NS), waves["v(match0)"])
         searches.append({"edge_ns": edge, "key": "1", "expected": [1, 0], "after_wake": index > 0})
-    plan = {"period_ns": 5.0, "words": ["1", "0"], "wake_edge_ns": 17.5, "windows_ns": [[10.0, 13.0], [13.0, 16.0]],
+    plan = {"period_ns": 5.0, "words": ["1", "0"], "sleep_edge_ns": 7.5, "wake_edge_ns": 17.5, "windows_ns": [[10.0, 13.0], [13.0, 16.0]],
             "searches": searches}
     return plan, time, waves
 
@@ -54,6 +56,16 @@ def test_sleep_current_and_window_change():
     assert found["sleep_current_ua"] == pytest.approx(2.0, rel=1e-3)
     assert found["window0_current_ua"] == pytest.approx(2.2, rel=1e-3)
     assert found["window_change_pct"] == pytest.approx(10.0, rel=1e-2)
+
+
+def test_bias_levels_before_sleep_and_at_the_first_search_after_wake():
+    plan, time, waves = synthetic()
+    found = post.figures(plan, time, waves, LOG)
+    assert found["vbp_before_sleep_v"] == pytest.approx(0.7)
+    assert found["vbp_after_wake_v"] == pytest.approx(0.7)
+    assert found["vbpc_before_sleep_v"] == pytest.approx(0.4)
+    assert found["vbpc_after_wake_v"] == pytest.approx(VDD)
+    assert found["vddp_after_wake_v"] == pytest.approx(VDD)
 
 
 @pytest.mark.parametrize("currents", [(2.0e-6, 2.5e-6), (2.5e-6, 2.0e-6)])
