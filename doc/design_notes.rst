@@ -175,3 +175,36 @@ units against a word's six left 0.42 ns of margin at tt. The replica's ML1
 source now has five units. The mismatch bench at tt (signoff sim, 40
 samples) then gave a worst window margin of 213.96 ps (sigma 20 ps), with no
 false match or false miss.
+
+14. Bias still settling after wake
+==================================
+
+The sleep bench at tt (signoff sim, sleep bench, tt) met every row, but at
+the first search after wake vbp stood at 0.294 V against 0.523 V before
+sleep, and vbpc at 0.586 V against 0.260 V. Sleep had pulled both nodes to
+vddml. On wake only the cascode-bias leg's third-unit sink and its 8x boost
+copy, about 3 uA in all, could pull vbpc down across the gates of every
+cascode, and the reference loop held vbp low to keep its current through a
+starved cascode. The searches stayed correct because the replica shares the
+bias, but every source ran hot for tens of nanoseconds.
+
+Sleep now parks vbpc at vss, where the diodes of its leg charge it up fast,
+and a switch opens the leg's diode so that no current flows in sleep. The
+cascode boost copy runs at 32 times its leg's current. The ml_bias unit bench
+(benches/unit/ml_bias.sp, run by tools/handrun.py) gave the errors below,
+10 ns after the end of sleep, against the levels before sleep.
+
+.. table:: Bias error 10 ns after wake, ml_bias unit bench
+
+   ========  ====================  ====================
+   Corner    Before (vbp, vbpc)    After (vbp, vbpc)
+   ========  ====================  ====================
+   tt        -65 mV, +175 mV       -12 mV, -8 mV
+   ss_cold   -49 mV, +87 mV        -17 mV, +48 mV
+   ff_hot    -86 mV, +251 mV       -14 mV, -84 mV
+   ========  ====================  ====================
+
+The cascode copy still settles away from its leg's level at the slow and
+fast corners, where the legs' sinks run at different drain voltages, and
+vbpc takes tens of nanoseconds more to reach its level. vbp, which sets the
+source current, is within 17 mV.
