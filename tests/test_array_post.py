@@ -1,20 +1,14 @@
 # ------------------------------------------------------------------------------
 # test_array_post.py  known answers for the array bench's measures
 # ------------------------------------------------------------------------------
-import importlib.util
 import json
-import pathlib
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("array_post", ROOT / "benches/array_post.py")
-post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post)
+from bench_modules import NS, VDD, load
 
-VDD = 1.2
-NS = 1e-9
+post = load("array_post")
 
 
 def ramp(time, start, level_from, level_to, width=0.1 * NS):

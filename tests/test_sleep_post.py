@@ -1,19 +1,13 @@
 # ------------------------------------------------------------------------------
 # test_sleep_post.py  known answers for the sleep bench's measures
 # ------------------------------------------------------------------------------
-import importlib.util
-import pathlib
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("sleep_post", ROOT / "benches/sleep_post.py")
-post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post)
+from bench_modules import NS, VDD, load
 
-VDD = 1.2
-NS = 1e-9
+post = load("sleep_post")
 LOG = "Total analysis time (seconds) = 42.0\n"
 
 
