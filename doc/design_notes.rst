@@ -208,3 +208,25 @@ The cascode copy still settles away from its leg's level at the slow and
 fast corners, where the legs' sinks run at different drain voltages, and
 vbpc takes tens of nanoseconds more to reach its level. vbp, which sets the
 source current, is within 17 mV.
+
+15. First run over every corner
+===============================
+
+The first CI run over all corners (commit 8918547, 3649 s wall time on 8
+cores) met every locked row that is built. Three figures are close to their
+limits or pass only because of where the row is judged, and are recorded here
+for the next design step.
+
+* The search delay at ss_cold is 2.930 ns against 3.0 ns. Of that, 1.26 ns
+  passes before the replica ends the ML1 window and 2.68 ns before it ends
+  the ML2 window, so the replica margins and the ML2 source are where time
+  can be won.
+* The match-line energy ratio, which the specification sets at tt (0.461),
+  is 0.536 at ss_cold, 0.524 at ss_hot and 0.513 at sf_cold, because the ML1
+  window takes a larger share of the cycle there.
+* The worst window margin over 40 mismatch samples is 171.1 ps at ff_hot
+  (sigma 17.8 ps) and 245.2 ps at ss_hot (sigma 23.3 ps), so the five-unit
+  replica keeps more than 9 sigma.
+
+Each array run took between 2276 and 2413 CPU seconds and each sleep run
+between 1381 and 1585, so the benches' time-outs are 90 and 60 minutes.

@@ -65,6 +65,6 @@ built yet.
                                                                                        for wake; the sequencer needs no edge in sleep                    sleeps with the clock stopped
    S5    search delay was timed to a flag that rises before it is        risk          delay ends at the later of the last MATCH edge and lat2           array bench, ``array.search_delay_ns``
          latched                                                                       closing, in searches with and without a rising flag
-   S6    after extraction, word 15 races a replica with estimated        risk          not built yet: the extracted ML1 and sense parasitics go to the   pending (sense_core)
+   S6    after extraction, word 15 races a replica with estimated        risk          not built yet: the extracted ML1 and sense parasitics go to the   pending, row extracted_replica
          parasitics                                                                    replica and every word once the core is drawn
    ====  ==============================================================  ============  ================================================================  ==============================================

@@ -40,7 +40,48 @@ search, sleep and wake at 200 MHz.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one CI run (`.ci/run` on a clean clone of
+commit 8918547, which ran `signoff run signoff/topaz.toml`) on 2026-12-23.
+All are from the schematic with estimated wire loads, since the sensing core
+is not drawn yet. The limits are the specification's. A row is judged at the
+corners that the specification names for it.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
+|---|---|---|---|---|---|---|
+| Wrong match flags, 16 writes and 10 searches (errors) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Search delay (ns) | at most 3.0 | 2.139 | 2.930 | 2.856 | 1.919 | 2.487 |
+| Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.419 | 2.011 | 2.016 | 3.148 | 2.009 |
+| ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.461 | 0.536 | 0.524 | 0.434 | 0.513 |
+| Word-line peak outside its own write (mV) | at most 100 | 22.8 | 20.6 | 20.5 | 26.1 | 19.5 |
+| False matches, 40 mismatch samples | 0, at ss_hot and ff_hot | | | 0 | 0 | |
+| False misses, 40 mismatch samples | 0, at ss_hot and ff_hot | | | 0 | 0 | |
+| Worst window margin, 40 samples (ps) | reported | | | 245.2 | 171.1 | |
+| Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | 12.41 | 13.31 | 13.33 | 12.05 | 12.78 |
+| Wrong flags in the searches after wake | 0 | 0 | 0 | 0 | 0 | 0 |
+| Sleep current, data held (uA) | at most 3, at ff_hot | 0.022 | 0.009 | 0.029 | 1.125 | 0.012 |
+| Sleep current change between two windows (%) | at most 5, at ff_hot | 8.7 | 19.3 | 8.2 | 0.07 | 12.7 |
+
+Figures outside a row's corners are printed for reference; at the slow
+corners the sleep current is a few nanoamperes and still falling, so its
+window change is large. The stretch rows (2 ns and 2 pJ) are missed: the
+worst search delay is 2.930 ns at ss_cold and the energy 2.419 pJ at tt.
+
+The sequencer's rows come from its own benches, which run once with no
+analog corner. The table below lists them.
+
+| Row | Limit | Value |
+|---|---|---|
+| Failed checks of the sequencer's bench | 0 | 0 |
+| Outputs unknown after reset in Icarus | 0 | 0 |
+| Routing DRC violations after the OpenROAD flow | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.370 |
+| Worst hold slack (ns) | at least 0 | 0.114 |
+| Search after every KEY bit at the routed sequencer's outputs (ns) | at least 0 | 0.038 |
+
+The model's energy per search is not measured yet, so its agreement with
+the transistors is open in signoff/pending. The whole CI run took 3649 s on
+8 cores, longer than the 30 minutes that CI aims at, because each array run
+takes about 39 CPU minutes and each sleep run about 25.
 
 ## 3. Running
 
@@ -71,7 +112,7 @@ The table below lists the folders.
 |---|---|
 | cells/ | one transistor-level subcircuit a file, the sizes' reasons beside the devices |
 | benches/ | ngspice decks of the sign-off benches, their measurement scripts, and the composite levels in benches/lib/ |
-| benches/unit/ | the short bench of each block |
+| benches/unit/ | short benches of single blocks, run by tools/handrun.py |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | flow/ | the OpenROAD flow script of the sequencer |
 | tools/ | generators of the composite netlists and the bench cases, and a runner for decks not yet listed |
