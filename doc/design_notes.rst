@@ -230,3 +230,11 @@ for the next design step.
 
 Each array run took between 2276 and 2413 CPU seconds and each sleep run
 between 1381 and 1585, so the benches' time-outs are 90 and 60 minutes.
+
+16. CPU time missing from the mismatch log
+==========================================
+
+The mismatch deck asked for its CPU time with the resource name totcputime,
+which ngspice 45 does not know and answers with nothing, so no mismatch log of
+the first CI run held its CPU time. The deck now asks for the resource time,
+which prints the total analysis time as the other decks do.

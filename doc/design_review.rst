@@ -62,7 +62,8 @@ built yet.
    S3    sleep current is read before the bit lines settle               risk          two successive windows after a long sleep must agree              sleep bench, ``sleep.window_change_pct``
                                                                                                                                                          (row sleep_settled)
    S4    CLK keeps toggling the sequencer in sleep                       risk          CLK is stopped by the user once sleep is entered and restarted    sleep bench stops the clock; logic bench
-                                                                                       for wake; the sequencer needs no edge in sleep                    sleeps with the clock stopped
+                                                                                       for wake; the sequencer needs no edge in sleep                    sleeps with the clock stopped; the
+                                                                                                                                                         sequencer's own sleep current is pending
    S5    search delay was timed to a flag that rises before it is        risk          delay ends at the later of the last MATCH edge and lat2           array bench, ``array.search_delay_ns``
          latched                                                                       closing, in searches with and without a rising flag
    S6    after extraction, word 15 races a replica with estimated        risk          not built yet: the extracted ML1 and sense parasitics go to the   pending, row extracted_replica

@@ -107,7 +107,7 @@ if margin2 lt margin1
   let window_margin_ps = 1e12*margin2
 end
 print false_match false_miss window_margin_ps
-rusage totcputime
+rusage time
 .endc
 .end
 """

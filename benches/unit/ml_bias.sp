@@ -75,6 +75,6 @@ meas tran vbp_at_20ns  find v(vbp)  at=225n
 meas tran vbpc_at_20ns find v(vbpc) at=225n
 meas tran vbp_at_90ns  find v(vbp)  at=295n
 meas tran vbpc_at_90ns find v(vbpc) at=295n
-rusage totcputime
+rusage time
 .endc
 .end

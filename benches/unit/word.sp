@@ -244,6 +244,6 @@ cmatch match 0 5f
 .control
 set num_threads=1
 tran 5p 30n 0 10p
-rusage totcputime
+rusage time
 .endc
 .end
