@@ -42,6 +42,8 @@ search, sleep and wake at 200 MHz.
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone of
 commit 8918547, which ran `signoff run signoff/topaz.toml`) on 2026-12-23.
+A second CI run, of commit 9077bc2 with the same circuits, printed the same
+figures and ended SIGNOFF OPEN.
 All are from the schematic with estimated wire loads, since the sensing core
 is not drawn yet. The limits are the specification's. A row is judged at the
 corners that the specification names for it.
@@ -79,7 +81,7 @@ analog corner. The table below lists them.
 | Search after every KEY bit at the routed sequencer's outputs (ns) | at least 0 | 0.038 |
 
 The model's energy per search is not measured yet, so its agreement with
-the transistors is open in signoff/pending. The whole CI run took 3649 s on
+the transistors is open in signoff/pending. The two CI runs took 3649 s and 3454 s on
 8 cores, longer than the 30 minutes that CI aims at, because each array run
 takes about 39 CPU minutes and each sleep run about 25.
 
