@@ -32,7 +32,9 @@ topaz-match sleep bench: sleep with data held, wake, searches
 
 * run
 * Nothing switches in sleep, so a 0.5 ns maximum step serves there; the
-* solver's own error control takes short steps around every edge.
+* solver's own error control takes short steps around every edge. d_cosim
+* puts its output edges on the analog time points, which at 0.5 ns moved
+* the sequencer's pulse edges by at most 8 ps.
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu

@@ -15,7 +15,7 @@ xmi3 ibias ibias vss  vss   sg13_lv_nmos w=0.5u l=1u
 xmsp sleepn sleep vddml vddml sg13_lv_pmos w=0.3u l=0.13u
 xmsn sleepn sleep vss   vss   sg13_lv_nmos w=0.15u l=0.13u
 xmpa vbp   sleepn vddml vddml sg13_lv_pmos w=0.5u l=0.13u
-xmpb vbpc  sleep  vss   vss   sg13_lv_nmos w=0.5u l=0.13u
+xmpb vbpc  sleep  vss   vss   sg13_lv_nmos w=0.5u l=0.13u   ; empties the cascode gates within a cycle of sleep entry
 
 * reference leg
 xmra ra    vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u   ; source unit

@@ -147,9 +147,10 @@ and ten search pulses.
 
 The same deck showed that d_cosim places its output events on the analog
 time points. With no maximum step every pulse collapsed to about 10 ps, at
-1 ns the widths were off by up to 60 ps, and at 100 ps by at most 5 ps.
-Every deck that runs the sequencer therefore sets a maximum step of 100 ps or
-less while the clock runs.
+1 ns the widths were off by up to 60 ps, at 0.5 ns by at most 8 ps and at
+100 ps by at most 5 ps. Every deck that runs the sequencer therefore sets a
+maximum step: 100 ps in the array bench, and 0.5 ns in the sleep bench,
+whose wake row spans 20 ns.
 
 12. Word-line peak read on the own pulse's tail
 ===============================================

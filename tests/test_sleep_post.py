@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_sleep_post.py  known answers for the sleep bench's measures
 # ------------------------------------------------------------------------------
-
 import numpy as np
 import pytest
 

@@ -26,7 +26,6 @@ SEARCHES    = 8            # search cycles offered after the wake edge
 WINDOWS_NS  = [(455.0, 555.0), (555.0, 655.0)]
 
 
-
 def keys_after_wake(table):
     """Keys that reveal lost data: each matches one word with no X digit only if every bit survived."""
     return [table[3], table[14], table[1], table[13]]
