@@ -89,18 +89,30 @@ def own_pulse(time, line, centre, level):
 
 
 def word_line_peaks(time, waves, writes, period, supply):
-    """Highest level of each word line outside its own write pulse, by address.
+    """Highest level of each word line outside every write of its own address, by address.
 
-    The own pulse is the excursion above a fiftieth of the supply that holds
+    An own pulse is the excursion above a fiftieth of the supply that holds
     the middle of the write cycle's second half, where the WL window lies; it
     may end after the next CLK edge.
     """
     peaks = {}
-    for write in writes:
-        line = wave(waves, f"v(xmacro.wl{write['address']})")
-        own = own_pulse(time, line, write["edge_ns"] * 1e-9 + 0.75 * period, supply / 50)
-        peaks[write["address"]] = float(np.max(line[~own]))
+    for address in sorted({write["address"] for write in writes}):
+        line = wave(waves, f"v(xmacro.wl{address})")
+        own = np.zeros(len(line), dtype=bool)
+        for write in writes:
+            if write["address"] == address:
+                own |= own_pulse(time, line, write["edge_ns"] * 1e-9 + 0.75 * period, supply / 50)
+        peaks[address] = float(np.max(line[~own])) if np.any(~own) else 0.0
     return peaks
+
+
+def write_energies(time, waves, writes, period):
+    """Energy of each write cycle from every measured supply, in pJ."""
+    energies = []
+    for write in writes:
+        edge = write["edge_ns"] * 1e-9
+        energies.append(sum(supply_energy(time, waves, name, edge, edge + period) for name in SUPPLIES) * 1e12)
+    return energies
 
 
 def figures(plan, time, waves, log):
@@ -108,15 +120,20 @@ def figures(plan, time, waves, log):
     supply = float(np.median(wave(waves, "v(vdd)")))
     results = [search_figures(time, waves, search, len(plan["words"]), period, supply) for search in plan["searches"]]
     counted = [result for result, search in zip(results, plan["searches"]) if search["counted"]]
+    if not counted:
+        raise Unreadable("the plan counts no search for energy")
     by_name = {search["about"]: result for result, search in zip(results, plan["searches"])}
     matched, missed = by_name["all words match"], by_name["every word misses in the first segment"]
     peaks = word_line_peaks(time, waves, plan["writes"], period, supply)
+    writes = write_energies(time, waves, plan["writes"], period)
     figures = {
         "errors": sum(result["errors"] for result in results),
-        "search_delay_ns": max(result["delay_ns"] for result in counted),
+        "search_delay_ns": max(result["delay_ns"] for result in results),
         "energy_pj": float(np.mean([result["energy_pj"] for result in counted])),
         "ml_energy_ratio": missed["vddml_pj"] / matched["vddml_pj"],
         "wl_peak_v": max(peaks.values()),
+        "write_energy_pj": float(np.mean(writes)),
+        "write_energy_max_pj": max(writes),
         "cpu_s": cpu_seconds(log),
     }
     for index, result in enumerate(results):
@@ -127,7 +144,7 @@ def figures(plan, time, waves, log):
         figures[f"wl{address}_peak_v"] = peaks[address]
     for name in STEPS:
         figures[f"step_{name}_ns"] = max(sense_steps(time, waves, search, period, supply)[name]
-                                         for search in plan["searches"] if search["counted"])
+                                         for search in plan["searches"])
     figures["all_match_vddml_pj"] = matched["vddml_pj"]
     figures["first_miss_vddml_pj"] = missed["vddml_pj"]
     return figures

@@ -2,11 +2,12 @@
 # test_array_post.py  known answers for the array bench's measures
 # ------------------------------------------------------------------------------
 import json
+import re
 
 import numpy as np
 import pytest
 
-from bench_modules import NS, VDD, load
+from bench_modules import NS, ROOT, VDD, load
 
 post = load("array_post")
 
@@ -113,6 +114,50 @@ def test_a_pulse_in_the_next_write_is_not_the_own_pulse():
     waves = {"v(xmacro.wl0)": line}
     writes = [{"address": 0, "edge_ns": 0.5}]
     assert post.word_line_peaks(time, waves, writes, 5 * NS, VDD)[0] == pytest.approx(0.5)
+
+
+def test_every_write_of_an_address_is_its_own_pulse():
+    time = np.arange(0, 30 * NS, 0.01 * NS)
+    line = np.where((time > 3 * NS) & (time < 5.5 * NS), VDD, 0.0)
+    line += np.where((time > 18 * NS) & (time < 20.5 * NS), VDD, 0.0)
+    line += np.where((time > 24 * NS) & (time < 24.3 * NS), 0.25, 0.0)
+    waves = {"v(xmacro.wl0)": line}
+    writes = [{"address": 0, "edge_ns": 0.5}, {"address": 0, "edge_ns": 15.5}]
+    assert post.word_line_peaks(time, waves, writes, 5 * NS, VDD) == pytest.approx({0: 0.25})
+    assert post.word_line_peaks(time, waves, writes[:1], 5 * NS, VDD)[0] == pytest.approx(VDD)
+
+
+@pytest.mark.parametrize("currents", [(10e-6, 30e-6), (30e-6, 10e-6)])
+def test_write_energy_of_a_known_current(currents):
+    time = np.arange(0, 20 * NS, 0.01 * NS)
+    waves = {"v(vdd)": np.full_like(time, VDD), "v(vddml)": np.full_like(time, VDD), "v(ibsup)": np.full_like(time, VDD),
+             "i(vvdd)": np.where(time < 6 * NS, -currents[0], -currents[1]),
+             "i(vvddml)": np.zeros_like(time), "i(vibias)": np.zeros_like(time)}
+    writes = [{"address": 0, "edge_ns": 0.5}, {"address": 1, "edge_ns": 6.5}]
+    energies = post.write_energies(time, waves, writes, 5 * NS)
+    assert energies == pytest.approx([VDD * current * 5 * NS * 1e12 for current in currents], rel=1e-3)
+
+
+def test_the_deck_runs_to_the_end_of_the_case():
+    plan = json.loads((ROOT / "tests/cases/array_plan.json").read_text())
+    deck = (ROOT / "benches/array.sp").read_text()
+    stop = re.search(r"^tran\s+\S+\s+([0-9.]+)n", deck, re.MULTILINE)
+    assert stop, "the array deck has no transient line"
+    assert float(stop[1]) == plan["stop_ns"]
+
+
+def test_the_case_searches_right_after_a_rewrite_and_toggles_every_line():
+    plan = json.loads((ROOT / "tests/cases/array_plan.json").read_text())
+    rewrite = plan["writes"][-1]
+    assert rewrite["address"] == plan["rewritten"]["address"]
+    assert [write["address"] for write in plan["writes"]].count(rewrite["address"]) == 2
+    following = [search for search in plan["searches"] if search["edge_ns"] == rewrite["edge_ns"] + plan["period_ns"]]
+    assert following and following[0]["expected"][rewrite["address"]] == 1
+    keys = [search["key"] for search in plan["searches"]]
+    toggled = [index for index in range(1, len(keys))
+               if all(old != "X" and new != "X" and old != new for old, new in zip(keys[index - 1], keys[index]))]
+    assert toggled
+    assert [search["counted"] for search in plan["searches"]].count(True) == 8
 
 
 def write_dat(folder, names, rows):
