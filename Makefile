@@ -5,14 +5,15 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: all netlists cases test signoff array sleep mismatch clean
+.PHONY: all netlists cases layout loads wire-loads test signoff array sleep mismatch slice crossings clean
 
-all: netlists cases cosim
+all: netlists cases cosim layout
 
 # generated sources
 netlists:
 	$(PYTHON) tools/make_netlists.py
 	$(PYTHON) tools/make_mismatch_bench.py
+	$(PYTHON) tools/make_core_bench.py
 
 cases:
 	$(PYTHON) tools/make_array_case.py
@@ -20,8 +21,21 @@ cases:
 
 include rtl/Makefile.inc
 
+# drawn sensing core, its picture and the loads it gives the other words
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/sense_core.py
+	$(PYTHON_EXE) layout/plot_core.py
+
+loads: layout
+	$(SIGNOFF) extract signoff/sense_core.toml sense_core
+	$(PYTHON) tools/extracted_loads.py --check
+
+wire-loads: layout
+	$(SIGNOFF) extract signoff/sense_core.toml sense_core
+	$(PYTHON) tools/extracted_loads.py
+
 # tests
-test: all
+test: all loads
 	$(PYTHON) -m pytest -q tests
 	bash tests/logic/run_logic.sh
 
@@ -29,8 +43,13 @@ test: all
 signoff: all
 	$(SIGNOFF) run signoff/topaz.toml
 
-array sleep mismatch: all
+array sleep mismatch slice: all
 	$(SIGNOFF) sim signoff/topaz.toml $@ --corner $(CORNER)
+
+# corner crossings, run by hand outside CI
+JOBS ?= 2
+crossings: netlists
+	$(PYTHON) tools/crossings.py -j $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -19,6 +19,7 @@ topaz-match sleep bench: sleep with data held, wake, searches
 .include lib/sense_slice.sp
 .include lib/tcam_word.sp
 .include lib/replica_word.sp
+.include lib/wire_loads.sp
 .include lib/core_word.sp
 .include lib/topaz_array.sp
 .include macro_bench.inc

@@ -3,17 +3,21 @@
 *------------------------------------------------------------------------------
 .subckt ml_sense_replica ml en_n dis lat clamp out vbp vbpc vddml vddp vss
 
-* source, five units from vddml
-* The units match the reference unit in ml_bias, so the current is five times
-* the reference current at every corner. Five units against a word's six
-* leave about 0.2 ns of margin at tt; four left 0.42 ns and kept every ML1
-* source on long enough to lift the energy ratio over its limit.
+* source, eight and a half units from vddml
+* The units match the reference unit in ml_bias; the half-width unit is a
+* trim. With the drawn core's ML1 wiring on the replica line this sets the
+* ML1 margin to about 9 sigma of its 40-sample spread at ff_hot. Five units
+* left over 12 sigma and cost about 0.3 ns of search delay at ss_cold.
 xms1 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u   ; unit, 0.09 um2
 xms2 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms3 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms4 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms5 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmc  sb   vbpc sa    vddml sg13_lv_pmos w=1.5u l=0.13u  ; same density as the reference cascode
+xms6 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
+xms7 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
+xms8 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
+xmsh sa   vbp  vddml vddml sg13_lv_pmos w=0.15u l=0.3u  ; half-width trim unit
+xmc  sb   vbpc sa    vddml sg13_lv_pmos w=2.55u l=0.13u  ; same density as the reference cascode
 xme  ml   en_n sb    vddml sg13_lv_pmos w=1.0u l=0.13u  ; under 0.15 V drop at 30 uA
 
 * discharge

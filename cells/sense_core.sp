@@ -21,7 +21,4 @@ xsense1 ml1 en1_n dis lat1 clamp out1  vbp vbpc vddml vddp vss ml_sense
 xshare  ml1 ml2 out1 share en2 en2_n vddp vss cs_pair
 xsense2 ml2 en2_n dis lat2 clamp match vbp vbpc vddml vddp vss ml_sense2
 
-* estimated wire load of ML1, removed once the core is extracted
-cwire1  ml1 vss 4f
-
 .ends sense_core

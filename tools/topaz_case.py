@@ -4,6 +4,8 @@
 """Ternary digits are written as strings, digit 0 first: '1', '0', 'X', and
 'N' for a stored (1,1), which misses keys 1 and 0 and matches a masked digit."""
 
+from core_names import core_node
+
 WORDS  = 16
 DIGITS = 16
 FIRST  = 4          # digits 0..3 form the first segment
@@ -43,7 +45,7 @@ def pack(word, table):
 def cell_node(word, digit, node):
     """Storage node of one cell; word 15 keeps its first segment inside the sense core."""
     if word == WORDS - 1 and digit < FIRST:
-        return f"xmacro.xword{word}.xcore.xdigit{digit}.{node}"
+        return core_node(f"xmacro.xword{word}.xcore", f"xdigit{digit}.{node}")
     return f"xmacro.xword{word}.xdigit{digit}.{node}"
 
 

@@ -32,8 +32,10 @@ xsense1 ml1 en1_n dis lat1 vss done1 vbp vbpc vddml vddp vss ml_sense_replica
 xshare  ml1 ml2 done1 share en2 en2_n vddp vss cs_pair
 xsense2 ml2 en2_n dis vss vss done2 vbp vbpc vddml vddp vss ml_sense2_replica
 
-* estimated wire loads
-cwire1 ml1 vss 4f
-cwire2 ml2 vss 9f
+* wire loads, first segment and core part of the second from the drawn word
+cwire1 ml1 vss {ml1_wire}
+cwire2 ml2 vss {ml2_core + 9f}
+cwires1 xsense1.s vss {sense1_wire}
+cwires2 xsense2.s vss {sense2_wire}
 
 .ends replica_word

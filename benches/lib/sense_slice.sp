@@ -10,4 +10,10 @@ xsense1 ml1 en1_n dis lat1 clamp out1  vbp vbpc vddml vddp vss ml_sense
 xshare  ml1 ml2 out1 share en2 en2_n vddp vss cs_pair
 xsense2 ml2 en2_n dis lat2 clamp match vbp vbpc vddml vddp vss ml_sense2
 
+* sense-node wire loads of the drawn word
+* A node named through an instance (xsense1.s) reaches inside it; a name that
+* does not exist there silently makes a new node, so tests check these names.
+cwires1 xsense1.s vss {sense1_wire}
+cwires2 xsense2.s vss {sense2_wire}
+
 .ends sense_slice

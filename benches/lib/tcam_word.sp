@@ -39,8 +39,8 @@ xdigit15 bl1_15 bl1b_15 bl2_15 bl2b_15 wl sl15 slb15 ml2 vdd vss tcam_cell
 xslice ml1 ml2 en1_n dis lat1 share en2 lat2 clamp out1 match vbp vbpc
 + vddml vddp vss sense_slice
 
-* estimated wire loads
-cwire1 ml1 vss 4f
-cwire2 ml2 vss 9f
+* wire loads, first segment and core part of the second from the drawn word
+cwire1 ml1 vss {ml1_wire}
+cwire2 ml2 vss {ml2_core + 9f}
 
 .ends tcam_word

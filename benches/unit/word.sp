@@ -15,6 +15,7 @@ word bench, one word against the replica with farthest-digit misses
 .include ../lib/sense_slice.sp
 .include ../lib/tcam_word.sp
 .include ../lib/replica_word.sp
+.include ../lib/wire_loads.sp
 
 *------------------------------------------------------------------------------
 * supplies and bias

@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# test_bench_decks.py  searches and probes of the generated slice decks
+# ------------------------------------------------------------------------------
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import make_core_bench                                       # noqa: E402
+import make_mismatch_bench                                   # noqa: E402
+from topaz_case import DIGITS, FIRST, STORE, word_matches    # noqa: E402
+
+STORED = make_mismatch_bench.STORED
+
+
+def flags(deck):
+    """(measure, sample time ns, counted as wrong when) for each flag of a deck."""
+    times = dict(re.findall(r"meas tran (flag\d+) find v\(match\) at=([\d.]+)n", deck))
+    terms = re.search(r"^let errors = (.*)$", deck, re.M)[1].split(" + ")
+    wrong = {name: test for name, test in (re.fullmatch(r"\((flag\d+) (lt 0\.9|gt 0\.1)\*supply\)", term).groups()
+                                           for term in terms)}
+    assert times.keys() == wrong.keys()
+    return [(name, float(times[name]), wrong[name]) for name in times]
+
+
+def digits_missed(key):
+    return [digit for digit in range(DIGITS) if not word_matches(STORED[digit], key[digit])]
+
+
+@pytest.mark.parametrize("keys, edges, sample, deck", [
+    (make_mismatch_bench.SLICE_KEYS, make_mismatch_bench.edges(make_mismatch_bench.SLICE_KEYS),
+     make_mismatch_bench.SAMPLE_NS, make_mismatch_bench.slice_deck),
+    ([key for key, _, _ in make_core_bench.SEARCHES], make_core_bench.edges(), make_core_bench.SAMPLE_NS,
+     make_core_bench.deck),
+])
+def test_every_flag_is_judged_by_the_digit_rule(keys, edges, sample, deck):
+    found = flags(deck())
+    assert len(found) == len(keys)
+    for (name, time, wrong), key, edge in zip(found, keys, edges):
+        assert time == pytest.approx(edge + sample)
+        assert wrong == ("lt 0.9" if word_matches(STORED, key) else "gt 0.1")
+
+
+def test_slice_searches_cover_each_case():
+    keys = make_mismatch_bench.SLICE_KEYS
+    missed = [digits_missed(key) for key in keys]
+    assert [] in missed
+    assert any(len(digits) == 1 and digits[0] < FIRST for digits in missed)
+    assert [DIGITS - 1] in missed
+    masked = [key for key in keys if "X" in key and word_matches(STORED, key)]
+    assert masked
+    unmasked = [key.replace("X", "1") for key in masked] + [key.replace("X", "0") for key in masked]
+    assert any(not word_matches(STORED, key) for key in unmasked)
+
+
+def test_stored_word_has_the_load_of_data_in_every_digit():
+    assert all(sum(STORE[value]) == 1 for value in STORED)
+
+
+def test_core_bench_has_a_second_segment_miss_and_a_late_window():
+    keys = [key for key, _, _ in make_core_bench.SEARCHES]
+    missed = [digits_missed(key) for key in keys]
+    assert any(digits and min(digits) >= FIRST for digits in missed)
+    assert any(window is make_core_bench.LATE and word_matches(STORED, key)
+               for key, window, _ in make_core_bench.SEARCHES)
+
+
+def test_probes_follow_the_core_layout(tmp_path):
+    config = tmp_path / "topaz.toml"
+    config.write_text('[[cell]]\nname = "sense_core"\nschematic = "cells/sense_core.sp"\n')
+    assert "v(xword.xcore.xsense1.s)" in make_mismatch_bench.mismatch_deck(config)
+    config.write_text(config.read_text() + 'layout = "build/gds/sense_core.gds"\n')
+    deck = make_mismatch_bench.mismatch_deck(config)
+    assert "v(xword.xcore.xsense1_s)" in deck and "v(xword.xcore.xsense2_s)" in deck
+    assert "xsense1.s" not in deck
+
+
+def test_committed_decks_are_generated():
+    assert (ROOT / "benches/mismatch.sp").read_text() == make_mismatch_bench.mismatch_deck()
+    assert (ROOT / "benches/slice.sp").read_text() == make_mismatch_bench.slice_deck()
+    assert (ROOT / "benches/core.sp").read_text() == make_core_bench.deck()
