@@ -12,12 +12,11 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from make_mismatch_bench import STORED, continued, flipped, masked, pwl   # noqa: E402
-from topaz_case import DIGITS, FIRST, KEY, STORE, word_matches          # noqa: E402
+from make_mismatch_bench import SAMPLE_NS, STORED, continued, flag_checks, flipped, masked, pwl   # noqa: E402
+from topaz_case import DIGITS, FIRST, KEY, STORE                        # noqa: E402
 
 PERIOD_NS = 5.0
 FIRST_NS  = 5.0
-SAMPLE_NS = 4.8
 DRIVE     = "1k"                 # output resistance of a driving gate
 
 # estimated loads, fF
@@ -147,16 +146,7 @@ def deck():
     times = edges()
     out += [".control", "set num_threads=1", "option method=gear reltol=1e-4", "save v(vddp) v(match)",
             f"tran 10p {times[-1] + PERIOD_NS:g}n 0 20p", "",
-            "* flags", "* Every flag must sit within a tenth of the supply of its rail. errors is",
-            "* formed in one expression, so a failed measure leaves it undefined.",
-            "meas tran supply find v(vddp) at=4n"]
-    wrong = []
-    for index, (time, (key, _, about)) in enumerate(zip(times, SEARCHES), start=1):
-        expected = word_matches(STORED, key)
-        out.append(f"* key {key}, {about}")
-        out.append(f"meas tran flag{index} find v(match) at={time + SAMPLE_NS:g}n")
-        wrong.append(f"(flag{index} lt 0.9*supply)" if expected else f"(flag{index} gt 0.1*supply)")
-    out += ["let errors = " + " + ".join(wrong), "print errors", "rusage time", ".endc", ".end", ""]
+            ] + flag_checks(times, [key for key, _, _ in SEARCHES], [about for _, _, about in SEARCHES])
     return "\n".join(out)
 
 

@@ -243,17 +243,23 @@ def slice_deck():
             "* mismatch deck's settings (1e-4, 10 ps), with the same flags at every corner.",
             "option method=gear reltol=1e-3", "save v(vddp) v(match)",
             f"tran 10p {times[-1] + PERIOD_NS:g}n 0 50p", "",
-            "* flags", "* Every flag must sit within a tenth of the supply of its rail. errors is",
-            "* formed in one expression, so a failed measure leaves it undefined.",
-            "meas tran supply find v(vddp) at=4n"]
+            ] + flag_checks(times, SLICE_KEYS, ["match" if word_matches(STORED, key) else "miss"
+                                                for key in SLICE_KEYS])
+    return "\n".join(out)
+
+
+def flag_checks(times, keys, labels):
+    """Measures of MATCH before each next search and their count of wrong flags, to the deck's end."""
+    out = ["* flags", "* Every flag must sit within a tenth of the supply of its rail. errors is",
+           "* formed in one expression, so a failed measure leaves it undefined.",
+           "meas tran supply find v(vddp) at=4n"]
     wrong = []
-    for index, (time, key) in enumerate(zip(times, SLICE_KEYS), start=1):
+    for index, (time, key, label) in enumerate(zip(times, keys, labels), start=1):
         expected = word_matches(STORED, key)
-        out.append(f"* key {key}, {'match' if expected else 'miss'}")
+        out.append(f"* key {key}, {label}")
         out.append(f"meas tran flag{index} find v(match) at={time + SAMPLE_NS:g}n")
         wrong.append(f"(flag{index} lt 0.9*supply)" if expected else f"(flag{index} gt 0.1*supply)")
-    out += ["let errors = " + " + ".join(wrong), "print errors", "rusage time", ".endc", ".end", ""]
-    return "\n".join(out)
+    return out + ["let errors = " + " + ".join(wrong), "print errors", "rusage time", ".endc", ".end", ""]
 
 
 def main():
