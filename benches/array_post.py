@@ -31,17 +31,21 @@ def supply_energy(time, waves, supply, start, stop):
 
 
 def first_edge(time, waves, edge, close, half):
+    """First rise of a search line in the cycle, or None when every digit is masked.
+
+    The lines of the search before fall in this cycle too, so only rises count.
+    """
     lines = [f"v(xmacro.sl{digit})" for digit in range(16)] + [f"v(xmacro.slb{digit})" for digit in range(16)]
-    starts = [moment for line in lines for moment in crossings(time, wave(waves, line), half, edge, close)]
-    if not starts:
-        raise Unreadable(f"no search line moved in the search taken at {edge * 1e9:g} ns")
-    return min(starts)
+    starts = [moment for line in lines for moment in crossings(time, wave(waves, line), half, edge, close, +1)]
+    return min(starts) if starts else None
 
 
 def sense_steps(time, waves, search, period, supply):
     """Time of each sense-timing event after the first search-line edge, in ns."""
     edge = search["edge_ns"] * 1e-9
     start = first_edge(time, waves, edge, edge + period, supply / 2)
+    if start is None:
+        raise Unreadable(f"no search line rose in the search taken at {search['edge_ns']} ns")
     steps = {}
     for name in STEPS:
         found = crossings(time, wave(waves, f"v(xmacro.{name})"), supply / 2, start, edge + period, +1)
@@ -66,7 +70,7 @@ def search_figures(time, waves, search, words, period, supply):
     return {
         "flags": flags,
         "errors": sum(flag != want for flag, want in zip(flags, search["expected"])),
-        "delay_ns": (finish - start) * 1e9,
+        "delay_ns": None if start is None else (finish - start) * 1e9,
         "energy_pj": sum(supply_energy(time, waves, name, edge, close) for name in ("vdd", "vddml", "ibias")) * 1e12,
         "vddml_pj": supply_energy(time, waves, "vddml", edge, close) * 1e12,
     }
@@ -126,9 +130,14 @@ def figures(plan, time, waves, log):
     matched, missed = by_name["all words match"], by_name["every word misses in the first segment"]
     peaks = word_line_peaks(time, waves, plan["writes"], period, supply)
     writes = write_energies(time, waves, plan["writes"], period)
+    # A search with every digit masked moves no search line, so it has flags and
+    # energy but no delay to time.
+    timed = [search for search, result in zip(plan["searches"], results) if result["delay_ns"] is not None]
+    if not timed:
+        raise Unreadable("no search of the plan moves a search line")
     figures = {
         "errors": sum(result["errors"] for result in results),
-        "search_delay_ns": max(result["delay_ns"] for result in results),
+        "search_delay_ns": max(result["delay_ns"] for result in results if result["delay_ns"] is not None),
         "energy_pj": float(np.mean([result["energy_pj"] for result in counted])),
         "ml_energy_ratio": missed["vddml_pj"] / matched["vddml_pj"],
         "wl_peak_v": max(peaks.values()),
@@ -138,13 +147,14 @@ def figures(plan, time, waves, log):
     }
     for index, result in enumerate(results):
         figures[f"search{index}_errors"] = result["errors"]
-        figures[f"search{index}_delay_ns"] = result["delay_ns"]
+        if result["delay_ns"] is not None:
+            figures[f"search{index}_delay_ns"] = result["delay_ns"]
         figures[f"search{index}_energy_pj"] = result["energy_pj"]
     for address in sorted(peaks):
         figures[f"wl{address}_peak_v"] = peaks[address]
     for name in STEPS:
         figures[f"step_{name}_ns"] = max(sense_steps(time, waves, search, period, supply)[name]
-                                         for search in plan["searches"])
+                                         for search in timed)
     figures["all_match_vddml_pj"] = matched["vddml_pj"]
     figures["first_miss_vddml_pj"] = missed["vddml_pj"]
     return figures

@@ -3,11 +3,10 @@
 *------------------------------------------------------------------------------
 .subckt ml_sense2_replica ml en_n dis lat clamp out vbp vbpc vddml vddp vss
 
-* source, ten units from vddml
-* One unit more than a word's, since a word's second-segment source starts at
-* its own first-segment crossing, ahead of the replica's. Ten units set the
-* ML2 margin to about 6 sigma of its 40-sample spread at ss_hot and ff_hot,
-* which is wider than the ML1 spread because it carries the first segment's.
+* source, eight and a half units from vddml
+* Half a unit fewer than a word's, since a word's second-segment source starts
+* at its own first-segment crossing, ahead of the replica's. The half-width
+* unit trims the ML2 margin of the schematic words to about 130 ps at ff_hot.
 xms1 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u   ; unit, 0.09 um2
 xms2 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms3 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
@@ -16,9 +15,8 @@ xms5 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms6 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms7 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms8 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xms9 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xms10 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmc  sb   vbpc sa    vddml sg13_lv_pmos w=3.0u l=0.13u  ; same density as the reference cascode
+xmsh sa   vbp  vddml vddml sg13_lv_pmos w=0.15u l=0.3u  ; half-width trim unit
+xmc  sb   vbpc sa    vddml sg13_lv_pmos w=2.55u l=0.13u  ; same density as the reference cascode
 xme  ml   en_n sb    vddml sg13_lv_pmos w=1.0u l=0.13u  ; under 0.15 V drop at 30 uA
 
 * discharge

@@ -3,21 +3,18 @@
 *------------------------------------------------------------------------------
 .subckt ml_sense_replica ml en_n dis lat clamp out vbp vbpc vddml vddp vss
 
-* source, eight and a half units from vddml
-* The units match the reference unit in ml_bias; the half-width unit is a
-* trim. With the drawn core's ML1 wiring on the replica line this sets the
-* ML1 margin to about 9 sigma of its 40-sample spread at ff_hot. Five units
-* left over 12 sigma and cost about 0.3 ns of search delay at ss_cold.
+* source, six units from vddml
+* The units match the reference unit in ml_bias, as many as a word's, since
+* the replica's compare load per digit is close to a word's. Six units leave
+* the fifteen schematic words about 100 ps of ML1 margin at ff_hot and word
+* 15, whose drawn wiring loads its line less, about 170 ps.
 xms1 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u   ; unit, 0.09 um2
 xms2 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms3 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms4 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms5 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms6 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xms7 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xms8 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmsh sa   vbp  vddml vddml sg13_lv_pmos w=0.15u l=0.3u  ; half-width trim unit
-xmc  sb   vbpc sa    vddml sg13_lv_pmos w=2.55u l=0.13u  ; same density as the reference cascode
+xmc  sb   vbpc sa    vddml sg13_lv_pmos w=1.8u l=0.13u  ; same density as the reference cascode
 xme  ml   en_n sb    vddml sg13_lv_pmos w=1.0u l=0.13u  ; under 0.15 V drop at 30 uA
 
 * discharge

@@ -239,3 +239,246 @@ The mismatch deck asked for its CPU time with the resource name totcputime,
 which ngspice 45 does not know and answers with nothing, so no mismatch log of
 the first CI run held its CPU time. The deck now asks for the resource time,
 which prints the total analysis time as the other decks do.
+
+17. Replica lag trimmed before drawing
+======================================
+
+At commit 0c11cec the search delay at ss_cold was 2.930 ns, and the window
+margin over 40 mismatch samples had a mean of 306 ps with a sigma of 23.3 ps
+at ss_hot (worst 245.2 ps), and 220 ps with a sigma of 17.8 ps at ff_hot
+(worst 171.1 ps), about 12 sigma. Most of the delay was the replica's lag.
+The replica's ML1 source was raised from five to five and a half units and
+its ML2 source from seven to nine and a half, with the cascodes scaled to
+keep their density. The mismatch deck at nominal, schematic, ss_cold (signoff
+sim, samples 0, timing measures added to a copy of its control section) gave
+the times below after the first search-line edge.
+
+.. table:: Sense steps at ss_cold on the schematic (ps after the sl0 edge)
+
+   ==============================  =======  ===========
+   Step                            Before   Trimmed
+   ==============================  =======  ===========
+   done1, replica ML1 crossing     1353     1283
+   lat1 closes                     1561     1490
+   done2, replica ML2 crossing     2727     2455
+   lat2 closes                     2976     2703
+   ML1 margin of word 15           311      239
+   ML2 margin of word 15           503      244
+   ==============================  =======  ===========
+
+lat2 closed 273 ps earlier. An array run of this state at ss_cold was
+started but not finished, so no array figure of it exists. Twelve mismatch
+samples at ff_hot (tools/handrun.py, seeds 1 to 12) gave an ML1 margin of
+143 ps (sigma 14 ps) and an ML2 margin of 115 ps (sigma 13.5 ps, worst 81
+ps). The design then moved to the drawn core (sections 19 and 20), and the
+trim was set again there.
+
+Two other ways to shorten the step from done2 to lat2 were simulated and not
+taken. A larger output inverter or transmission gate in the replica's sense
+amplifier made it slower, because its own input load grew, and larger lat1
+and lat2 drivers in sense_timing gained nothing.
+
+18. Second-segment sources after the answer
+===========================================
+
+At ss_cold a word that matches in ML1 and misses in ML2 keeps its ML2 source
+on against its pull-down until en2 falls. en2 falls after lat2 has closed and
+its hold has run, so the latch cannot be disturbed (design review, R3). The
+mismatch deck at ss_cold gave, after lat2 closes, 127 ps to the delayed lat2,
+67 ps to the window-end gate, 180 ps to runn and 289 ps to the fall of en2,
+and dis rose 106 ps later. The hold from lat2 to the end of en2 is 555 ps at
+ss_cold and 244 ps at ff_hot. A 3.6 um window-end inverter moved the fall of
+en2 78 ps earlier at ss_cold, but it shortens the hold at ff_hot in the same
+proportion, so it was not taken. The time spent is part of the cycle after
+the answer is latched and not of the search delay. Its energy is in the
+measured energy per search at every corner.
+
+19. Drawn sensing core
+======================
+
+layout/sense_core.py draws the core in rows of kit PCells with a Metal2
+channel between each pair of rows (section 10 of the architecture). The
+sixteen mirror source units stand in a 4 by 4 common-centroid array inside a
+ring of twenty dummy units whose gates, drains and sources are tied to
+vddml. Four layout faults were met while drawing it.
+
+* The compare stacks' inner nodes first had their own contacts and wiring,
+  which put 5.5 fF on nodes that the stack must discharge, and ML1 of a
+  mismatching word fell too slowly. The stacks are now drawn on one active,
+  with the inner node internal.
+* The first placement wired the latch nodes across the whole core. Word 15's
+  match path was about 675 ps slower at ss_cold than on the schematic.
+* The first core gave ML1 6.2 fF against the 4 fF estimate.
+* The wide wake-boost device (xmwnb) broke the row height and is drawn in
+  four fingers.
+
+The first core passed DRC and LVS at 4817 um2, but its extracted wiring put
+the macro over the search-delay limit (section 20). The core was then
+compacted to 1678 um2, and signoff run signoff/sense_core.toml ended SIGNOFF
+PASS (DRC clean, LVS matched, 147 devices in the layout, row core_function
+met at every corner). The table below gives the total extracted capacitance
+of the nets that set the sense timing, from signoff extract of both cores.
+
+.. table:: Extracted wiring capacitance (fF)
+
+   ===========================  ===========  ==========
+   Net                          First core   Compacted
+   ===========================  ===========  ==========
+   storage nodes (d1, d2)       6 to 12      2.0 to 3.1
+   out1                         7.1          3.8
+   en2_n                        7.1          3.3
+   ml1                          6.2          6.9
+   ml2 inside the core          7.4          5.2
+   sense nodes (s), ML1 / ML2   3.2 / 4.0    2.3 / 2.5
+   latch nodes (y), ML1 / ML2   about 4      2.3 / 2.6
+   ===========================  ===========  ==========
+
+ML1 grew slightly with the compaction, because its line now runs past the
+charge-share pair to the amplifier's input. tools/extracted_loads.py takes
+the capacitance of ML1, ML2, both sense nodes and both source nodes to the
+nets that hold still in a search from the extracted netlist (section 20
+gives the reason) and writes it to benches/lib/wire_loads.sp, which loads
+the replica and the fifteen undrawn words. The table below gives those
+loads beside the estimates that the schematic carried before.
+
+.. table:: Loads of the replica and the undrawn words (fF)
+
+   ===========================  ==========  =========================
+   Node                         Estimate    From the compacted core
+   ===========================  ==========  =========================
+   ML1                          4.0         4.57
+   ML2 inside the core          none        2.15
+   sense node, ML1 / ML2        none        0.55 / 0.64
+   source node, ML1 / ML2       none        5.76 / 8.88
+   ===========================  ==========  =========================
+
+The ML2 load outside the core stays at its estimate of 9 fF.
+
+20. Replica against the extracted core
+======================================
+
+With the first core and its loads on the replica, lat2 closed 3119 ps after
+the sl0 edge at ss_cold (mismatch deck at nominal), over the 3.0 ns limit
+before the array's own delays. More replica ML1 units did not help, because
+word 15's slow latch path delayed its own ML2 start and ate the ML2 margin
+(6.5 units gave lat2 at 2973 ps with 117 ps of ML2 margin, and 7 units 2899
+ps with 63 ps). After compaction the core's own path was fast again. The
+replica was first trimmed against word 15 alone, with the timing measures of
+the mismatch deck at nominal, and with the total extracted capacitance of
+ML1 (6.9 fF) and of the sense nodes (2.3 and 2.5 fF) on the replica and the
+fifteen schematic words.
+
+.. table:: First trim against word 15, margins and lat2 (ps)
+
+   ================  ===========  ===========  ===========  ===========  =============
+   ML1 / ML2 units   ff_hot m1    ff_hot m2    ss_hot m1    ss_hot m2    ss_cold lat2
+   ================  ===========  ===========  ===========  ===========  =============
+   5.5 / 9.5         364          312          441          446          3050
+   8 / 11            154          122          223          183          2736
+   9 / 10            102          121          172          198          2740
+   8.5 / 10          126          140          196          214          2764
+   ================  ===========  ===========  ===========  ===========  =============
+
+Forty mismatch samples of 8.5 and 10 units gave word 15 at least 5.8 sigma
+at ss_hot and ff_hot, and the array bench met every row at ss_cold (2.726
+ns), ss_hot, tt and sf_cold. At ff_hot it gave 32 wrong flags, and the sleep
+bench 18, every matching schematic word latched as a miss. A copy of the
+mismatch deck with a schematic word beside word 15 showed the cause: at
+ff_hot the schematic word crossed 206 ps after word 15, 80 ps after the
+replica. Two parts of the drawn word's wiring had been carried over wrongly.
+
+* Lumped to vss on word 15's ML1 in place of its extracted wiring, the whole
+  6.9 fF delayed the first-segment crossing by a further 98 ps. Much of the
+  total couples ML1 to nets that switch with it (ML2, en2_n, the sense
+  amplifier's own nodes), so a lumped total overstates the load.
+* The mirror drains of the drawn sources (sa) carry 8.7 and 13.1 fF of
+  wiring. They sit near vddml before the window and pass that charge to the
+  line when the enable opens, which the schematic words lacked.
+
+The include now takes each node's capacitance to the nets that hold still in
+a search (supplies, bias lines, word and bit lines and storage nodes), the
+source nodes included, and the replica and the schematic words carry the
+same loads. The schematic words still cross about 70 ps after word 15 at
+ff_hot and 30 ps at ss_cold, so the replica was trimmed again against them,
+with word 15 measured beside them.
+
+.. table:: Trim against the schematic words, margins and lat2 (ps)
+
+   ================  ==========  ==========  ==========  ==========  =============
+   ML1 / ML2 units   word 15 m1  word 15 m2  schem. m1   schem. m2   ss_cold lat2
+   ================  ==========  ==========  ==========  ==========  =============
+   7 / 9             91          89          19          39          2663
+   6.5 / 8.5         121         132         49          94          2727
+   6 / 8.5           169         161         97          134         2775
+   6 / 8             169         195         97          168         2818
+   ================  ==========  ==========  ==========  ==========  =============
+
+The margins in the table are at ff_hot, where they are smallest. Six ML1
+units and eight and a half ML2 units were taken. The 40-sample runs of that
+design (signoff sim, mismatch bench, extracted core) gave word 15 the
+margins below.
+
+.. table:: Window margin of word 15 over 40 mismatch samples (ps)
+
+   ========  =======  ======  =====  ======  =======  =====  ======  =======
+   Corner    ML1      sigma   worst  sigmas  ML2      sigma  worst   sigmas
+   ========  =======  ======  =====  ======  =======  =====  ======  =======
+   ss_hot    232.9    17.9    204.8  13.0    219.8    25.7   174.8   8.6
+   ff_hot    172.6    13.9    148.3  12.5    175.4    18.2   148.4   9.6
+   ========  =======  ======  =====  ======  =======  =====  ======  =======
+
+The sigmas column is the mean over the sigma. No mismatch run was made on a
+schematic word. Taking word 15's spread for them, their nominal margins at
+ff_hot (97 ps on ML1 and 134 ps on ML2) are 7.0 and 7.4 sigma. At nominal the
+steps at ss_cold compare with the design before the trim as below. The
+trimmed figures come from the mismatch deck with a schematic word added
+beside word 15, which loads the search and timing lines by one more word.
+
+.. table:: Sense steps at ss_cold (ps after the sl0 edge)
+
+   ==============================  ======================  ======================
+   Step                            0c11cec, schematic      trimmed, extracted core
+   ==============================  ======================  ======================
+   dis falls                       343                     345
+   word 15 sense node, ML1         1042                    1012
+   schematic word sense node, ML1  -                       1042
+   done1                           1353                    1237
+   lat1 closes                     1561                    1448
+   share rises                     1745                    1635
+   word 15 sense node, ML2         2224                    2308
+   schematic word sense node, ML2  -                       2242
+   done2                           2727                    2522
+   lat2 closes                     2976                    2775
+   dis rises                       3745                    3550
+   ==============================  ======================  ======================
+
+Delay is worst at ss_cold, where the 40-sample runs are not taken. Twelve
+samples there (signoff sim, mismatch bench, ss_cold, samples 12, outside CI)
+gave word 15 an ML1 margin of 225.1 ps (sigma 18.2 ps, worst 205.0 ps) and
+an ML2 margin of 222.8 ps (sigma 38.4 ps, worst 175.2 ps), 5.8 sigma, with
+no false match or false miss. The ML2 spread at ss_cold is the widest of the
+three corners.
+
+21. Planted faults of the core and the slice
+============================================
+
+The circuit fault first tried on the slice bench took share from lat1's near
+end. It was not caught at any corner, because en2 rises with the window and
+a matching word's ML2 source starts from its own first-segment crossing, so
+the share step is not on the path that the flags depend on. The fault that
+is kept closes lat2 with done1 in place of done2 (tests/faults/
+lat2_on_done1.patch). The slice bench then latches word 15 as a miss in its
+matching searches, two wrong flags at every corner. The layout fault ties
+the dummy ring's gates to vbp (tests/faults/dummy_gate_on_vbp.patch), which
+LVS reports as an extra device.
+
+22. Delay of a search with every digit masked
+=============================================
+
+Once the search delay was taken over every search of the array case, the
+first array runs over the added searches ended without figures: the
+measurement timed each search from the first search-line crossing in its
+cycle, and in the search with every digit masked no line rises, so it picked
+the fall of the previous search's lines, after sld had risen. The delay is
+now timed from the first rising search line, and a search in which none
+rises has its flags and energy judged but no delay.

@@ -69,3 +69,40 @@ built yet.
    S6    after extraction, word 15 races a replica with estimated        risk          not built yet: the extracted ML1 and sense parasitics go to the   pending, row extracted_replica
          parasitics                                                                    replica and every word once the core is drawn
    ====  ==============================================================  ============  ================================================================  ==============================================
+
+3. Findings on closing the corners and drawing the core
+=======================================================
+
+The plan for closing the corners and drawing the sensing core was reviewed
+in the same way. The table below gives its findings (T) and the cases that
+the review added to the benches (C).
+
+.. table:: Findings of the third review
+
+   ====  ==============================================================  ============  ================================================================  ==============================================
+   Id    Failing case                                                    Severity      Fix                                                               Covered by
+   ====  ==============================================================  ============  ================================================================  ==============================================
+   T1    once sense_core has a layout, its inner nets get flat names     blocking      the generators take the core's node names from                    sleep and mismatch benches with the layout,
+         (xdigit0_d1), so the sleep bench's .ic lines and the                          tools/core_names.py, which follows the layout key of              at every corner in CI; tests/test_core_names.py
+         mismatch bench's measures find no node                                        signoff/topaz.toml
+   T2    the core bench drives the timing lines from its own sources,    blocking      slice bench: word 15 on the core, the replica, sense_timing,      slice bench at five corners, row slice_errors;
+         so no slip in sense_timing, cs_pair or the replica reaches it                 ml_bias and the search-line drivers at nominal                    fault lat2_on_done1
+   T3    the model's energy ratio would miss a slip that leaves en2_n    blocks the    not built yet: the model takes each slice outcome's charge from   pending, model_bench and fault_circuit_model
+         ungated                                                         model fault   a block deck
+   T4    the model's inputs leave out the sense amplifiers' own          risk          not built yet: block decks measure the supply charge of every     pending, model_bench
+         switching and sense_timing, about 20% of the energy                           outcome of one slice, sense_timing and one search-line driver
+   T5    2.930 ns at ss_cold on the schematic, and the extracted ML1     risk          the replica's lag trimmed on the schematic and trimmed again on   array bench at ss_cold and every corner, row
+         wiring on the replica would cost about 34 ps a fF                             the extracted core; extracted loads on the replica and every      search_delay; design notes, sections 17 and 20
+                                                                                       word, printed beside their estimates
+   C1    the word-line measure excluded one pulse per written address,   minor         every write of an address is excluded                             tests/test_array_post.py; row word_line_disturb
+         so a second write of a word read as a disturb
+   C2    no search right after a write of the same word, no rewritten    risk          the array case writes word 3 again and searches it right after    array bench, row match_vector and
+         word searched again, no search with every line toggling                       the write, with its complement and with the old data              search_delay at every corner
+   C3    at ss_cold the ML2 sources of words that miss in ML2 fight      minor         not changed: the time is the latch's hold after lat2 (R3), and    design notes, section 18; energy per search
+         their pull-downs until the window ends                                        a faster window end shortens that hold at ff_hot                  at every corner
+   C4    search delay was the worst of the eight counted searches only,  risk          delay over every search of the case; energy of the eight counted  array bench, search_delay; energy per write
+         and the cycle after a write carries the bit-line restore                      searches, with the added searches' and each write's energy        printed; tests/test_array_post.py
+                                                                                       printed beside it
+   C5    the energy per search leaves out the sequencer and its          minor         stated beside the figure until the sequencer's energy is          README, section 2
+         output drivers                                                                measured
+   ====  ==============================================================  ============  ================================================================  ==============================================

@@ -210,3 +210,21 @@ def test_a_step_that_never_happens_fails():
         waves[f"v(xmacro.{name})"] = np.zeros_like(time)
     with pytest.raises(post.Unreadable):
         post.sense_steps(time, waves, plan["searches"][0], 5 * NS, VDD)
+
+
+def test_a_fully_masked_search_has_flags_but_no_delay():
+    plan, time, waves = synthetic([(1.0, 3.0, 2.5, [0] * 16), (6.0, 8.0, 0, [0] * 16)])
+    waves["v(xmacro.sl1)"] = np.zeros_like(time)
+    waves["v(xmacro.sl0)"] = np.where(time < 7.0 * NS, waves["v(xmacro.sl0)"], 0.0)
+    masked = post.search_figures(time, waves, plan["searches"][1], 16, 5 * NS, VDD)
+    assert masked["delay_ns"] is None
+    assert masked["errors"] == 0
+    with pytest.raises(post.Unreadable):
+        post.sense_steps(time, waves, plan["searches"][1], 5 * NS, VDD)
+
+
+def test_a_falling_line_of_the_search_before_does_not_start_the_delay():
+    plan, time, waves = synthetic([(1.0, 3.0, 2.5, [0] * 16), (6.0, 8.5, 0, [0] * 16)])
+    waves["v(xmacro.sl0)"] = np.where(time < 6.05 * NS, waves["v(xmacro.sl0)"], ramp(time, 6.05 * NS, VDD, 0))
+    result = post.search_figures(time, waves, plan["searches"][1], 16, 5 * NS, VDD)
+    assert result["delay_ns"] == pytest.approx(8.5 - 6.2, abs=0.002)

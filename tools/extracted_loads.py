@@ -4,17 +4,30 @@
 # ------------------------------------------------------------------------------
 """Usage: extracted_loads.py [--check] [NETLIST]
 
-Sums the extracted capacitance on the first segment, on the part of the second
-segment inside the core and on the two sense nodes of sense_core
+Sums the extracted capacitance from the first segment, the part of the
+second segment inside the core, the two sense nodes and the two source nodes
+(mirror drains) of sense_core to every net that holds still during a search
 (build/extracted/sense_core.spice from `signoff extract`), and writes them to
 benches/lib/wire_loads.sp as the wire loads of the replica and of the fifteen
-schematic words. --check compares that file with the netlist instead."""
+schematic words. --check compares that file with the netlist instead.
+
+Coupling to nets that switch in a search is left out. Lumped to vss, the
+whole 6.9 fF on ML1 put word 15's first-segment crossing at ff_hot 98 ps
+later than its own extracted wiring did."""
 
 import pathlib
 import re
 import sys
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
+STILL     = {"vss", "vdd", "vddml", "vddp", "vbp", "vbpc", "ibias", "sleep", "wake_boost", "clamp", "wl"}
+STILL_RE  = re.compile(r"xbias_.*|bl[12]b?_\d+|xdigit\d+_d[12]b?")
+
+
+def still(net):
+    """True for a supply, a bias line, a sleep control, the word line, a bit line or a storage node."""
+    net = net.lower()
+    return net in STILL or bool(STILL_RE.fullmatch(net))
 NETLIST   = ROOT / "build/extracted/sense_core.spice"
 INCLUDE   = ROOT / "benches/lib/wire_loads.sp"
 SCALE     = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -25,6 +38,8 @@ LOADS = [
     ("ml2_core",    "ml2",       0.0),
     ("sense1_wire", "xsense1_s", 0.0),
     ("sense2_wire", "xsense2_s", 0.0),
+    ("source1_wire", "xsense1_sa", 0.0),
+    ("source2_wire", "xsense2_sa", 0.0),
 ]
 
 
@@ -40,8 +55,9 @@ def farads(text):
 
 
 def net_capacitance(netlist):
-    """Total extracted capacitance on every net, coupling capacitors counted on both nets, in fF."""
+    """Extracted capacitance from every net to the nets that hold still in a search, in fF."""
     totals = {}
+    seen = False
     for line in netlist.split("\n"):
         words = line.split()
         if not words or not words[0][:1] in "cC":
@@ -49,9 +65,12 @@ def net_capacitance(netlist):
         if len(words) < 4:
             raise Unreadable(f"capacitor line {line!r} has no value")
         value = farads(words[3]) * 1e15
-        for net in words[1:3]:
-            totals[net] = totals.get(net, 0.0) + value
-    if not totals:
+        seen = True
+        for net, other in (words[1:3], words[2:0:-1]):
+            totals.setdefault(net, 0.0)
+            if still(other):
+                totals[net] += value
+    if not seen:
         raise Unreadable("the netlist holds no capacitor")
     return totals
 

@@ -38,4 +38,10 @@ cwire2 ml2 vss {ml2_core + 9f}
 cwires1 xsense1.s vss {sense1_wire}
 cwires2 xsense2.s vss {sense2_wire}
 
+* source-node loads of the drawn word
+* The mirror drains sit near vddml before each window and pass their charge
+* to the line when the enable opens, so they set the line's first rise.
+cwiresa1 xsense1.sa vss {source1_wire}
+cwiresa2 xsense2.sa vss {source2_wire}
+
 .ends replica_word

@@ -16,4 +16,10 @@ xsense2 ml2 en2_n dis lat2 clamp match vbp vbpc vddml vddp vss ml_sense2
 cwires1 xsense1.s vss {sense1_wire}
 cwires2 xsense2.s vss {sense2_wire}
 
+* source-node loads of the drawn word
+* The mirror drains sit near vddml before each window and pass their charge
+* to the line when the enable opens, so they set the line's first rise.
+cwiresa1 xsense1.sa vss {source1_wire}
+cwiresa2 xsense2.sa vss {source2_wire}
+
 .ends sense_slice

@@ -97,7 +97,13 @@ The tests (measurement code and the sequencer's Icarus benches) are run by
     make test
 
 which is the command that CI runs before `signoff run` on every
-configuration in signoff/.
+configuration in signoff/. It draws the sensing core (`make layout`, which
+writes build/gds/sense_core.gds and doc/sense_core.png), extracts it, and
+checks that benches/lib/wire_loads.sp holds its extracted loads; after a
+change to the layout, `make wire-loads` writes them again. The corner
+crossings (doc/crossings.rst) run outside CI:
+
+    make crossings JOBS=2
 
 The project needs `signoff`, the sign-off command installed on this
 machine, with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys,
@@ -117,7 +123,8 @@ The table below lists the folders.
 | benches/unit/ | short benches of single blocks, run by tools/handrun.py |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | flow/ | the OpenROAD flow script of the sequencer |
-| tools/ | generators of the composite netlists and the bench cases, and a runner for decks not yet listed |
+| layout/ | the klayout.db script that draws the sensing core, and the script that plots it |
+| tools/ | generators of the composite netlists, the bench cases and the extracted wire loads, a runner for decks not yet listed, and the corner crossings |
 | tests/ | pytest tests, the sequencer's Icarus benches, and the generated cases in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| doc/ | design notes, the design review, the corner crossings and a plot of the drawn core |
