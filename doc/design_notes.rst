@@ -482,3 +482,12 @@ cycle, and in the search with every digit masked no line rises, so it picked
 the fall of the previous search's lines, after sld had risen. The delay is
 now timed from the first rising search line, and a search in which none
 rises has its flags and energy judged but no delay.
+
+23. Sleep bench at sf_cold with the extracted core
+==================================================
+
+The CI run of commit 75db0bf (5334 s wall time on 8 cores) met every other
+locked row at every corner on the extracted core, but the sleep bench at
+sf_cold stopped at its operating point (timestep too small), so the
+sleep_errors row has no value there. The cause is not found yet. The run
+also took longer than the 75 minutes that CI allows.
