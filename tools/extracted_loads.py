@@ -20,17 +20,11 @@ import re
 import sys
 
 ROOT      = pathlib.Path(__file__).resolve().parents[1]
-STILL     = {"vss", "vdd", "vddml", "vddp", "vbp", "vbpc", "ibias", "sleep", "wake_boost", "clamp", "wl"}
-STILL_RE  = re.compile(r"xbias_.*|bl[12]b?_\d+|xdigit\d+_d[12]b?")
-
-
-def still(net):
-    """True for a supply, a bias line, a sleep control, the word line, a bit line or a storage node."""
-    net = net.lower()
-    return net in STILL or bool(STILL_RE.fullmatch(net))
 NETLIST   = ROOT / "build/extracted/sense_core.spice"
 INCLUDE   = ROOT / "benches/lib/wire_loads.sp"
 SCALE     = {"": 1.0, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+STILL     = {"vss", "vdd", "vddml", "vddp", "vbp", "vbpc", "ibias", "sleep", "wake_boost", "clamp", "wl"}
+STILL_RE  = re.compile(r"xbias_.*|bl[12]b?_\d+|xdigit\d+_d[12]b?")
 
 # parameter, net in the extracted core, estimate before the core was drawn (fF)
 LOADS = [
@@ -54,10 +48,15 @@ def farads(text):
     return float(found[1]) * SCALE[found[2][:1].lower()]
 
 
+def still(net):
+    """True for a supply, a bias line, a sleep control, the word line, a bit line or a storage node."""
+    net = net.lower()
+    return net in STILL or bool(STILL_RE.fullmatch(net))
+
+
 def net_capacitance(netlist):
     """Extracted capacitance from every net to the nets that hold still in a search, in fF."""
     totals = {}
-    seen = False
     for line in netlist.split("\n"):
         words = line.split()
         if not words or not words[0][:1] in "cC":
@@ -65,12 +64,11 @@ def net_capacitance(netlist):
         if len(words) < 4:
             raise Unreadable(f"capacitor line {line!r} has no value")
         value = farads(words[3]) * 1e15
-        seen = True
         for net, other in (words[1:3], words[2:0:-1]):
             totals.setdefault(net, 0.0)
             if still(other):
                 totals[net] += value
-    if not seen:
+    if not totals:
         raise Unreadable("the netlist holds no capacitor")
     return totals
 

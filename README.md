@@ -41,32 +41,34 @@ search, sleep and wake at 200 MHz.
 ## 2. Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone of
-commit 8918547, which ran `signoff run signoff/topaz.toml`) on 2026-12-23.
-A second CI run, of commit 9077bc2 with the same circuits, printed the same
-figures and ended SIGNOFF OPEN.
-All are from the schematic with estimated wire loads, since the sensing core
-is not drawn yet. The limits are the specification's. A row is judged at the
-corners that the specification names for it.
+commit 75db0bf with an empty HOME) on 2026-12-23, in which every bench
+simulates the extracted sensing core (doc/sense_core.png) and the other words
+carry its extracted loads. That run ended SIGNOFF FAIL: the sleep bench at
+sf_cold stopped at its operating point, so the sleep rows have no value
+there (design notes, section 23), and it took 5334 s, over the 75 minutes
+that CI allows. The limits are the specification's. A row is judged at the
+corners that the specification names for it, and only those figures were
+read from the run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
-| Wrong match flags, 16 writes and 10 searches (errors) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Search delay (ns) | at most 3.0 | 2.139 | 2.930 | 2.856 | 1.919 | 2.487 |
-| Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.419 | 2.011 | 2.016 | 3.148 | 2.009 |
-| ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.461 | 0.536 | 0.524 | 0.434 | 0.513 |
-| Word-line peak outside its own write (mV) | at most 100 | 22.8 | 20.6 | 20.5 | 26.1 | 19.5 |
-| False matches, 40 mismatch samples | 0, at ss_hot and ff_hot | | | 0 | 0 | |
-| False misses, 40 mismatch samples | 0, at ss_hot and ff_hot | | | 0 | 0 | |
-| Worst window margin, 40 samples (ps) | reported | | | 245.2 | 171.1 | |
-| Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | 12.41 | 13.31 | 13.33 | 12.05 | 12.78 |
-| Wrong flags in the searches after wake | 0 | 0 | 0 | 0 | 0 | 0 |
-| Sleep current, data held (uA) | at most 3, at ff_hot | 0.022 | 0.009 | 0.029 | 1.125 | 0.012 |
-| Sleep current change between two windows (%) | at most 5, at ff_hot | 8.7 | 19.3 | 8.2 | 0.07 | 12.7 |
+| Wrong match flags, 16 writes and 14 searches (errors) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Search delay, worst of every search (ns) | at most 3.0 | 1.960 | 2.759 | 2.694 | 1.632 | 2.308 |
+| Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.381 | | | | |
+| ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.431 | | | | |
+| Word-line peak outside its own writes (mV) | at most 100 | 22.8 | 21.3 | 20.5 | 26.1 | 19.5 |
+| Wrong flags of word 15 in the slice bench | 0 | 0 | 0 | 0 | 0 | 0 |
+| False matches and misses, 40 mismatch samples | 0, at ss_hot and ff_hot | | | 0 | 0 | |
+| Worst window margin of word 15, 40 samples (ps) | reported | | | 174.8 | 148.3 | |
+| Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | | 13.24 | 13.28 | | |
+| Sleep current, data held (uA) | at most 3, at ff_hot | | | | 1.126 | |
+| Sleep current change between two windows (%) | at most 5, at ff_hot | | | | 0.055 | |
 
-Figures outside a row's corners are printed for reference; at the slow
-corners the sleep current is a few nanoamperes and still falling, so its
-window change is large. The stretch rows (2 ns and 2 pJ) are missed: the
-worst search delay is 2.930 ns at ss_cold and the energy 2.419 pJ at tt.
+The energy per search leaves out the sequencer and its output drivers,
+whose buffers run on their own supply in the bench, until the sequencer's
+own energy is measured. The stretch rows (2 ns and 2 pJ) are missed. The
+drawn core's own configuration, signoff/sense_core.toml, ended SIGNOFF PASS
+in the same run (DRC clean, LVS matched, core_function met at every corner).
 
 The sequencer's rows come from its own benches, which run once with no
 analog corner. The table below lists them.
@@ -81,9 +83,8 @@ analog corner. The table below lists them.
 | Search after every KEY bit at the routed sequencer's outputs (ns) | at least 0 | 0.038 |
 
 The model's energy per search is not measured yet, so its agreement with
-the transistors is open in signoff/pending. The two CI runs took 3649 s and 3454 s on
-8 cores, longer than the 30 minutes that CI aims at, because each array run
-takes about 39 CPU minutes and each sleep run about 25.
+the transistors is open in signoff/pending. Each array run takes about 45
+CPU minutes and each sleep run about 25.
 
 ## 3. Running
 
