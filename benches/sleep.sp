@@ -31,13 +31,28 @@ topaz-match sleep bench: sleep with data held, wake, searches
 * stored data
 .include ../tests/cases/sleep_ic.inc
 
+* operating-point hints for ml_bias in the drawn core (flat names), near its
+* tt operating point. With the stored data held by .ic and no hints, every
+* homotopy of the operating point failed at sf_cold; with them it converges
+* at once (design notes, section 23). They are starting guesses only: the
+* solution is free to leave them.
+.nodeset v(ibias)=0.45 v(xmacro.vbp)={vdd-0.68} v(xmacro.vbpc)={vdd-0.95}
+.nodeset v(xmacro.xword15.xcore.xbias_ra)={vdd-0.28} v(xmacro.xword15.xcore.xbias_na)=0.5
+.nodeset v(xmacro.xword15.xcore.xbias_nb)=0.25 v(xmacro.xword15.xcore.xbias_cbh)={vdd}
+.nodeset v(xmacro.xword15.xcore.xbias_sleepn)={vdd} v(xmacro.xword15.xcore.xbias_wd)={vdd}
+.nodeset v(xmacro.xword15.xcore.xbias_wa)={vdd} v(xmacro.xword15.xcore.xbias_wdb)={vdd}
+.nodeset v(xmacro.xword15.xcore.xbias_wna)=0 v(xmacro.xword15.xcore.xbias_wnb)=0
+
 * run
 * Nothing switches in sleep, so a 0.5 ns maximum step serves there; the
 * solver's own error control takes short steps around every edge. d_cosim
 * puts its output edges on the analog time points, which at 0.5 ns moved
-* the sequencer's pulse edges by at most 8 ps.
+* the sequencer's pulse edges by at most 8 ps. xtrtol keeps ngspice's
+* default truncation-error factor of 7, which any XSPICE device would
+* otherwise tighten to 1 (design notes, section 24).
 .control
 set num_threads=1
+set xtrtol=7
 option method=gear reltol=1e-4 klu
 save v(vdd) v(vddml) i(vvdd) i(vvddml) v(ready) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.lat2) v(xmacro.vddp) v(xmacro.vbp) v(xmacro.vbpc) v(xmacro.bl1_0) v(xmacro.sl0)
 tran 10p 705n 0 0.5n

@@ -488,6 +488,39 @@ rises has its flags and energy judged but no delay.
 
 The CI run of commit 75db0bf (5334 s wall time on 8 cores) met every other
 locked row at every corner on the extracted core, but the sleep bench at
-sf_cold stopped at its operating point (timestep too small), so the
-sleep_errors row has no value there. The cause is not found yet. The run
-also took longer than the 75 minutes that CI allows.
+sf_cold stopped at its operating point, so the sleep_errors row had no value
+there. Its log shows direct Newton, dynamic gmin stepping, true gmin
+stepping and source stepping all failing, after 2272 s, with every node at
+NaN and node ibias named as the trouble.
+
+The operating point of that run's deck at sf_cold was then run by hand on
+copies of it (tran 10p 20p, scratch folders, outside CI):
+
+.. table:: Operating point of the sleep deck at sf_cold
+
+   =========================================  ======================================
+   change to the deck                         result
+   =========================================  ======================================
+   none                                       every homotopy fails, as in CI
+   .ic on the stored data removed             dynamic gmin stepping converges, 41 s
+   .ic made .nodeset                          converges in 81 s, but word 0 digit 0
+                                              loses its data (d1 at 0 V, not 1.08 V)
+   itl1=500, gminsteps=50, srcsteps=50        every homotopy fails
+   hints on the 13 ml_bias nodes only         dynamic gmin stepping converges, 502 s
+   hints on every node, from the tt solution  direct Newton converges, 56 s
+   tran with uic (no operating point)         runs, but vbp starts from 0 V and at
+                                              ff_hot is still 0.24 V off its settled
+                                              value at the first search (27.5 ns),
+                                              so lat2 never closes there
+   =========================================  ======================================
+
+Cause: with the stored data held by .ic, gmin stepping finds no path to
+ml_bias's operating point at the slow-NMOS, cold corner; the other corners,
+and the array deck, which has no .ic, converge. The uic run also shows that
+ml_bias started from 0 V with no wake boost takes well over 25 ns to settle.
+That start is not a real power-up (every supply is at full value at once),
+so it is recorded here and not judged.
+
+Fix: the sleep deck gives ml_bias's nodes .nodeset hints near their tt
+operating point. They are starting guesses only; the stored data stay on
+.ic, and the searches after wake still judge them.
