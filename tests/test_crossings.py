@@ -201,6 +201,16 @@ def test_commands_go_into_the_last_control_block():
         handrun.with_commands(".tran 1n 2n\n.end\n", "meas tran x find v(a) at=1n")
 
 
+def test_extracted_netlist_takes_the_place_of_the_schematic(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells/core.sp").write_text(".subckt core a\nr1 a 0 1k\n.ends core\n")
+    (tmp_path / "core.spice").write_text(".subckt core a\nc1 a 0 1f\n.ends core\n")
+    deck = ".include cells/core.sp\nx1 n core\n"
+    assert "r1 a 0 1k" in handrun.inlined(deck, tmp_path, tmp_path)
+    swapped = handrun.inlined(deck, tmp_path, tmp_path, {tmp_path / "cells/core.sp": tmp_path / "core.spice"})
+    assert "c1 a 0 1f" in swapped and "r1" not in swapped
+
+
 def test_word_measures_read_at_the_supply():
     commands = crossings.word_commands(1.32)
     assert "val=0.66 " in commands

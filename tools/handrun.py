@@ -2,14 +2,15 @@
 # ------------------------------------------------------------------------------
 # handrun.py  run one bench deck by hand at one corner
 # ------------------------------------------------------------------------------
-"""Usage: handrun.py DECK CORNER [RUN_FOLDER] [--mismatch SEED]
+"""Usage: handrun.py DECK CORNER [RUN_FOLDER] [--mismatch SEED] [--extracted NETLIST]
 
 Adds the kit's model sections, temperature and supplies of CORNER to a deck
 written for signoff (no models of its own, supplies as {vdd} and {vddml}),
 and runs ngspice in RUN_FOLDER. CORNER is a sign-off corner or one of the
 crossings. signoff sim remains the project's way to run a listed bench; this
 serves decks that are not listed yet and the crossings, which signoff does
-not hold.
+not hold. --extracted puts NETLIST (sense_core as signoff extracts it) in
+place of the schematic of sense_core, as signoff does for the drawn core.
 """
 
 import os
@@ -59,14 +60,17 @@ def header(corner, seed):
     ])
 
 
-def inlined(text, folder, root):
+def inlined(text, folder, root, swaps=None):
     """The deck with every project file that it includes read in, and $ROOT set, as signoff does."""
+    swaps = swaps or {}
+
     def expand(match):
         name = match[2]
         path = pathlib.Path(name) if pathlib.Path(name).is_absolute() else folder / name
         if "$" in name or not path.exists():
             return match[0]
-        return inlined(path.read_text(), path.parent, root)
+        path = swaps.get(path.resolve(), path)
+        return inlined(path.read_text(), path.parent, root, swaps)
     text = re.sub(r"\$ROOT\b", str(root), text)
     return re.sub(r"(?im)^(\.include\s+['\"]?)([^'\"\s]+)['\"]?.*$", expand, text)
 
@@ -84,14 +88,16 @@ def with_commands(body, commands):
 # ------------------------------------------------------------------------------
 # one run
 # ------------------------------------------------------------------------------
-def run(deck, corner, folder, seed=0, commands=""):
+def run(deck, corner, folder, seed=0, commands="", extracted=None):
     """Runs DECK at CORNER in FOLDER; returns ngspice's exit code, its log and its CPU seconds."""
+    root = pathlib.Path(__file__).resolve().parents[1]
+    swaps = {(root / "cells/sense_core.sp").resolve(): pathlib.Path(extracted).resolve()} if extracted else {}
     deck = pathlib.Path(deck).resolve()
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     lines = deck.read_text().split("\n")
-    body = inlined("\n".join(lines[1:]), deck.parent, pathlib.Path(__file__).resolve().parents[1])
+    body = inlined("\n".join(lines[1:]), deck.parent, root, swaps)
     body = with_commands(body, commands)
     (folder / "run.sp").write_text("\n".join([lines[0], header(corner, seed), body]))
 
@@ -107,6 +113,13 @@ def run(deck, corner, folder, seed=0, commands=""):
 
 def main(argv):
     seed = 0
+    extracted = None
+    if "--extracted" in argv:
+        place = argv.index("--extracted")
+        extracted = argv[place + 1]
+        if not pathlib.Path(extracted).is_file():
+            sys.exit(f"handrun: there is no extracted netlist {extracted}")
+        del argv[place:place + 2]
     if "--mismatch" in argv:
         place = argv.index("--mismatch")
         seed = int(argv[place + 1])
@@ -115,7 +128,7 @@ def main(argv):
         sys.exit(__doc__)
     deck = pathlib.Path(argv[0]).resolve()
     folder = pathlib.Path(argv[2] if len(argv) > 2 else f"/tmp/handrun/{deck.stem}_{argv[1]}")
-    code, log, _ = run(deck, argv[1], folder, seed)
+    code, log, _ = run(deck, argv[1], folder, seed, extracted=extracted)
     print(log)
     sys.exit(code)
 
