@@ -524,3 +524,46 @@ so it is recorded here and not judged.
 Fix: the sleep deck gives ml_bias's nodes .nodeset hints near their tt
 operating point. They are starting guesses only; the stored data stay on
 .ic, and the searches after wake still judge them.
+
+24. CI time and the truncation-error factor
+===========================================
+
+The CI run of commit 75db0bf took 5334 s, over the 75 minutes that CI may
+take. Its array runs took 3358 to 3548 CPU seconds a corner and its sleep
+runs 1263 to 1713 (2272 at sf_cold, where the operating point failed), so
+the array runs alone set the wall time. Both decks hold an XSPICE device
+(the sequencer through d_cosim), and with one ngspice tightens the
+truncation-error factor trtol from its default of 7 to 1 for the whole
+circuit, which shortens every step that the error control takes. The
+sequencer's edges are bounded by the maximum step (100 ps in the array deck,
+0.5 ns in the sleep deck), not by trtol, so the control variable xtrtol can
+set the factor without moving them.
+
+The array bench was run by signoff sim at each corner with xtrtol at 7
+(tt and ss_cold on commit 057febd with only that line changed, the other
+three corners on the decks of commit 8e636f3), and at ss_cold with 3. The
+table below sets them against the CI run of 75db0bf, which used trtol 1.
+CPU times at 7 and 3 were taken with eight runs on the eight cores.
+
+.. table:: Array bench by truncation-error factor
+
+   =======  =================  =================  ==============  ==============  =============
+   Corner   delay, 1 / 7 (ns)  delay, 3 (ns)      wl peak, 1 / 7  wl peak, 3      CPU, 1 / 7 / 3
+                                                  (mV)            (mV)            (s)
+   =======  =================  =================  ==============  ==============  =============
+   tt       1.960 / 1.958      -                  22.8 / 23.6     -               3396 / 1516
+   ss_cold  2.759 / 2.763      2.760              21.3 / 13.6     20.2            3430 / 1481 / 1998
+   ss_hot   2.694 / 2.698      -                  20.5 / 18.2     -               3358 / 1527
+   ff_hot   1.632 / 1.628      -                  26.1 / 21.4     -               3548 / 1767
+   sf_cold  2.308 / 2.307      -                  19.5 / 16.1     -               3414 / 1606
+   =======  =================  =================  ==============  ==============  =============
+
+At 7 the search delay moved by at most 4 ps and the energy at tt by 0.03 %,
+but the word-line peak, a short coupled glitch, read up to 7.7 mV low
+because the wider steps stepped over it. At 3 it came within 1.1 mV of the
+trtol 1 figure at ss_cold. The array deck therefore runs at xtrtol 3. The
+sleep bench measures no peak; at 7 its sleep current at ff_hot (1.1259 uA),
+window change (0.055 %) and wake times (13.24 ns at ss_cold, 13.29 ns at
+ss_hot) matched the 75db0bf run to the last digit printed there, or within
+0.01 ns, in 901 to 1066 CPU seconds a corner, so the sleep deck runs at 7.
+The CI run that follows these changes is given in README.md.
