@@ -52,8 +52,8 @@ load. The table below lists the benches and the blocks that they cover.
                                                the replica word under sense_timing
    slice         benches/slice.sp              sense_core (word 15), replica word, sense_timing, ml_bias,
                                                sl_driver
-   sleep         benches/sleep.sp              the macro with its sequencer through sleep and wake, at ff_cold
-                                               and ss_cold_1v32 only
+   sleep         benches/sleep.sp              the macro with its sequencer through sleep and wake, with the
+                                               extracted sense_core, at ff_cold and ss_cold_1v32 only
    ============  ============================  ==============================================================
 
 The word bench prints no figure of its own, so tools/crossings.py adds
@@ -65,19 +65,19 @@ from the first search-line edge of those searches to MATCH at half the
 supply. A flag counts as correct when it lies within a tenth of the supply
 of its rail, as in the slice bench.
 
-tools/handrun.py runs the schematic cells that a deck includes. sense_core is
-therefore simulated from its schematic, which holds none of the drawn core's
-wiring, while the replica word and every other word carry the extracted
-loads of benches/lib/wire_loads.sp. Words 0 to 14, the word of the word bench
-and the replica are schematic cells with those loads added as capacitors.
+tools/crossings.py runs every deck with the schematic cells that it includes.
+In the slice bench sense_core is therefore simulated from its schematic,
+which holds none of the drawn core's wiring, while the replica word and every
+other word carry the extracted loads of benches/lib/wire_loads.sp. Words 0 to
+14, the word of the word bench and the replica are schematic cells with those
+loads added as capacitors.
 
 benches/sleep_post.py prints the figures of the sleep bench, and section 3
-gives their criteria. The deck loads the stored data by initial conditions
-named as in the extracted core, and ngspice silently ignores an initial
-condition on a node that does not exist. For these runs the four
-first-segment cells of word 15 were therefore named as in the schematic
-core, in a copy of the deck kept with the run. No other line of the deck was
-changed.
+gives their criteria. The sleep bench is run with the extracted sense_core in
+place of its schematic, as signoff runs it, so word 15 and the ml_bias that
+serves every word are the drawn ones with their wiring. The deck holds the
+stored data by initial conditions named as in the extracted core, and it was
+run as committed.
 
 3. Criteria
 ===========
@@ -178,9 +178,9 @@ bold in its bench's table.
    sl_driver     met          met          met      met     met     met
    sleep_switch  met          met          met      met     met     met
    wl_decoder    met          met          met      met     met     met
-   word          missed       missed       failed   missed  missed  failed
+   word          met          met          met      met     met     met
    slice         met          met          met      met     met     met
-   sleep         -            -            failed   -       -       missed
+   sleep         -            -            met      -       -       met
    ============  ===========  ===========  =======  ======  ======  ============
 
 The bl_driver bench gave the figures below.
@@ -205,12 +205,12 @@ The ml_bias bench gave the bias errors below.
    ============  ===================  ====================  ===================  ====================  =======
    Crossing      vbp_error_10ns (mV)  vbpc_error_10ns (mV)  vbp_error_90ns (mV)  vbpc_error_90ns (mV)  Verdict
    ============  ===================  ====================  ===================  ====================  =======
-   ss_cold_bcs   -15.34               47.43                 -0.7411              2.481                 met
-   ff_hot_1v08   -2.238               21.03                 -0.4089              4.823                 met
-   ff_cold       -11.38               **-132.7**            2.603                -24.22                missed
-   sf_hot        -10.11               38.13                 -0.6033              5.545                 met
-   fs_hot        7.067                53.19                 -0.9624              5.294                 met
-   ss_cold_1v32  **-21.35**           -35.48                0.5659               -5.305                missed
+   ss_cold_bcs   -16.56               47.93                 -0.7308              2.452                 met
+   ff_hot_1v08   -3.452               21.68                 -0.4215              4.903                 met
+   ff_cold       -11.8                **-131.7**            2.555                -23.74                missed
+   sf_hot        -11.36               38.74                 -0.6062              5.552                 met
+   fs_hot        5.496                53.75                 -0.9641              5.258                 met
+   ss_cold_1v32  **-21.85**           -34.68                0.5435               -5.094                missed
    ============  ===================  ====================  ===================  ====================  =======
 
 The sl_driver bench gave the figures below.
@@ -258,20 +258,19 @@ The wl_decoder bench gave the figures below.
    ss_cold_1v32  368.7             0.6727             56.73              0.1096              260.7               242.9               met
    ============  ================  =================  =================  ==================  ==================  ==================  =======
 
-The word bench gave the figures below. Its failed runs form no figure,
-because each figure needs every measure of the bench.
+The word bench gave the figures below.
 
 .. table:: word (benches/unit/word.sp)
 
    ============  ===================  ==================  ================  =======
    Crossing      wrong_flags (flags)  window_margin (ps)  match_delay (ns)  Verdict
    ============  ===================  ==================  ================  =======
-   ss_cold_bcs   0                    **-5.277**          2.612             missed
-   ff_hot_1v08   0                    **-52.39**          1.848             missed
-   ff_cold       -                    -                   -                 failed
-   sf_hot        0                    **-41.86**          2.151             missed
-   fs_hot        0                    **-5.069**          2.105             missed
-   ss_cold_1v32  -                    -                   -                 failed
+   ss_cold_bcs   0                    195.9               2.429             met
+   ff_hot_1v08   0                    129.6               1.693             met
+   ff_cold       0                    95.58               1.507             met
+   sf_hot        0                    150.4               2.003             met
+   fs_hot        0                    170.4               1.97              met
+   ss_cold_1v32  0                    131.4               1.836             met
    ============  ===================  ==================  ================  =======
 
 The slice bench gave the wrong-flag counts below.
@@ -289,200 +288,136 @@ The slice bench gave the wrong-flag counts below.
    ss_cold_1v32  0               met
    ============  ==============  =======
 
-The sleep bench gave the figures below. benches/sleep_post.py prints no
-wake_ns when no search after wake returns a correct match vector.
+The sleep bench gave the figures below.
 
 .. table:: sleep (benches/sleep.sp)
 
    ============  ==============  ===========================  ============  =====================  =====================  =====================  =======
    Crossing      errors (flags)  first_search_errors (flags)  wake_ns (ns)  sleep_current_ua (uA)  window_change_pct (%)  vddp_in_sleep_mv (mV)  Verdict
    ============  ==============  ===========================  ============  =====================  =====================  =====================  =======
-   ff_cold       **18**          3                            -             0.06264                2.308                  4.9e-03                failed
-   ss_cold_1v32  **5**           0                            12.18         0.01136                16.42                  4.3e-03                missed
+   ff_cold       0               0                            11.82         0.05431                0.7455                 4.6e-03                met
+   ss_cold_1v32  0               0                            12.25         8.4e-03                11.4                   3.6e-03                met
    ============  ==============  ===========================  ============  =====================  =====================  =====================  =======
 
 5. Misses and failures
 ======================
 
-No ngspice run of the crossings ended with an error. The word bench missed
-at four crossings and failed at ff_cold and ss_cold_1v32, ml_bias missed at
-ff_cold and ss_cold_1v32 as in the first run of this check, and the sleep
-bench did not meet the sleep_errors row at either crossing at which it was
-run. Every other bench met every criterion at every crossing. The word bench
-also misses or fails at every sign-off corner (section 6), so its result is
-not a property of the crossings.
+No run of the crossings failed, and no ngspice run ended with an error. The
+ml_bias bench missed at ff_cold and ss_cold_1v32, as in the earlier runs of
+this check. Every other bench met every criterion at every crossing. The word
+bench, which missed or failed at every crossing before the replica was
+trimmed against the schematic words, now meets with at least 95.58 ps of
+window margin (ff_cold) against 81.5 ps, and its longest match delay is
+2.429 ns (ss_cold_bcs) against 3 ns. The sleep bench met the wake and
+sleep_errors rows at both crossings at which it was run.
 
-5.1 Word window against the replica
------------------------------------
+5.1 Bias recovery after wake
+----------------------------
 
-At every crossing the word's first-segment sense node crossed half the
-supply after the replica's done1, or at most 0.1 ps before it. Where the
-latch still resolved every matching search correctly, the window margin ran
-from -5.1 ps (fs_hot) to -52.4 ps (ff_hot_1v08), against at least 81.5 ps.
-At ff_cold and ss_cold_1v32 the first segment lagged by 102.3 and 77.5 ps,
-and each of the three matching searches latched a miss (3 wrong flags). The
-second segment was never enabled and MATCH never rose, so their margins and
-delays had nothing to measure and the runs failed.
+At ff_cold vbpc stood 131.7 mV below its level before sleep at the first
+search after wake, against at most 85.2 mV, so it misses by 46.5 mV. At
+ss_cold_1v32 vbp stood 21.85 mV low against at most 17.4 mV, a miss by 4.45
+mV. The ml_bias bench also reads both nodes 20 ns after the end of sleep. The
+table below gives the levels of the missed nodes, with the nodes that set
+the limits at the sign-off corners beside them.
 
-The word bench was run again at four conditions with two added measures,
-the time from the discharge release at the word (dis_f falling) to the
-word's sense node and to done1. It was then run with the replica sources of
-commit 0c11cec (five ML1 and seven ML2 units, in place of eight and a half
-and ten) and nothing else changed. The table below gives the first search.
+.. table:: Bias levels after the end of sleep, ml_bias bench (mV)
 
-.. table:: First search of the word bench, ps after dis_f falls
+   ============  ====  =====  ======  ======  ======
+   Condition     Node  Awake  +10 ns  +20 ns  +90 ns
+   ============  ====  =====  ======  ======  ======
+   ff_cold       vbpc  459.7  327.9   356.9   435.9
+   ff_hot        vbpc  419.9  334.9   351.7   399.6
+   ss_cold_1v32  vbp   578.9  557.1   575.2   579.5
+   sf_cold       vbp   432.1  414.6   426.3   431.7
+   ============  ====  =====  ======  ======  ======
 
-   ============  =============  ==============  ===============  =============  ==============  ===============
-   Condition     Word, present  done1, present  Margin, present  Word, 0c11cec  done1, 0c11cec  Margin, 0c11cec
-   ============  =============  ==============  ===============  =============  ==============  ===============
-   ff_cold       659.3          557.0           -102.3           679.6          920.4           240.8
-   ss_cold_1v32  728.1          650.6           -77.5            735.8          1021            285.2
-   ff_hot        654.3          556.2           -98.1            671.4          915.0           243.6
-   ss_cold_bcs   837.6          837.6           0.1              840.0          1186            345.7
-   ============  =============  ==============  ===============  =============  ==============  ===============
+The limits are not a functional bound. They hold the recovery to the largest
+errors that the bench gave at the sign-off corners, where the sleep bench met
+the wake and sleep_errors rows (section 3), so a miss shows a recovery slower
+than any that the sleep bench has been shown to tolerate. It does not by
+itself show a wrong flag.
 
-The word's own time moved by at most 21 ps, while done1 came between 348 and
-370 ps earlier with the present replica. With the 0c11cec sources every flag
-was correct at all four conditions, and the smallest margin of either
-segment was 240.8 ps. The lost window is therefore the replica trim. The
-present trim was set against the extracted word 15 (design notes, section
-20). The word of this bench, like words 0 to 14 of the array and sleep
-benches, is built from schematic cells with the extracted wiring added as
-lumped loads, and with that model it is slower than the replica at every
-crossing and corner that was run.
+The cause was traced in probe runs of the earlier run of this check (commit
+7be54fa), which were not repeated for this run. While wake_boost is high, the
+boost copy of the cascode-bias leg holds vbpc well below the leg's own level.
+After the boost only the leg itself charges the cascode gates of every
+source, so vbpc rises slowly. The same behaviour gives the vbpc error at
+ff_hot, and it is larger at 0 C. The reference boost copy likewise leaves vbp
+below its final level when the boost ends, after which the reference leg
+pulls it back, and at ss_cold_1v32 vbp was within 3.7 mV 20 ns after the end
+of sleep. A low vbp runs every source, the replica's included, hotter at the
+first search. A low vbpc lowers by the same amount the highest match-line
+voltage at which the source cascodes stay saturated.
 
-5.2 Slice bench and the schematic core
---------------------------------------
+The sleep bench, which holds the rows that the bias recovery serves, returned
+every flag correctly at both crossings (section 5.2). At its first search
+after wake vbpc was 62.8 mV below its level before sleep at ff_cold, and vbp
+5.5 mV low at ss_cold_1v32, smaller errors than the ml_bias bench gives. The
+two benches differ in the wake sequence, which the sequencer drives in the
+sleep bench, and in ml_bias itself, which the sleep bench takes from the
+extracted core with its wiring. Which of these gives the smaller error was
+not examined.
 
-The slice bench met at every crossing and corner, but its word 15 is the
-schematic core without wiring (section 2), while the replica carries 6.889 fF
-of ML1 wiring and 2.289 and 2.454 fF on its sense nodes. The slice bench was
-run again at ff_cold, ff_hot and ss_cold_1v32 with the ML1 margin measured,
-first unchanged and then with the loads of benches/lib/wire_loads.sp added
-on word 15 as they are on the replica (ML1, the core part of ML2 and both
-sense nodes). The table below gives the first matching search.
-
-.. table:: First search of the slice bench
-
-   ============  ======================  =====================  ====================
-   Condition     ML1 margin as run (ps)  ML1 margin wired (ps)  errors wired (flags)
-   ============  ======================  =====================  ====================
-   ff_cold       107.7                   -99.4                  2
-   ff_hot        113.3                   -95.3                  2
-   ss_cold_1v32  174.5                   -72.7                  2
-   ============  ======================  =====================  ====================
-
-With the wiring, both matching searches latched a miss at all three
-conditions, so the slice verdicts of this document say nothing about the
-drawn word 15. Only signoff simulates the extracted core, and it was not run
-for this document.
-
-5.3 Sleep bench at ff_cold and ss_cold_1v32
+5.2 Sleep bench at ff_cold and ss_cold_1v32
 -------------------------------------------
 
-At ff_cold every word that should have matched read as a miss in every
-search, before sleep as well as after wake. That gave three wrong flags in
-each of the five searches with the first key and one in each of the three
-searches with the other keys, 18 in all. No search after wake returned a
-correct match vector, so there is no wake figure and the run failed. The
-search before sleep failed in the same way, so this is the window of section
-5.1 and not a result of sleep.
-
-At ss_cold_1v32 the search before sleep and the first two after wake were
-correct, and wake_ns is 12.18 ns against at most 20 ns. From the third search
-after wake, one matching word latched a miss in each search (word 3 twice,
-then words 14, 1 and 13), 5 wrong flags in all. The table below gives the
+At both crossings the search before sleep and all seven searches after wake
+returned the expected match vector. wake_ns was 11.82 ns at ff_cold and
+12.25 ns at ss_cold_1v32, against at most 20 ns. The table below gives the
 bias and gated-supply levels that benches/sleep_post.py prints, before sleep
-and at the first search edge after wake.
+and at the first search taken after wake, 10 ns after the wake edge.
 
 .. table:: Levels in the sleep bench (mV)
 
    ============  ==========  =========  ===========  ==========  ===========  ==========
    Crossing      vbp before  vbp after  vbpc before  vbpc after  vddp before  vddp after
    ============  ==========  =========  ===========  ==========  ===========  ==========
-   ff_cold       692.2       689.3      460.6        337.5       1320.0       1320.0
-   ss_cold_1v32  581.4       566.6      299.2        265.6       1320.0       1320.0
+   ff_cold       693.1       698.5      461.3        398.5       1320.0       1320.0
+   ss_cold_1v32  581.4       575.9      299.3        287.1       1320.0       1320.0
    ============  ==========  =========  ===========  ==========  ===========  ==========
 
-To separate the window from the bias recovery, the sleep bench was run again
-at both crossings with the replica sources of commit 0c11cec. At ff_cold it
-returned every flag correctly (errors 0, first_search_errors 0) and gave
-wake_ns 12.23 ns, although vbpc was 123.6 mV below its level before sleep at
-the first search after wake. The vbpc miss of section 5.4 therefore caused
-no wrong flag at ff_cold once the window was wide enough. The run at
-ss_cold_1v32 found no operating point (gmin and source stepping failed, then
-"timestep too small" at ibias) and gave no figures.
+The sleep current was 0.0543 uA at ff_cold and 0.0084 uA at ss_cold_1v32,
+far below the 3 uA that the row sets at ff_hot. It changed by 0.75 and 11.4 %
+between the two sleep windows. The row that limits this to 5 % is set at
+ff_hot only, and at ss_cold_1v32 the 11.4 % is about 1 nA. Neither figure is
+a row condition at the crossings.
 
-The sleep current was 0.063 uA at ff_cold and 0.011 uA at ss_cold_1v32, far
-below the 3 uA that the row sets at ff_hot. The current changed by 2.3 and
-16.4 % between the two sleep windows. The row that limits this to 5 % is set
-at ff_hot only, and at ss_cold_1v32 the 16.4 % is about 2 nA.
+Word 15, the drawn core, is never a matching word in the sleep bench's
+searches, so the bench checks it for false matches only. The matching words
+are schematic words with the extracted loads.
 
-5.4 Cascode bias at ff_cold
----------------------------
+5.3 Slice bench and the schematic core
+--------------------------------------
 
-At ff_cold vbpc stood 132.7 mV below its level before sleep (459.7 mV) when
-the first search after wake is taken, against at most 85.2 mV, and it was
-still 24.2 mV low 90 ns after wake. The ml_bias bench was run again at
-ff_cold, ss_cold_1v32, ff_hot and sf_cold with the levels of both nodes read
-through the wake. The table below gives them, with the times counted from
-the end of wake_boost, 5 ns after the wake edge, so that the +5 ns column is
-the first search.
+The slice bench met at every crossing and corner, but its word 15 is the
+schematic core without wiring (section 2), while the replica carries the
+extracted ML1 and sense-node loads. Its verdicts therefore say nothing about
+the drawn word 15. At the crossings only the sleep bench simulates the drawn
+core, and only signoff does so at the sign-off corners. signoff was not run
+for this document.
 
-.. table:: Bias levels through the wake, ml_bias bench (mV)
-
-   ============  ====  =====  =========  =====  =====  ======  ======
-   Condition     Node  Awake  Boost end  +2 ns  +5 ns  +20 ns  +85 ns
-   ============  ====  =====  =========  =====  =====  ======  ======
-   ff_cold       vbpc  459.7  195.4      315.6  327.2  367.0   435.5
-   ff_hot        vbpc  419.9  209.0      327.5  334.1  357.2   399.1
-   ff_cold       vbp   690.9  655.9      666.2  679.7  697.3   693.5
-   ss_cold_1v32  vbp   578.9  535.6      544.9  557.8  578.0   579.5
-   sf_cold       vbp   432.1  402.6      408.0  415.6  428.5   431.8
-   ============  ====  =====  =========  =====  =====  ======  ======
-
-While wake_boost is high, the boost copy of the cascode-bias leg holds vbpc
-at ff_cold near 179 mV in the middle of the boost and 195 mV at its end,
-far below the leg's own level. After the
-boost only the leg itself charges the cascode gates of every source, so vbpc
-rises slowly. The same behaviour gives the error at ff_hot, and it is larger
-at 0 C. vbp, which sets the source current, was 11.4 mV low at the first
-search, within its limit. A low vbpc lowers the highest match-line voltage
-at which the source cascodes stay saturated by the same amount. In the sleep
-bench with the 0c11cec replica (section 5.3) this left every flag correct.
-
-5.5 Reference bias at ss_cold_1v32
-----------------------------------
-
-At ss_cold_1v32 vbp stood 21.35 mV below its level before sleep (578.9 mV)
-at the first search, against at most 17.4 mV, and it was within 3.6 mV
-20 ns after wake. The reference boost copy leaves vbp at 535.6 mV when the
-boost ends, 43.4 mV below its final level, after which the reference leg
-pulls it back. A low vbp runs every source, the replica's included, hotter
-at the first search after wake. In the sleep bench vbp was 14.8 mV low at
-the first search after wake, and that search and the next were correct.
-
-5.6 Passives
+5.4 Passives
 ------------
 
 No block and no bench contains a resistor or capacitor of the PDK. The wire
-loads are plain elements with estimated or extracted values, so the passives
-corner changes no figure, and ss_cold_bcs gave exactly the figures of ss_cold
-for all seven benches (section 6). The crossing of passives against
-transistors therefore tests nothing in the present netlists.
+loads and the extracted core's parasitics are plain elements, so the passives
+corner changes no figure, and ss_cold_bcs gave exactly the printed figures of
+ss_cold for all seven benches (corners.log, section 7). The crossing of
+passives against transistors therefore tests nothing in the present netlists.
 
-5.7 Solver warnings
+5.5 Solver warnings
 -------------------
 
-Six runs printed solver warnings and then completed. At ff_cold the slice
-bench, and at the sign-off corners the word bench at ss_hot and the slice
-bench at sf_cold, failed dynamic and true gmin stepping and found their
-operating point by source stepping. The sleep_switch bench reported a
-singular matrix at an inner node of a search-line driver whose supply is off
-(xs03.sl_n at ff_cold, xs03.slb_n at ff_hot) and then found its operating
-point by gmin stepping. The sleep bench at ff_cold reported a singular matrix
-at xmacro.bl2b_12 during dynamic gmin stepping, which then completed. These
-runs are judged like any other.
+Six runs printed solver warnings and then completed. At the crossings the
+slice bench at ff_cold and ss_cold_1v32 and the word bench at ss_cold_1v32,
+and at the sign-off corners the word bench at sf_cold, failed dynamic and
+true gmin stepping and found their operating point by source stepping. The
+sleep_switch bench reported a singular matrix at an inner node of a
+search-line driver whose supply is off (xs03.sl_n at ff_cold, xs03.slb_n at
+ff_hot) and then found its operating point by gmin stepping. Both sleep runs
+found theirs by dynamic gmin stepping and printed no warning. These runs are
+judged like any other.
 
 6. Sign-off corners
 ===================
@@ -492,90 +427,104 @@ criteria. The table below gives the verdicts.
 
 .. table:: Verdicts by corner
 
-   ============  ======  =======  ======  ======  =======
-   Bench         tt      ss_cold  ss_hot  ff_hot  sf_cold
-   ============  ======  =======  ======  ======  =======
-   bl_driver     met     met      met     met     met
-   ml_bias       met     met      met     missed  met
-   sl_driver     met     met      met     met     met
-   sleep_switch  met     met      met     met     met
-   wl_decoder    met     met      met     met     met
-   word          missed  missed   missed  failed  missed
-   slice         met     met      met     met     met
-   ============  ======  =======  ======  ======  =======
+   ============  ===  =======  ======  ======  =======
+   Bench         tt   ss_cold  ss_hot  ff_hot  sf_cold
+   ============  ===  =======  ======  ======  =======
+   bl_driver     met  met      met     met     met
+   ml_bias       met  met      met     met     missed
+   sl_driver     met  met      met     met     met
+   sleep_switch  met  met      met     met     met
+   wl_decoder    met  met      met     met     met
+   word          met  met      met     met     met
+   slice         met  met      met     met     met
+   ============  ===  =======  ======  ======  =======
 
 The ml_bias bench gave the errors below at the sign-off corners. The limits
-of section 3 came from the largest sizes in the first run of this check,
-17.31 mV of vbp at sf_cold and 85.13 mV of vbpc at ff_hot, rounded up. The
-present sizes are 16.54 mV and 85.95 mV, so ff_hot now misses the vbpc limit
-by 0.75 mV. With the replica sources of commit 0c11cec the same bench gave
-84.42 mV at ff_hot, so the gates of the present replica sources add about
-1.5 mV to the error there.
+of section 3 are the largest sizes of the first run of this check, rounded
+up. The vbp error at sf_cold is now 17.406 mV, so sf_cold misses its limit
+by 0.006 mV, and the vbpc error at ff_hot is 85.01 mV, 0.19 mV within its
+limit. The replica trim changed the gate load on both bias lines, and each
+of these errors moved by under 1 mV from the earlier run of this check at
+commit 7be54fa.
 
 .. table:: ml_bias (benches/unit/ml_bias.sp)
 
    =======  ===================  ====================  ===================  ====================  =======
    Corner   vbp_error_10ns (mV)  vbpc_error_10ns (mV)  vbp_error_90ns (mV)  vbpc_error_90ns (mV)  Verdict
    =======  ===================  ====================  ===================  ====================  =======
-   tt       -11.12               -8.866                0.1126               -1.001                met
-   ss_cold  -15.34               47.43                 -0.7411              2.481                 met
-   ss_hot   -2.82                59.69                 -1.137               4.289                 met
-   ff_hot   -13.1                **-85.95**            1.473                -20.83                missed
-   sf_cold  -16.54               13.24                 -0.3073              2.363                 met
+   tt       -11.97               -8.138                0.0946               -0.8375               met
+   ss_cold  -16.56               47.93                 -0.7308              2.452                 met
+   ss_hot   -4.468               60.21                 -1.13                4.241                 met
+   ff_hot   -13.89               -85.01                1.441                -20.37                met
+   sf_cold  **-17.41**           13.85                 -0.3146              2.425                 missed
    =======  ===================  ====================  ===================  ====================  =======
 
-The word bench gave the figures below at the sign-off corners. At ff_hot
-each of the three matching searches latched a miss, as at ff_cold.
+The word bench gave the figures below at the sign-off corners. Its smallest
+window margin is 98.51 ps at ff_hot.
 
 .. table:: word (benches/unit/word.sp)
 
    =======  ===================  ==================  ================  =======
    Corner   wrong_flags (flags)  window_margin (ps)  match_delay (ns)  Verdict
    =======  ===================  ==================  ================  =======
-   tt       0                    **-68.53**          1.988             missed
-   ss_cold  0                    **-5.277**          2.612             missed
-   ss_hot   0                    **5.399**           2.549             missed
-   ff_hot   -                    -                   -                 failed
-   sf_cold  0                    **-46.03**          2.203             missed
+   tt       0                    132.5               1.78              met
+   ss_cold  0                    195.9               2.429             met
+   ss_hot   0                    196.4               2.371             met
+   ff_hot   0                    98.51               1.488             met
+   sf_cold  0                    153.6               2.055             met
    =======  ===================  ==================  ================  =======
 
 Every other bench met every criterion at every sign-off corner. Their figures
-are in the results.rst of the run folder (section 7).
+are in corners.log of the run (section 7).
 
 7. Run
 ======
 
-The crossings were run by ``make crossings`` in a copy of the working tree
-taken on 2026-12-23 at 07:37 UTC. The tree was at commit 7be54fa and had
-uncommitted changes in README.md, doc/design_notes.rst, doc/design_review.rst
-and this document, none of which a bench reads. The copy was prepared with
-``make netlists cases cosim``, which left every generated deck and case file
-as committed. The commit that followed (a9bf5c7) changed only two deck
-generators, and with it every deck and case file was generated identically.
-The sign-off corners were run in the same copy by
-``python3 tools/crossings.py --at tt,ss_cold,ss_hot,ff_hot,sf_cold -j 2``.
-Both end with an error whenever a run misses or fails, as they did here. The
-sleep bench was run through tools/handrun.py, once at each crossing with both
-runs at the same time, and judged by benches/sleep_post.py with
-tests/cases/sleep_plan.json. The probe runs of section 5 used the same copy
-and tools/handrun.py, with their deck variants kept beside them.
+The check was run in a clean clone of commit 8605716, made on 2026-12-23 at
+16:46 UTC. The clone was prepared with ``make netlists cases cosim``, which
+left every generated file as committed (git status, kept with the run, listed
+nothing). Its build/extracted/sense_core.spice, which git does not hold, is
+identical to the working tree's. Four runs were made in the clone at the same
+time:
 
-The table below gives every run, the folder under build/runs/crossings2 that
-holds it, and its CPU and wall time, two ngspice processes at a time.
+* ``make crossings JOBS=2`` for the crossings,
+* ``python3 tools/crossings.py --at tt,ss_cold,ss_hot,ff_hot,sf_cold -j 2``
+  for the sign-off corners,
+* ``python3 tools/handrun.py benches/sleep.sp ff_cold FOLDER --extracted
+  build/extracted/sense_core.spice``, and the same at ss_cold_1v32, each
+  judged afterwards by ``python3 benches/sleep_post.py
+  tests/cases/sleep_plan.json FOLDER``.
+
+Both tools/crossings.py runs end with an error whenever a run misses or
+fails, and both had misses here. The unit benches and the slice bench are simulated from the
+schematic cells that their decks include. The sleep runs take the extracted
+sense_core through the --extracted option of tools/handrun.py, which puts it
+in place of the schematic as signoff does.
+
+Both tools/crossings.py runs write to build/runs/crossings, so the corner
+folders sit beside the crossing folders there. The results.json, results.txt
+and results.rst of that folder belong to the crossings, which finished last.
+The corner figures of section 6 are taken from corners.log, and judging the
+corner logs again gives the same verdicts and figures.
+
+The table below gives every run, the folder under build/runs/cross4 that
+holds it, and its CPU and wall time. The CPU time of a sleep run is ngspice's
+total analysis time. Up to six ngspice processes ran at once on eight cores.
 
 .. table:: Runs
 
-   ============================  ==========================  ====  =======  ========
-   Run                           Folder                      Runs  CPU (s)  Wall (s)
-   ============================  ==========================  ====  =======  ========
-   crossings                     tree/build/runs/crossings   42    1224     632
-   sign-off corners              tree/build/runs/corners     35    875      452
-   sleep bench                   sleep                       2     2862     1441
-   word and slice probes         diag/sense                  14    288      154
-   bias probes                   diag/bias_wake              4     34       17
-   bias, 0c11cec replica         diag/bias_rep0c11cec        4     34       34
-   sleep bench, 0c11cec replica  diag/sleep_rep0c11cec       2     3744     2308
-   ============================  ==========================  ====  =======  ========
+   =========================  =========================  ====  =======  ========
+   Run                        Folder                     Runs  CPU (s)  Wall (s)
+   =========================  =========================  ====  =======  ========
+   crossings                  tree/build/runs/crossings  42    1340     687
+   sign-off corners           tree/build/runs/crossings  35    1133     586
+   sleep bench, ff_cold       sleep_ff_cold              1     1054     1070
+   sleep bench, ss_cold_1v32  sleep_ss_cold_1v32         1     1057     1071
+   =========================  =========================  ====  =======  ========
 
-The longest run of the crossings, the wl_decoder bench, took between 79 and
-100 CPU seconds, and each sleep run of the present design about 1430.
+The longest run of the crossings, the wl_decoder bench, took between 87 and
+111 CPU seconds. An earlier run of the same benches, made at 09:03 UTC on the
+working tree that became commit 75db0bf, gave the same figures for every unit
+bench and the slice bench at every crossing and corner. Its sleep runs, on
+the schematic core, also returned every flag, with wake_ns 11.74 and
+12.19 ns.
