@@ -566,4 +566,8 @@ sleep bench measures no peak; at 7 its sleep current at ff_hot (1.1259 uA),
 window change (0.055 %) and wake times (13.24 ns at ss_cold, 13.29 ns at
 ss_hot) matched the 75db0bf run to the last digit printed there, or within
 0.01 ns, in 901 to 1066 CPU seconds a corner, so the sleep deck runs at 7.
-The CI run that follows these changes is given in README.md.
+The CI run of commit 4dff343, with the array deck at 3 and the sleep deck at
+7, took 3076 s on 8 cores. Its array runs took 2133 to 2330 CPU seconds and
+its sleep runs 991 to 1188. Against the 75db0bf run, the search delay moved
+by at most 3.5 ps and the word-line peaks by -3.1 to +1.1 mV (sf_cold read
+16.4 mV against 19.5 mV), every one far inside the 100 mV limit.

@@ -41,26 +41,25 @@ search, sleep and wake at 200 MHz.
 ## 2. Results
 
 Every figure below comes from one CI run (`.ci/run` on a clean clone of
-commit 75db0bf with an empty HOME) on 2026-12-23, in which every bench
+commit 4dff343 with an empty HOME) on 2026-12-23, in which every bench
 simulates the extracted sensing core (doc/sense_core.png) and the other words
-carry its extracted loads. That run ended SIGNOFF FAIL: the sleep bench at
-sf_cold stopped at its operating point, so the sleep rows have no value
-there (design notes, section 23), and it took 5334 s, over the 75 minutes
-that CI allows. The limits are the specification's. A row is judged at the
-corners that the specification names for it, and only those figures were
-read from the run.
+carry its extracted loads. That run ended SIGNOFF OPEN, with every row met and
+only the model's agreement open, and took 3076 s on 8 cores. The limits are
+the specification's. A row is judged at the corners that the specification
+names for it, and only those figures were read from the run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | Wrong match flags, 16 writes and 14 searches (errors) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Search delay, worst of every search (ns) | at most 3.0 | 1.960 | 2.759 | 2.694 | 1.632 | 2.308 |
-| Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.381 | | | | |
+| Search delay, worst of every search (ns) | at most 3.0 | 1.959 | 2.760 | 2.695 | 1.630 | 2.305 |
+| Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.382 | | | | |
 | ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.431 | | | | |
-| Word-line peak outside its own writes (mV) | at most 100 | 22.8 | 21.3 | 20.5 | 26.1 | 19.5 |
+| Word-line peak outside its own writes (mV) | at most 100 | 23.9 | 20.2 | 20.2 | 25.5 | 16.4 |
 | Wrong flags of word 15 in the slice bench | 0 | 0 | 0 | 0 | 0 | 0 |
 | False matches and misses, 40 mismatch samples | 0, at ss_hot and ff_hot | | | 0 | 0 | |
 | Worst window margin of word 15, 40 samples (ps) | reported | | | 174.8 | 148.3 | |
-| Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | | 13.24 | 13.28 | | |
+| Wrong flags after wake, sleep bench | 0 | 0 | 0 | 0 | 0 | 0 |
+| Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | | 13.24 | 13.29 | | |
 | Sleep current, data held (uA) | at most 3, at ff_hot | | | | 1.126 | |
 | Sleep current change between two windows (%) | at most 5, at ff_hot | | | | 0.055 | |
 
@@ -83,8 +82,8 @@ analog corner. The table below lists them.
 | Search after every KEY bit at the routed sequencer's outputs (ns) | at least 0 | 0.038 |
 
 The model's energy per search is not measured yet, so its agreement with
-the transistors is open in signoff/pending. Each array run takes about 45
-CPU minutes and each sleep run about 25.
+the transistors is open in signoff/pending. In that run each array run took
+2133 to 2330 CPU seconds and each sleep run 991 to 1188.
 
 ## 3. Running
 
