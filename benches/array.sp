@@ -34,9 +34,9 @@ vclk clk 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
 * took 2310 s at 100 ps, and the first run, at 20 ps, 2884 s.
 * Any XSPICE device makes ngspice tighten its truncation-error factor trtol
 * from 7 to 1. xtrtol sets it to 3, since the maximum step, not trtol, bounds
-* the sequencer's edges. At 7 the word-line peaks read up to 7.7 mV low, and
-* at 3 the ss_cold run moved the peak by 1.1 mV and the search delay by 1 ps
-* (design notes, section 24).
+* the sequencer's edges. Against trtol 1, the word-line peaks read up to
+* 7.7 mV low at 7 and up to 3.1 mV low at 3 (sf_cold), and the search delay
+* moved by at most 3.5 ps at 3 (design notes, section 24).
 .control
 set num_threads=1
 set xtrtol=3

@@ -33,9 +33,9 @@ topaz-match sleep bench: sleep with data held, wake, searches
 
 * operating-point hints for ml_bias in the drawn core (flat names), near its
 * tt operating point. With the stored data held by .ic and no hints, every
-* homotopy of the operating point failed at sf_cold; with them it converges
-* at once (design notes, section 23). They are starting guesses only: the
-* solution is free to leave them.
+* homotopy of the operating point failed at sf_cold; with them dynamic gmin
+* stepping converges there (design notes, section 23). They are starting
+* guesses only, and the solution is free to leave them.
 .nodeset v(ibias)=0.45 v(xmacro.vbp)={vdd-0.68} v(xmacro.vbpc)={vdd-0.95}
 .nodeset v(xmacro.xword15.xcore.xbias_ra)={vdd-0.28} v(xmacro.xword15.xcore.xbias_na)=0.5
 .nodeset v(xmacro.xword15.xcore.xbias_nb)=0.25 v(xmacro.xword15.xcore.xbias_cbh)={vdd}

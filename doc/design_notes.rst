@@ -514,16 +514,23 @@ copies of it (tran 10p 20p, scratch folders, outside CI):
                                               so lat2 never closes there
    =========================================  ======================================
 
-Cause: with the stored data held by .ic, gmin stepping finds no path to
-ml_bias's operating point at the slow-NMOS, cold corner; the other corners,
-and the array deck, which has no .ic, converge. The uic run also shows that
+The runs point at ml_bias. With the stored data held by .ic, no homotopy
+reaches its operating point at the slow-NMOS, cold corner, while hints on its
+13 nodes alone are enough. The other corners, and the array deck, which has
+no .ic, converge without hints. The uic run also shows that
 ml_bias started from 0 V with no wake boost takes well over 25 ns to settle.
 That start is not a real power-up (every supply is at full value at once),
 so it is recorded here and not judged.
 
 Fix: the sleep deck gives ml_bias's nodes .nodeset hints near their tt
-operating point. They are starting guesses only; the stored data stay on
-.ic, and the searches after wake still judge them.
+operating point, written in terms of vdd where the node sits below a
+supply. They are starting guesses only, and the stored data stay on .ic.
+The hints of the table above were the tt values scaled to 1.08 V. With the
+committed hints the sleep bench found its operating point by dynamic gmin
+stepping at every corner and returned every flag (signoff sim at the five
+corners on the decks of commit 8e636f3, then the CI run of commit 4dff343).
+They name the extracted core's flat nodes, so a run on the schematic core
+ignores them with a warning.
 
 24. CI time and the truncation-error factor
 ===========================================

@@ -211,6 +211,18 @@ def test_extracted_netlist_takes_the_place_of_the_schematic(tmp_path):
     assert "c1 a 0 1f" in swapped and "r1" not in swapped
 
 
+def test_extracted_netlist_with_no_place_fails(tmp_path, monkeypatch):
+    kit = tmp_path / "kit/ihp-sg13g2/libs.tech/ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nr1 a 0 1k\n.end\n")
+    (tmp_path / "core.spice").write_text(".subckt sense_core a\n.ends sense_core\n")
+    with pytest.raises(ValueError):
+        handrun.run(deck, "tt", tmp_path / "run", extracted=tmp_path / "core.spice")
+
+
 def test_word_measures_read_at_the_supply():
     commands = crossings.word_commands(1.32)
     assert "val=0.66 " in commands

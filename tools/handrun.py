@@ -98,6 +98,8 @@ def run(deck, corner, folder, seed=0, commands="", extracted=None):
     shutil.copy(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     lines = deck.read_text().split("\n")
     body = inlined("\n".join(lines[1:]), deck.parent, root, swaps)
+    if extracted and body == inlined("\n".join(lines[1:]), deck.parent, root):
+        raise ValueError(f"{deck.name} does not include cells/sense_core.sp, so {extracted} has no place")
     body = with_commands(body, commands)
     (folder / "run.sp").write_text("\n".join([lines[0], header(corner, seed), body]))
 
@@ -116,7 +118,7 @@ def main(argv):
     extracted = None
     if "--extracted" in argv:
         place = argv.index("--extracted")
-        extracted = argv[place + 1]
+        extracted = argv[place + 1] if place + 1 < len(argv) else ""
         if not pathlib.Path(extracted).is_file():
             sys.exit(f"handrun: there is no extracted netlist {extracted}")
         del argv[place:place + 2]
