@@ -578,3 +578,29 @@ The CI run of commit 4dff343, with the array deck at 3 and the sleep deck at
 its sleep runs 991 to 1188. Against the 75db0bf run, the search delay moved
 by at most 3.5 ps and the word-line peaks by -3.1 to +1.1 mV (sf_cold read
 16.4 mV against 19.5 mV), every one far inside the 100 mV limit.
+
+25. Model of search time and energy
+===================================
+
+The model (model/topaz_model.py) takes its inputs from six block decks that
+model/blocks.py writes and the model bench runs at tt (signoff sim of the
+model bench on the working tree after commit dd541f4). Its energy per
+search came to 2.364 pJ against the array bench's 2.382 pJ (CI run of
+commit 4dff343), 0.8 % low, and its ML supply ratio to 0.429 against 0.431.
+
+Its first search time was 1.424 ns against 1.921 ns in its own search deck.
+The model took each line's crossing of the sense inverter's DC trip point as
+the end of that segment, but done1 and done2 rise 0.25 and 0.26 ns later,
+because the inverter slews slowly through its trip point and the latch adds
+its own delay. Both delays are now read from the search deck (the replica's
+line crossing the trip point to done1 and done2), and the model gives
+1.939 ns.
+
+The line capacitance from the AC deck rose sharply at 0.65 V, the trip point
+at tt, because the inverter's gain multiplies its gate-to-drain capacitance
+there. The capacitance is integrated only up to the trip point, so the deck
+now stops at 0.55 V and the model holds the last value above it.
+
+With en2_n no longer gated by the first segment (tests/faults/en2_ungated.patch),
+the model bench gave a ratio of 1.056 and an energy of 3.292 pJ at tt, so the
+row on the model's ratio catches that slip (signoff sim of the patched copy).

@@ -1,0 +1,487 @@
+# ------------------------------------------------------------------------------
+# blocks.py  block decks that feed the topaz-match model
+# ------------------------------------------------------------------------------
+"""Writes the model's block decks, runs them in ngspice and reads their
+results. Every deck includes the sign-off header and cell netlist of the run,
+so the blocks are simulated at the model bench's own corner."""
+
+import concurrent.futures
+import json
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+from measure import Unreadable, crossings, integral, read_waves, value_at, wave   # noqa: E402
+from topaz_case import KEY, STORE                                                 # noqa: E402
+
+PERIOD   = 5e-9
+DIGITS   = 16
+WORDS    = 16
+LIBRARY  = ROOT / "benches" / "lib"
+
+# probe words of the search deck, against the key PROBE_KEY
+PROBE_KEY   = "1010101010101010"
+FIRST_KEY   = "0101010101010101"
+PROBE_WORDS = {
+    "miss1": "0010101010101010",     # misses on digit 0, first segment
+    "miss2": "1010101010101011",     # misses on digit 15, farthest in the second segment
+    "match": "1010101010101010",
+}
+OUTCOMES = list(PROBE_WORDS)
+
+# search deck cycles: key, then edge of the cycle
+SEARCHES   = [(FIRST_KEY, 5e-9), (PROBE_KEY, 10e-9), (PROBE_KEY, 15e-9), (PROBE_KEY, 20e-9)]
+TIMED      = 1               # the search whose steps are timed: the key changes, the match word rises
+STEADY     = [2, 3]          # searches whose charges are taken: outcome repeated, no key change
+SEARCH_END = 25e-9
+
+# gate load of one sense slice on each timing line, (PMOS width, NMOS width) in um
+SLICE_GATES = {"en1_n": (1.0, 0.0), "dis": (0.0, 1.0), "lat1": (0.6, 0.3), "lat2": (0.6, 0.3),
+               "share": (0.0, 1.0), "en2": (0.5, 0.6)}
+STAND_IN_SLICES = WORDS - len(PROBE_WORDS)
+COMPARE_GATE_UM = 0.5        # one word's compare gate on a search line
+
+# search-line driver moves of one digit, by kind: (key before, key after)
+SL_STEPS = {"idle": ("X", "X"), "rise": ("X", "1"), "swap": ("1", "0"), "fall": ("0", "X")}
+
+SWEEP_STEP = 0.01
+RAMP_START = 2e-9
+RAMP_STOP  = 202e-9
+CAP_LEVELS = [0.05, 0.15, 0.25, 0.35, 0.45, 0.55]
+CAP_FREQUENCY = 1e6
+
+
+class BlockFailure(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# deck text
+# ------------------------------------------------------------------------------
+
+def preamble(title, header, netlist):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".include {LIBRARY / name}" for name in ("wire_loads.sp", "sense_slice.sp", "tcam_word.sp", "replica_word.sp")]
+    return lines
+
+
+def edge_source(name, node, levels, rail="vdd"):
+    """A PWL source with 50 ps edges behind a gate's output resistance; levels is [(time, 0 or 1)]."""
+    points = [f"0 {{{rail}*{levels[0][1]}}}"]
+    for moment, level in levels[1:]:
+        before = points[-1].split()[-1]
+        points.append(f"{moment * 1e9:.4g}n {before} {(moment + 50e-12) * 1e9:.4g}n {{{rail}*{level}}}")
+    return [f"v{name} {node}_d 0 pwl({' '.join(points)})", f"r{name} {node}_d {node} 1k"]
+
+
+def word_ports(index, stored, wl, supplies):
+    """Ports of a tcam_word whose bit lines hold its data while wl is high."""
+    vddml, vddp = supplies
+    ports = [vddml, vddp, "vdd", "vss"]
+    for digit in stored:
+        d1, d2 = STORE[digit]
+        ports += ["vdd" if d1 else "vss", "vss" if d1 else "vdd", "vdd" if d2 else "vss", "vss" if d2 else "vdd"]
+    ports += [wl] + [line for digit in range(DIGITS) for line in (f"sl{digit}", f"slb{digit}")]
+    ports += ["en1_n", "dis", "lat1", "share", "en2", "lat2", "vss", f"match_{index}", "vbp", "vbpc"]
+    return f"xw_{index} " + " ".join(ports) + " tcam_word"
+
+
+def search_deck(header, netlist):
+    """Timing engine with three probe words, each block on supplies of its own."""
+    lines = preamble("topaz-match model block: search cycle with probe words", header, netlist)
+
+    lines += ["", "* supplies, one pair for each block measured",
+              "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vvddx vddx 0 {vdd}", "vvmlx vmlx 0 {vddml}",
+              "vvmlb vmlb 0 {vddml}", "vvmlr vmlr 0 {vddml}", "vvpr vpr 0 {vdd}",
+              "vvpt vpt 0 {vdd}", "vvps vps 0 {vdd}"]
+    for outcome in OUTCOMES:
+        lines += [f"vvml_{outcome} vml_{outcome} 0 {{vddml}}", f"vvp_{outcome} vp_{outcome} 0 {{vdd}}"]
+
+    lines += ["", "* bias", "iibias vdd ibias 10u", "xbias ibias vss vss vbp vbpc vmlb vss ml_bias"]
+
+    lines += ["", "* sequencer outputs"]
+    lines += edge_source("hold", "hold", [(0, 1), (3e-9, 0)])
+    lines += edge_source("slen", "sl_en", [(0, 0), (1e-9, 1)])
+    lines += edge_source("wl", "wl", [(0, 0), (0.5e-9, 1), (2e-9, 0)])
+    search = [(0, 0)]
+    for _, edge in SEARCHES:
+        search += [(edge, 1), (edge + PERIOD / 2, 0)]
+    lines += edge_source("search", "search", search)
+    for digit in range(DIGITS):
+        true = [(0, 0)] + [(edge, KEY[key[digit]][0]) for key, edge in SEARCHES]
+        comp = [(0, 0)] + [(edge, KEY[key[digit]][1]) for key, edge in SEARCHES]
+        lines += edge_source(f"kt{digit}", f"kt{digit}", true) + edge_source(f"kc{digit}", f"kc{digit}", comp)
+
+    lines += ["", "* search-line drivers, with the stand-in words' compare gates and wire"]
+    for digit in range(DIGITS):
+        lines.append(f"xsl{digit} kt{digit} kc{digit} sl_en vss sl{digit} slb{digit} vps vss sl_driver")
+        for line in (f"sl{digit}", f"slb{digit}"):
+            lines.append(f"xg{line} vss {line} vss vss sg13_lv_nmos w={STAND_IN_SLICES * COMPARE_GATE_UM}u l=0.13u")
+            lines.append(f"cw{line} {line} vss 18f")
+    lines += ["xsld search vss sl_en vss sld sld_spare vpt vss sl_driver",
+              f"xgsld vss sld vss vss sg13_lv_nmos w={(WORDS + 1) * COMPARE_GATE_UM}u l=0.13u",
+              "cwsld sld vss 27f", "cwspare sld_spare vss 27f"]
+
+    lines += ["", "* sense timing, its lines loaded by the stand-in slices"]
+    lines.append("xtiming sld hold done1 done2 en1_n lat1 share en2 lat2 dis vpt vss sense_timing")
+    for line, (pmos, nmos) in SLICE_GATES.items():
+        if pmos:
+            lines.append(f"xp{line} vddx {line} vddx vddx sg13_lv_pmos w={STAND_IN_SLICES * pmos:.3g}u l=0.13u")
+        if nmos:
+            lines.append(f"xn{line} vss {line} vss vss sg13_lv_nmos w={STAND_IN_SLICES * nmos:.3g}u l=0.13u")
+        lines.append(f"cw{line} {line} vss 30f")
+
+    lines += ["", "* probe words and the replica"]
+    for index, outcome in enumerate(OUTCOMES):
+        lines.append(word_ports(outcome, PROBE_WORDS[outcome], "wl", (f"vml_{outcome}", f"vp_{outcome}")))
+        lines.append(f"xload_{outcome} vss match_{outcome} vss vss sg13_lv_nmos w=0.74u l=0.13u")
+        lines.append(f"xloadp_{outcome} vddx match_{outcome} vddx vddx sg13_lv_pmos w=1.12u l=0.13u")
+    replica = ["vmlr", "vpr", "vdd", "vss"] + [line for digit in range(DIGITS) for line in (f"sl{digit}", f"slb{digit}")]
+    replica += ["en1_n", "dis", "lat1", "share", "en2", "done1", "done2", "vbp", "vbpc"]
+    lines.append("xreplica " + " ".join(replica) + " replica_word")
+
+    supplies = ["i(vvmlr)", "i(vvpr)", "i(vvpt)", "i(vvps)", "i(vvmlb)"]
+    supplies += [f"i(vv{kind}_{outcome})" for outcome in OUTCOMES for kind in ("ml", "p")]
+    nodes = ["v(sl0)", "v(slb0)", "v(sld)", "v(en1_n)", "v(done1)", "v(lat1)", "v(share)", "v(done2)", "v(lat2)",
+             "v(xreplica.ml1)", "v(xreplica.ml2)", "v(xreplica.xsense1.s)", "v(xreplica.xsense2.s)",
+             "v(xw_match.ml1)", "v(xw_match.ml2)"]
+    nodes += [f"v(match_{outcome})" for outcome in OUTCOMES]
+    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+              "save " + " ".join(supplies + nodes),
+              f"tran 10p {SEARCH_END * 1e9:g}n 0 20p",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata search.dat " + " ".join(supplies + nodes), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def sl_deck(header, netlist):
+    """One search-line driver and its line, through the digit transitions of SL_STEPS."""
+    lines = preamble("topaz-match model block: search-line driver transitions", header, netlist)
+    lines += ["", "vvdd vdd 0 {vdd}", "vvss vss 0 0", "vvps vps 0 {vdd}", "vvddx vddx 0 {vdd}"]
+    lines += edge_source("slen", "sl_en", [(0, 0), (0.5e-9, 1)])
+    true = [(0, 0)] + [(PERIOD * (index + 1), KEY[after][0]) for index, (_, after) in enumerate(SL_STEPS.values())]
+    comp = [(0, 0)] + [(PERIOD * (index + 1), KEY[after][1]) for index, (_, after) in enumerate(SL_STEPS.values())]
+    lines += edge_source("kt", "kt", true) + edge_source("kc", "kc", comp)
+    lines.append("xsl kt kc sl_en vss sl slb vps vss sl_driver")
+    for line in ("sl", "slb"):
+        lines.append(f"xg{line} vss {line} vss vss sg13_lv_nmos w={(WORDS + 1) * COMPARE_GATE_UM}u l=0.13u")
+        lines.append(f"cw{line} {line} vss 18f")
+    stop = PERIOD * (len(SL_STEPS) + 1)
+    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+              "save i(vvps) v(sl) v(slb)", f"tran 10p {stop * 1e9:g}n 0 20p",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata sl.dat i(vvps) v(sl) v(slb)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+STATIC_CELLS = {"one": "1", "zero": "0", "mask": "X"}
+
+
+def static_deck(header, netlist):
+    """Idle current of the blocks that do not switch in a search."""
+    lines = preamble("topaz-match model block: idle currents", header, netlist)
+    lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vvmlb vmlb 0 {vddml}", "vvdec vdec 0 {vdd}",
+              "vvpdec vpdec 0 {vdd}", "vvbl vpbl 0 {vdd}", "vvrep vrep 0 {vdd}", "vvsw vsw 0 {vdd}"]
+    for name in STATIC_CELLS:
+        lines.append(f"vvc_{name} vc_{name} 0 {{vdd}}")
+
+    lines += ["", "* bias, every leg on", "iibias vdd ibias 10u", "xbias ibias vss vss vbp vbpc vmlb vss ml_bias"]
+
+    lines += ["", "* storage cells at rest, lines discharged as between searches"]
+    for name, digit in STATIC_CELLS.items():
+        d1, d2 = STORE[digit]
+        lines.append(f"xc_{name} {'vdd' if d1 else 'vss'} {'vss' if d1 else 'vdd'} {'vdd' if d2 else 'vss'} "
+                     f"{'vss' if d2 else 'vdd'} wl_{name} vss vdd vss vc_{name} vss tcam_cell")
+        lines += edge_source(f"wl_{name}", f"wl_{name}", [(0, 0), (0.5e-9, 1), (2e-9, 0)])
+    lines += ["xrep vss vdd vss vrep vss tcam_cell_replica"]
+
+    lines += ["", "* write path at rest",
+              "xdecode vss vss vss vss vss vss " + " ".join(f"wl{row}" for row in range(WORDS)) + " vdec vpdec vss wl_decoder",
+              "xbl vss vss bl blb vpbl vss bl_driver",
+              "", "* header on, its own path to vddp only", "xsleep vss vsw vddp_sw vss sleep_switch",
+              "cvddp vddp_sw vss 1p"]
+
+    supplies = ["i(vvmlb)", "i(vvdec)", "i(vvpdec)", "i(vvbl)", "i(vvrep)", "i(vvsw)"] + [f"i(vvc_{name})" for name in STATIC_CELLS]
+    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+              "save " + " ".join(supplies), "tran 100p 40n 0 200p",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata static.dat " + " ".join(supplies), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+DC_SOURCES = {"src1": "ml_sense", "src2": "ml_sense2", "rep1": "ml_sense_replica", "rep2": "ml_sense2_replica"}
+
+
+def dc_deck(header, netlist, name="dc"):
+    """Source current and sense-inverter output against line voltage, and one missing digit's current."""
+    lines = preamble("topaz-match model block: source, trip point and miss current", header, netlist)
+    lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vvml vml 0 {vddml}",
+              f"vline line 0 pwl(0 0 {RAMP_START * 1e9:g}n 0 {RAMP_STOP * 1e9:g}n {{vdd}})",
+              "iibias vdd ibias 10u", "xbias ibias vss vss vbp vbpc vml vss ml_bias", ""]
+    for label, cell in DC_SOURCES.items():
+        lines.append(f"va_{label} line l_{label} 0")
+        lines.append(f"x{label} l_{label} vss vss vss vss out_{label} vbp vbpc vml vdd vss {cell}")
+    lines += ["", "* one digit storing 1 against key 0", "va_miss line l_miss 0",
+              "xmiss vdd vss vss vdd wlm vss vdd l_miss vdd vss tcam_cell", "vwlm wlm 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)"]
+    # A .dc would leave the cell's bits undecided, so the word-line pulse
+    # writes it first and the sweep runs as a slow ramp. The line's own
+    # charging current is under 1% of the source current.
+    vectors = [f"i(va_{label})" for label in DC_SOURCES] + ["i(va_miss)"]
+    vectors += [f"v(x{label}.s)" for label in DC_SOURCES] + [f"v(x{label}.sa)" for label in DC_SOURCES] + ["v(line)"]
+    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+              "save " + " ".join(vectors), f"tran 50p {RAMP_STOP * 1e9:g}n 0 200p",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+CAP_NODES = {
+    "word_ml1": "xw.ml1", "word_ml2": "xw.ml2", "replica_ml1": "xr.ml1", "replica_ml2": "xr.ml2",
+    "word_sa1": "xw.xslice.xsense1.sa", "word_sb1": "xw.xslice.xsense1.sb",
+    "word_sa2": "xw.xslice.xsense2.sa", "word_sb2": "xw.xslice.xsense2.sb",
+}
+
+
+def cap_deck(header, netlist):
+    """Small-signal capacitance of the lines of a matching word and of the replica, with every source off."""
+    lines = preamble("topaz-match model block: line capacitance", header, netlist)
+    lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vvml vml 0 {vddml}", "ven en_n 0 {vdd}",
+              "iibias vdd ibias 10u", "xbias ibias vss vss vbp vbpc vml vss ml_bias", ""]
+    lines += [f"vk{digit} sl{digit} 0 {{vdd*{KEY[PROBE_KEY[digit]][0]}}}" for digit in range(DIGITS)]
+    lines += [f"vkb{digit} slb{digit} 0 {{vdd*{KEY[PROBE_KEY[digit]][1]}}}" for digit in range(DIGITS)]
+    word = word_ports("w", PROBE_WORDS["match"], "vss", ("vml", "vdd")).replace(
+        "en1_n dis lat1 share en2 lat2", "en_n vss vss vss vss vss")
+    lines.append(word.replace("xw_w ", "xw "))
+    replica = ["vml", "vdd", "vdd", "vss"] + [line for digit in range(DIGITS) for line in (f"sl{digit}", f"slb{digit}")]
+    replica += ["en_n", "vss", "vss", "vss", "vss", "done1", "done2", "vbp", "vbpc"]
+    lines.append("xr " + " ".join(replica) + " replica_word")
+    # Each probed node is held by a DC source carrying the AC drive in turn.
+    # The word line stays low, so the storage nodes take their data from
+    # operating-point hints.
+    for label, node in CAP_NODES.items():
+        lines.append(f"vp_{label} {node} 0 dc 0 ac 0")
+    for digit, stored in enumerate(PROBE_WORDS["match"]):
+        d1, d2 = STORE[stored]
+        lines.append(f".nodeset v(xw.xdigit{digit}.d1)={{{d1}*vdd}} v(xw.xdigit{digit}.d1b)={{{1 - d1}*vdd}} "
+                     f"v(xw.xdigit{digit}.d2)={{{d2}*vdd}} v(xw.xdigit{digit}.d2b)={{{1 - d2}*vdd}}")
+    control = [".control", "set num_threads=1", "option method=gear reltol=1e-4"]
+    for label in CAP_NODES:
+        for level in CAP_LEVELS:
+            control += [f"alter vp_{label} dc = {level}", f"alter vp_{label} ac = 1",
+                        f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+                        f"let cap = -imag(i(vp_{label})) / (2 * 3.14159265358979 * {CAP_FREQUENCY:g})",
+                        f"echo cap_{label}_{int(round(level * 100)):02d} = $&cap",
+                        f"alter vp_{label} ac = 0", f"alter vp_{label} dc = 0"]
+    lines += ["", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_deck(header, netlist, trip):
+    """Input noise of the first-segment sense inverter, biased at its trip point."""
+    lines = preamble("topaz-match model block: sense-inverter input noise", header, netlist)
+    lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vvml vml 0 {vddml}",
+              f"vin line 0 dc {trip:.6f} ac 1",
+              "iibias vdd ibias 10u", "xbias ibias vss vss vbp vbpc vml vss ml_bias",
+              "xsense line vdd vss vss vss out vbp vbpc vml vdd vss ml_sense"]
+    # KLU breaks .noise, so the default solver is kept here.
+    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+              "noise v(xsense.s) vin dec 20 1e6 1e11", "setplot noise1",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata noise.dat inoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# corners with mismatch
+# ------------------------------------------------------------------------------
+
+def mismatch_header(header_text, seed):
+    """The run's header with the kit's mismatch sections and one seed."""
+    out = []
+    for line in header_text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and re.search(r"corner(MOSlv|MOShv|RES|CAP)\.lib$", words[1]):
+            line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+        if line.lower().startswith(".option") and "seed=" in line:
+            line = re.sub(r"seed=\d+", f"seed={seed}", line)
+        out.append(line)
+    if not any("_mismatch" in line for line in out):
+        raise BlockFailure("the header names no MOS model section to draw mismatch from")
+    return "\n".join(out) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# running
+# ------------------------------------------------------------------------------
+
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open|^Undefined parameter|Too (few|many) parameters", re.M)
+
+
+def run(folder, name, text):
+    """Runs one deck in folder; its log is NAME.log. Returns the log text."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=900)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or FATAL.search(log):
+        raise BlockFailure(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return log
+
+
+def echoed(log, prefix):
+    """Values printed by echo as 'prefix... = number'."""
+    found = {}
+    for match in re.finditer(rf"^({prefix}\w*) = (\S+)\s*$", log, re.M):
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BlockFailure(f"unreadable value {match.group(0)!r}") from None
+    return found
+
+
+# ------------------------------------------------------------------------------
+# reading
+# ------------------------------------------------------------------------------
+
+def charge(time, waves, source, start, stop):
+    """Charge delivered by a supply source over [start, stop], in C."""
+    return -integral(time, wave(waves, f"i({source})"), start, stop)
+
+
+def read_search(folder, vdd, trips):
+    time, waves = read_waves(folder / "search.dat")
+    half = vdd / 2
+    result = {"charge": {}, "steps": {}}
+    windows = [(SEARCHES[index][1], SEARCHES[index][1] + PERIOD) for index in STEADY]
+
+    def mean_charge(source):
+        return float(np.mean([charge(time, waves, source, start, stop) for start, stop in windows]))
+
+    for outcome in OUTCOMES:
+        result["charge"][f"slice_{outcome}_ml"] = mean_charge(f"vvml_{outcome}")
+        result["charge"][f"slice_{outcome}_p"] = mean_charge(f"vvp_{outcome}")
+    result["charge"]["replica_ml"] = mean_charge("vvmlr")
+    result["charge"]["replica_p"] = mean_charge("vvpr")
+    result["charge"]["timing_p"] = mean_charge("vvpt")
+
+    edge = SEARCHES[TIMED][1]
+    stop = edge + PERIOD
+
+    def first(node, direction, level=half, start=edge):
+        found = crossings(time, wave(waves, f"v({node})"), level, start, stop, direction)
+        if not found:
+            raise BlockFailure(f"search deck: {node} never crossed {level:.3f} V in the timed search")
+        return found[0]
+
+    rises = [moment for node in ("sl0", "slb0")
+             for moment in crossings(time, wave(waves, f"v({node})"), half, edge, stop, +1)]
+    if not rises:
+        raise BlockFailure("search deck: no search line rose in the timed search")
+    start = min(rises)
+    # the replica's second line first rises with the shared charge; its own
+    # crossing of the trip point comes after share
+    moments_share = first("share", +1)
+    moments = {"sl": start, "sld": first("sld", +1), "en1": first("en1_n", -1), "done1": first("done1", +1),
+               "lat1": first("lat1", +1), "share": first("share", +1), "done2": first("done2", +1),
+               "lat2": first("lat2", +1), "match": first("match_match", +1),
+               "rep_s1": first("xreplica.xsense1.s", -1), "rep_s2": first("xreplica.xsense2.s", -1),
+               "rep_ml1": first("xreplica.ml1", +1, trips[0]), "rep_ml2": first("xreplica.ml2", +1, trips[1], moments_share)}
+    result["steps"] = {name: (moment - start) for name, moment in moments.items()}
+
+    # flags of the steady searches, which the outcomes must give
+    flags = {outcome: value_at(time, wave(waves, f"v(match_{outcome})"), SEARCHES[STEADY[-1]][1] + PERIOD - 0.1e-9) > half
+             for outcome in OUTCOMES}
+    result["flags"] = {outcome: int(flag) for outcome, flag in flags.items()}
+    return result
+
+
+def read_sl(folder):
+    time, waves = read_waves(folder / "sl.dat")
+    charges = {}
+    for index, kind in enumerate(SL_STEPS):
+        start = PERIOD * (index + 1)
+        charges[kind] = charge(time, waves, "vvps", start, start + PERIOD)
+    return charges
+
+
+def read_static(folder):
+    time, waves = read_waves(folder / "static.dat")
+    start, stop = 20e-9, 40e-9
+    currents = {}
+    for source in ("vvmlb", "vvdec", "vvpdec", "vvbl", "vvrep", "vvsw") + tuple(f"vvc_{name}" for name in STATIC_CELLS):
+        currents[source[2:]] = charge(time, waves, source, start, stop) / (stop - start)
+    return currents
+
+
+def read_dc(folder, name="dc"):
+    time, waves = read_waves(folder / f"{name}.dat")
+    line = wave(waves, "v(line)")
+    ramp = time >= RAMP_START
+    if np.count_nonzero(ramp) < 10 or line[ramp][-1] < 0.9 * float(np.max(line)) or np.max(line) <= 0:
+        raise BlockFailure(f"{name}: the line ramp is missing or cut short")
+    grid = np.arange(0.0, float(line[ramp][-1]) + 1e-9, SWEEP_STEP)
+    result = {"line_v": grid.tolist()}
+    for label in DC_SOURCES:
+        current = -wave(waves, f"i(va_{label})")[ramp]
+        result[f"{label}_a"] = np.interp(grid, line[ramp], current).tolist()
+        inverter = wave(waves, f"v(x{label}.s)")[ramp]
+        found = crossings(line[ramp], inverter, float(np.max(inverter)) / 2, 0, 10, -1)
+        if len(found) != 1:
+            raise BlockFailure(f"{name}: the {label} sense inverter crossed mid-supply {len(found)} times")
+        result[f"{label}_trip_v"] = found[0]
+        result[f"{label}_sa_v"] = np.interp(grid, line[ramp], wave(waves, f"v(x{label}.sa)")[ramp]).tolist()
+    result["miss_a"] = np.interp(grid, line[ramp], wave(waves, "i(va_miss)")[ramp]).tolist()
+    return result
+
+
+def read_caps(log):
+    values = echoed(log, "cap_")
+    caps = {}
+    for label in CAP_NODES:
+        levels = [values.get(f"cap_{label}_{int(round(level * 100)):02d}") for level in CAP_LEVELS]
+        if None in levels:
+            raise BlockFailure(f"cap deck: no capacitance printed for {label}")
+        caps[label] = {"levels_v": CAP_LEVELS, "farads": levels}
+    return caps
+
+
+def read_noise(folder):
+    time, waves = read_waves(folder / "noise.dat")
+    return {"frequency_hz": time.tolist(), "density_v_rthz": wave(waves, "inoise_spectrum").tolist()}
+
+
+# ------------------------------------------------------------------------------
+# all blocks of one corner
+# ------------------------------------------------------------------------------
+
+def simulate(folder, header, netlist, vdd, seeds, workers=2):
+    """Runs every block deck in folder and returns their results as one dictionary."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header_text = pathlib.Path(header).read_text()
+    decks = {"search": search_deck(header, netlist), "sl": sl_deck(header, netlist),
+             "static": static_deck(header, netlist), "dc": dc_deck(header, netlist), "cap": cap_deck(header, netlist)}
+    for seed in seeds:
+        sample_header = folder / f"header_seed{seed}.spice"
+        sample_header.write_text(mismatch_header(header_text, seed))
+        decks[f"dc_seed{seed}"] = dc_deck(sample_header, netlist, f"dc_seed{seed}")
+
+    # one thread for each ngspice run, two runs at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        logs = dict(zip(decks, pool.map(lambda name: run(folder, name, decks[name]), decks)))
+
+    results = {"dc": read_dc(folder), "sl": read_sl(folder), "static": read_static(folder), "caps": read_caps(logs["cap"])}
+    results["search"] = read_search(folder, vdd, (results["dc"]["rep1_trip_v"], results["dc"]["rep2_trip_v"]))
+    results["samples"] = [read_dc(folder, f"dc_seed{seed}") for seed in seeds]
+    run(folder, "noise", noise_deck(header, netlist, results["dc"]["src1_trip_v"]))
+    results["noise"] = read_noise(folder)
+    (folder / "blocks.json").write_text(json.dumps(results, indent=1))
+    return results
