@@ -20,12 +20,13 @@ from measure import Unreadable, cpu_seconds, crossings, integral, read_waves, va
 
 
 SUPPLIES = {"vdd": ("v(vdd)", "i(vvdd)"), "vddml": ("v(vddml)", "i(vvddml)"), "ibias": ("v(ibsup)", "i(vibias)")}
+DRIVERS  = {"vdrv": ("v(vdrv)", "i(vvdrv)")}
 STEPS    = ["sld", "done1", "lat1", "share", "done2"]
 
 
 def supply_energy(time, waves, supply, start, stop):
     """Energy delivered by one bench source between start and stop."""
-    node, current = SUPPLIES[supply]
+    node, current = {**SUPPLIES, **DRIVERS}[supply]
     power = -wave(waves, node) * wave(waves, current)
     return integral(time, power, start, stop)
 
@@ -73,6 +74,7 @@ def search_figures(time, waves, search, words, period, supply):
         "delay_ns": None if start is None else (finish - start) * 1e9,
         "energy_pj": sum(supply_energy(time, waves, name, edge, close) for name in ("vdd", "vddml", "ibias")) * 1e12,
         "vddml_pj": supply_energy(time, waves, "vddml", edge, close) * 1e12,
+        "driver_pj": supply_energy(time, waves, "vdrv", edge, close) * 1e12,
     }
 
 
@@ -139,6 +141,7 @@ def figures(plan, time, waves, log):
         "errors": sum(result["errors"] for result in results),
         "search_delay_ns": max(result["delay_ns"] for result in results if result["delay_ns"] is not None),
         "energy_pj": float(np.mean([result["energy_pj"] for result in counted])),
+        "driver_energy_pj": float(np.mean([result["driver_pj"] for result in counted])),
         "ml_energy_ratio": missed["vddml_pj"] / matched["vddml_pj"],
         "wl_peak_v": max(peaks.values()),
         "write_energy_pj": float(np.mean(writes)),

@@ -20,6 +20,7 @@ def synthetic(searches, words=16, current=(10e-6, 20e-6)):
     """Two searches on a 0.001 ns grid: search lines move at 0.2 ns, lat2 closes at the given times."""
     time = np.arange(0, 12.5 * NS, 0.001 * NS)
     waves = {"v(vdd)": np.full_like(time, VDD), "v(vddml)": np.full_like(time, VDD), "v(ibsup)": np.full_like(time, VDD),
+             "v(vdrv)": np.full_like(time, VDD), "i(vvdrv)": np.full_like(time, -current[0] / 2),
              "i(vvdd)": np.full_like(time, -current[0]), "i(vvddml)": np.full_like(time, -current[1]),
              "i(vibias)": np.full_like(time, -10e-6), "v(xmacro.lat2)": np.zeros_like(time)}
     for digit in range(16):
@@ -67,6 +68,7 @@ def test_energy_of_a_known_current():
     expected = (VDD * 10e-6 + VDD * 20e-6 + VDD * 10e-6) * 5 * NS * 1e12
     assert result["energy_pj"] == pytest.approx(expected, rel=1e-3)
     assert result["vddml_pj"] == pytest.approx(VDD * 20e-6 * 5 * NS * 1e12, rel=1e-3)
+    assert result["driver_pj"] == pytest.approx(VDD * 5e-6 * 5 * NS * 1e12, rel=1e-3)
 
 
 @pytest.mark.parametrize("order", [(2.0, 3.5), (3.5, 2.0)])
