@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: all netlists cases layout loads wire-loads test signoff array sleep mismatch slice crossings clean
+.PHONY: all netlists cases layout loads wire-loads test signoff array sleep mismatch slice crossings plots clean
 
 all: netlists cases cosim layout
 
@@ -45,6 +45,11 @@ signoff: all
 
 array sleep mismatch slice: all
 	$(SIGNOFF) sim signoff/topaz.toml $@ --corner $(CORNER)
+
+# datasheet plots from a sign-off run's folder
+RUN ?= build/signoff/topaz
+plots:
+	$(PYTHON) doc/plots.py $(RUN)
 
 # corner crossings, run by hand outside CI
 JOBS ?= 2

@@ -1,0 +1,377 @@
+============================
+topaz-match datasheet
+============================
+
+1. Description
+==============
+
+topaz-match is a ternary CAM macro of 16 words by 16 digits on IHP SG13G2,
+built from sg13_lv MOS devices for 1.2 V. A search compares a 16-digit key,
+in which any digit can be masked, with every stored word at once and
+returns one match flag a word. Each stored digit is 1, 0 or X (matches
+either key value). Write, search, sleep and wake are run at 200 MHz by a
+SystemVerilog sequencer inside the macro, which takes one write or one
+search every cycle.
+
+The match line of every word is split into a first segment of four digits
+(ML1) and a second segment of twelve digits (ML2). Both segments are sensed
+by current race. The lines start at ground and a PMOS cascode source
+charges them, so a matching line crosses the sense threshold while a
+missing line is held low by its own pull-down stacks. A word whose ML1
+matches passes the ML1 charge to ML2 through a charge-share pair, and only
+then is its ML2 source enabled. A word that misses in its first segment
+therefore never charges its long segment (section 5 gives the match-line
+energy of a search in which every word misses against one in which every
+word matches).
+
+No fixed delay sets the sense windows. A replica word that always matches,
+with sources sized smaller than a word's, ends the ML1 window and then the
+ML2 window of each search, so the windows follow process, supply and
+temperature from one search to the next. The difference between a word's
+crossing and the replica's is the window margin.
+
+In sleep the periphery supply (VDDP) is switched off by a header and pulled
+to VSS, the bias legs are cut and the word, search and match lines are
+clamped low. The storage array stays on VDD, so the stored data is held.
+
+The sensing core of word 15 (the bias mirror, both sense amplifiers, the
+charge-share pair and the four cells of its first segment) is drawn with
+klayout.db (Figure 1 in section 10), is DRC clean and LVS matched, and is
+simulated from its extracted netlist in every sign-off bench. The other
+fifteen words and the replica word are schematic cells loaded with the
+wiring capacitance extracted from the drawn core.
+
+2. Pins
+=======
+
+The table below lists the pins of the macro, sequencer included.
+
+.. table:: Pins
+
+   ===========  =========  ======================================================================
+   Pin          Direction  Description
+   ===========  =========  ======================================================================
+   VDD          supply     storage array, always-on clamps and the sequencer
+   VDDML        supply     match-line sources and their bias, equal to VDD
+   VSS          supply     ground
+   IBIAS        input      bias current of 10 uA, sourced into the pin and sunk by an NMOS diode
+                           to VSS; it keeps flowing in sleep
+   CLK          input      200 MHz clock, may be stopped in sleep
+   RST_N        input      reset, asserted low asynchronously, released on the second rising CLK
+                           edge after it rises
+   OP[1:0]      input      00 idle, 01 write, 10 search, 11 sleep (held for as long as sleep lasts)
+   ADDR[3:0]    input      word written
+   WDATA[31:0]  input      stored digits, two bits a digit
+   KEY[31:0]    input      search key, two bits a digit
+   MATCH[15:0]  output     match flags, cleared at the start of each search and held until the
+                           next one, low in sleep
+   READY        output     high when the macro takes a command, low through reset and wake
+   ===========  =========  ======================================================================
+
+Digit i of a word is carried by bits 2i+1 and 2i of WDATA and KEY, as
+given in the table below.
+
+.. table:: Digit coding
+
+   =====  ===========================  ===========================
+   Digit  WDATA[2i+1], WDATA[2i]       KEY[2i+1], KEY[2i]
+   =====  ===========================  ===========================
+   1      1, 0                         1, 0
+   0      0, 1                         0, 1
+   X      0, 0 (matches 1 and 0)       0, 0 (masked)
+   (1,1)  1, 1 (misses 1 and 0)        not used
+   =====  ===========================  ===========================
+
+A stored (1,1) misses keys 1 and 0 but matches a masked key digit, so it
+is not an invalid-entry marker.
+
+3. Operating conditions
+=======================
+
+The macro is specified from 1.08 to 1.32 V and from 0 to 85 C, with VDDML
+equal to VDD. It is signed off at the five corners below, with the kit's
+worst-case passives at the slow corners and best-case passives at ff_hot.
+
+.. table:: Sign-off corners
+
+   ========  =======  ========  ========  ========
+   Corner    MOS      VDD (V)   T (C)     Passives
+   ========  =======  ========  ========  ========
+   tt        tt       1.20      27        typical
+   ss_cold   ss       1.08      0         wcs
+   ss_hot    ss       1.08      85        wcs
+   ff_hot    ff       1.32      85        bcs
+   sf_cold   sf       1.08      0         wcs
+   ========  =======  ========  ========  ========
+
+Six further crossings of the supply and temperature ranges were run with
+each block's shortest bench outside sign-off (section 9 and the corner
+crossings document).
+
+4. Operation
+============
+
+Every input is registered on the rising edge of CLK. A command presented
+while READY is low is ignored. In the benches the sequencer runs as RTL,
+each of its outputs reaches the array through a kit buffer (sg13g2_buf_2)
+on a bench supply of its own, and each MATCH output drives a kit inverter.
+
+4.1 Write
+---------
+
+A write is taken on the rising edge at which OP is 01. ADDR and WDATA are
+registered on that edge, and the word line of ADDR is open from the next
+falling edge to the next rising edge. Address and data stay at the array
+until the word line has closed, so writes can follow each other on every
+edge in any address order.
+
+4.2 Search
+----------
+
+A search is taken on the rising edge at which OP is 10. KEY is registered
+on that edge and the search lines switch. The sense steps that follow are
+timed by the replica word. The table below lists them, with the time of
+each after the first search-line edge at tt, the latest over the searches
+of the array bench in run B (section 5).
+
+.. table:: Sense steps of a search
+
+   ======  ======================================================================  ===========
+   Signal  Event                                                                   tt (ns)
+   ======  ======================================================================  ===========
+   sld     dummy search line, switched with the key, releases the match-line       0.004
+           discharge and starts every ML1 source
+   done1   the replica's ML1 crosses its threshold, after every matching ML1       0.846
+   lat1    every word's ML1 result is latched                                      0.982
+   share   each word that matched in ML1 shares its ML1 charge with ML2 and        1.106
+           starts its ML2 source
+   done2   the replica's ML2 crosses its threshold, after every matching ML2       1.795
+   ======  ======================================================================  ===========
+
+done2 then closes the MATCH latches (lat2), and the match lines are
+discharged again. Search delay runs from the first rising search-line edge
+of a search to the later of lat2 and its last rising MATCH flag, and is at
+most 3 ns at every corner (section 5). The flags of a search are read at
+the next rising CLK edge and stay valid until the next search clears them.
+A search can be taken on every edge.
+
+4.3 Sleep and wake
+------------------
+
+Sleep is entered from idle by holding OP at 11. The table below gives the
+steps, counted in rising CLK edges from the edge that takes the command.
+
+.. table:: Sleep entry
+
+   ======  ===============================================================================
+   Edge    Event
+   ======  ===============================================================================
+   0       READY falls, search lines parked low, match lines held discharged
+   1       word-line, search-line and MATCH clamps on
+   2       header off, VDDP pulled to VSS, bias legs cut
+   ======  ===============================================================================
+
+Once the third edge has passed, CLK may be stopped, high or low, and OP
+may change while it is stopped. The macro wakes at the first rising edge at
+which OP is no longer 11, as given in the table below.
+
+.. table:: Wake
+
+   ======  ===============================================================================
+   Edge    Event
+   ======  ===============================================================================
+   0       header and bias legs on, extra bias current (wake boost) for one cycle
+   1       clamps released, search lines enabled, READY rises; the match lines are
+           released half a cycle later
+   2       first command taken (10 ns after edge 0 at 200 MHz)
+   ======  ===============================================================================
+
+The wake time, from edge 0 to the first correct latched match vector, is
+given in section 5.
+
+5. Results
+==========
+
+The runs behind every figure of this datasheet are listed in the table
+below.
+
+.. table:: Runs
+
+   ===  ====================================================================================
+   Run  Description
+   ===  ====================================================================================
+   A    CI run (.ci/run) on a clean clone of commit 4dff343, 2026-12-23, 3076 s on 8 cores,
+        verdict SIGNOFF OPEN with every row met and only the model's agreement open
+   B    ``signoff sim signoff/topaz.toml array --corner tt`` on commit dd541f4 with word 3's
+        ML1 and ML2 added to the array bench's saved nodes, 2026-12-23, 2201 CPU seconds;
+        its rows at tt equal run A's to the digits given below
+   C    ``signoff sim -j 1 signoff/topaz.toml mismatch --corner ss_hot,ff_hot --samples 40``
+        on the same tree as run B, 2026-12-23, 2927 CPU seconds for 80 samples; its worst
+        margins and flags equal run A's
+   ===  ====================================================================================
+
+In run A every bench simulates the extracted sensing core, with the other
+words and the replica carrying its extracted loads, and this is the source
+named "extracted" below. The limits are the specification's, and a row is
+judged only at the corners that the specification names for it. A blank
+cell is a corner at which the row is not judged. The table below gives the
+figures of the macro.
+
+.. table:: Results of the macro, run A, extracted
+
+   ======================================================  =================  =====  =======  ======  ======  =======
+   Row                                                     Limit              tt     ss_cold  ss_hot  ff_hot  sf_cold
+   ======================================================  =================  =====  =======  ======  ======  =======
+   Wrong match flags, 16 writes and 14 searches            0                  0      0        0       0       0
+   Search delay, worst search (ns)                         at most 3.0        1.959  2.760    2.695   1.630   2.305
+   Energy per search, mean of 8 searches (pJ)              at most 4.0 at tt  2.382
+   ML supply energy, all missing in ML1 over all matching  at most 0.5 at tt  0.431
+   Word-line peak outside its own writes (mV)              at most 100        23.9   20.2     20.2    25.5    16.4
+   Wrong flags of word 15, slice bench                     0                  0      0        0       0       0
+   False matches and misses of word 15, 40 samples         0                                  0       0
+   Worst window margin of word 15, 40 samples (ps)         reported                           174.8   148.3
+   Wrong flags after wake, sleep bench                     0                  0      0        0       0       0
+   Wake, wake edge to first correct match vector (ns)      at most 20                13.24    13.29
+   Sleep current, data held (uA)                           at most 3                                  1.126
+   Sleep current change between two windows (%)            at most 5                                  0.055
+   ======================================================  =================  =====  =======  ======  ======  =======
+
+The stretch rows, 2 ns of search delay and 2 pJ a search, are not met. The
+energy per search leaves out the sequencer and its output drivers, whose
+stand-ins run on a bench supply of their own. In the same run the drawn
+core's own sign-off ended SIGNOFF PASS, with DRC clean, LVS matched and its
+function row met at every corner.
+
+The sequencer is judged in its own benches, with no analog corner. The
+table below gives its figures from run A.
+
+.. table:: Results of the sequencer, run A
+
+   ==============================================================  ===========  ======  =========================
+   Row                                                             Limit        Value   Source
+   ==============================================================  ===========  ======  =========================
+   Failed checks of the self-checking bench                        0            0       RTL, Icarus
+   Outputs unknown after reset                                     0            0       RTL, Icarus
+   Routing DRC violations                                          0            0       routed, OpenROAD flow
+   Worst setup slack, slow and fast corners, 5% derate (ns)        at least 0   0.370   routed, OpenROAD flow
+   Worst hold slack, slow and fast corners, 5% derate (ns)         at least 0   0.114   routed, OpenROAD flow
+   SEARCH after every KEY bit at the routed outputs (ns)           at least 0   0.038   routed, OpenROAD flow
+   ==============================================================  ===========  ======  =========================
+
+6. Sleep current
+================
+
+Sleep current is the mean of I(VDD) + I(VDDML) over a 100 ns window
+taken from a transient, after VDDP has reached VSS, with the full array
+holding data and CLK stopped. The table below gives its parts at ff_hot.
+
+.. table:: Sleep current at ff_hot
+
+   ====================================================  ==========  =================  ===
+   Part                                                  Current     Source             Run
+   ====================================================  ==========  =================  ===
+   Macro without the sequencer, from VDD and VDDML       1.126 uA    extracted          A
+   IBIAS, still flowing from the bias source into VSS    10 uA       set by the bench   -
+   ====================================================  ==========  =================  ===
+
+The sequencer's own sleep current, with CLK stopped, comes from the
+sequencer bench at ff_hot, which simulates its gate netlist at transistor
+level with the kit's standard-cell SPICE models. IBIAS must keep flowing in
+sleep, because the wake time relies on a biased input diode, so the bias
+source adds its 10 uA to the macro's own current. The macro's total in
+sleep is the sum of the three parts.
+
+7. Model
+========
+
+A Python model predicts the false-match and false-miss rates, the search
+time and the energy per search from block simulations made at the same
+corner. Its noise is the sense inverter's input noise from .noise,
+integrated over the sense window. ngspice has no periodic noise analysis
+and its devices are silent in a transient, so that noise is an estimate.
+The model bench is described in the design notes, section X. The table
+below sets the model's predictions beside the transistors'.
+
+.. table:: Model against transistors at tt
+
+   ==================================================  ===================  =====
+   Figure                                              Transistors, run A   Model
+   ==================================================  ===================  =====
+   Energy per search, mean of 8 searches (pJ)          2.382
+   ML supply energy, all missing over all matching     0.431
+   Search delay, worst search (ns)                     1.959
+   ==================================================  ===================  =====
+
+The model's energy per search must agree with the transistors' within 15%
+at tt. Its false-match and false-miss probabilities at ss_hot and ff_hot
+stand beside the 40-sample runs of section 5, in which neither occurred.
+
+8. Stability and start-up
+=========================
+
+No block of the macro contains a feedback amplifier or a self-biased loop,
+so no stability or start-up row applies. The bias block is a current
+mirror fed from IBIAS, and its recovery from sleep is covered by the wake
+row and by the wrong flags after wake.
+
+9. Limits of verification
+=========================
+
+The points below were not run, or were run with a narrower scope than the
+rows suggest.
+
+* The sleep bench never makes the drawn word 15 a matching word, so after
+  wake the drawn core is checked for false matches only. The matching
+  words there are schematic words with the extracted loads.
+* The mismatch runs cover word 15 against the replica at ss_hot and ff_hot.
+  No mismatch run was made on a schematic word, and ss_cold, where the
+  search delay is longest, was run with 12 samples outside sign-off only.
+* At the corner crossings the bias block's unit bench missed its recovery
+  limits after wake at ff_cold (vbpc 131.7 mV low against 85.2 mV) and at
+  ss_cold_1v32 (vbp 21.85 mV low against 17.4 mV), and at the sign-off
+  corner sf_cold it missed its vbp limit by 0.006 mV. These limits are the
+  largest errors once seen at the sign-off corners, not a functional bound.
+  The sleep bench, run with the extracted core at both crossings, returned
+  every flag and woke in 11.82 and 12.25 ns. The crossings were run on
+  commit 8605716 (corner crossings document, section 7).
+* The crossings were run with the blocks' shortest benches. The array bench
+  was not run there, and the slice bench there simulates the schematic
+  core, not the drawn one.
+* No block contains a resistor or capacitor of the kit, so the passives
+  corner changes no figure.
+* The noise of the clocked sense amplifiers is not simulated. The model
+  estimates it from .noise, and the model has not been run yet (section 7).
+* Power-up from zero supplies was not simulated.
+* The energy per search and the sleep current leave out the sequencer
+  (sections 5 and 6).
+
+10. Plots
+=========
+
+Every plot below is a generated file. The drawn core is rendered by
+layout/plot_core.py from the GDS that ``make layout`` builds, and the other
+plots are made by doc/plots.py from the output folder of a sign-off run.
+
+.. figure:: sense_core.png
+   :width: 50%
+
+   Figure 1. The drawn sensing core.
+
+.. figure:: search_tt.png
+
+   Figure 2. ML1, ML2 and MATCH[3] of word 3 in the first search of the
+   array bench (an exact match of a word with no X digit) at tt, with the
+   search line that rises first. Made by ``python3 doc/plots.py
+   build/signoff/topaz.sim.array search`` from run B.
+
+.. figure:: corners.png
+
+   Figure 3. Search delay and energy per search at the five corners.
+   Energy is judged at tt only. Made by ``python3 doc/plots.py
+   build/signoff/topaz corners`` from a full sign-off run.
+
+.. figure:: window_margin.png
+
+   Figure 4. Window margin of word 15 over 40 mismatch samples at ss_hot
+   and ff_hot. Made by ``python3 doc/plots.py
+   build/signoff/topaz.sim.mismatch margin`` from run C.

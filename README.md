@@ -105,6 +105,10 @@ crossings (doc/crossings.rst) run outside CI:
 
     make crossings JOBS=2
 
+The datasheet's plots are made from the output folder of a sign-off run:
+
+    make plots RUN=build/signoff/topaz
+
 The project needs `signoff`, the sign-off command installed on this
 machine, with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys,
 OpenROAD with its flow scripts in `$FLOW_HOME`, KLayout and the IHP SG13G2
@@ -127,4 +131,4 @@ The table below lists the folders.
 | tools/ | generators of the composite netlists, the bench cases and the extracted wire loads, a runner for decks not yet listed, and the corner crossings |
 | tests/ | pytest tests, the sequencer's Icarus benches, and the generated cases in tests/cases/ |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| doc/ | design notes, the design review, the corner crossings and a plot of the drawn core |
+| doc/ | the datasheet, design notes, the design review, the corner crossings, and the plots with the script that makes them from a sign-off run |
