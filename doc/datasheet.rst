@@ -25,10 +25,12 @@ energy of a search in which every word misses against one in which every
 word matches).
 
 No fixed delay sets the sense windows. A replica word that always matches,
-with sources sized smaller than a word's, ends the ML1 window and then the
-ML2 window of each search, so the windows follow process, supply and
-temperature from one search to the next. The difference between a word's
-crossing and the replica's is the window margin.
+with as many source units as a word and the same compare load, ends the ML1
+window and then the ML2 window of each search, so the windows follow
+process, supply and temperature from one search to the next. Each window
+closes its latches a fixed number of gate delays after the replica's
+crossing, and the time from a word's crossing to that closing edge is the
+window margin.
 
 In sleep the periphery supply (VDDP) is switched off by a header and pulled
 to VSS, the bias legs are cut and the word, search and match lines are

@@ -604,3 +604,47 @@ now stops at 0.55 V and the model holds the last value above it.
 With en2_n no longer gated by the first segment (tests/faults/en2_ungated.patch),
 the model bench gave a ratio of 1.056 and an energy of 3.292 pJ at tt, so the
 row on the model's ratio catches that slip (signoff sim of the patched copy).
+
+26. Sequencer at transistor level
+=================================
+
+The sequencer bench (benches/sequencer_power.py) runs the OpenROAD flow into
+its own folder, writes the routed database out as Verilog with supply pins,
+turns it into SPICE with Yosys (flow/gate_spice.py) and simulates it with the
+kit's standard-cell netlists, each routed net loaded by its SPEF capacitance.
+
+The first netlist failed at the operating point. Yosys, reading the Liberty
+cells as black boxes, orders their ports alphabetically, so write_spice gave
+dfrbpq_1 as CLK D Q RESET_B against the kit's Q CLK D RESET_B. The black
+boxes are now made from the kit's own .subckt lines. A sleep run that ended
+exactly at the end of its averaging window read as ending before it in
+floating point, so both runs now stop 1 ns after their last window. The
+energy run took over 20 minutes over the whole array case at reltol 1e-4;
+it now stops after the last counted search and runs at 1e-3, which moved
+each cycle's energy by at most 1.2 % (tt, first 50 ns).
+
+With signoff sim at each corner (tree of commit f8bcd0c with the bench
+added), the sequencer drew 4.006 uA in sleep at ff_hot with CLK stopped and
+0.076 uA at tt, and 3.519 pJ a search at tt (4.650 pJ at ff_hot). A run with
+a supply for each group of cells gave the parts below.
+
+.. table:: Sequencer by cell group
+
+   ==========================================  ====================  ===================
+   Group                                       sleep, ff_hot (uA)    energy, tt (pJ)
+   ==========================================  ====================  ===================
+   84 flip-flops                               1.89                  1.87
+   clock-tree buffers                          0.34                  1.16
+   other logic, enable multiplexers included   0.75                  0.16
+   port buffers (71 inputs, 77 outputs)        0.87                  0.33
+   ==========================================  ====================  ===================
+
+The macro's sleep limit covers the array and its periphery, which draw
+1.126 uA at ff_hot, and its energy limit the macro's own supplies, 2.382 pJ
+at tt. The sequencer was not budgeted in either. With it, the macro draws
+about 5.1 uA in sleep and takes about 5.9 pJ a search. Every flip-flop is
+clocked in every cycle, so clocking sets both figures. Clock gating of the
+address, data and key registers and dropping the flow's port buffers are
+the changes that would lower them; neither has been made. Both sequencer
+figures are reported rows, and the totals are recorded as goals of the
+macro's configuration.

@@ -5,7 +5,7 @@
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
+work=$(realpath -m "${1:-$root/build/flow}")
 design=$work/results/ihp-sg13g2/topaz_seq/base
 logs=$work/logs/ihp-sg13g2/topaz_seq/base
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
@@ -13,6 +13,12 @@ lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 # ==============================================================================
 # Flow
 # ==============================================================================
+# The work folder is emptied first, so it must be a folder of its own.
+case "$work" in
+    / | "$root" | "$root"/flow | "$root"/build | "${HOME:-/}")
+        echo "run_flow.sh: $work can't be the flow's work folder" >&2
+        exit 1 ;;
+esac
 rm -rf "$work"
 mkdir -p "$work"
 
