@@ -11,6 +11,10 @@ always matches ends each sense window. In sleep the periphery is switched
 off and the array keeps its data. A SystemVerilog sequencer runs write,
 search, sleep and wake at 200 MHz.
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions,
+sequences and results of the macro, with the model's predictions beside the
+transistors' figures.
+
 ## 1. Block diagram
 
 ```
