@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: all netlists cases layout loads wire-loads test signoff array sleep mismatch slice sequencer crossings plots clean
+.PHONY: all netlists cases layout loads wire-loads test signoff array sleep mismatch slice sequencer model crossings plots clean
 
 all: netlists cases cosim layout
 
@@ -43,7 +43,7 @@ test: all loads
 signoff: all
 	$(SIGNOFF) run signoff/topaz.toml
 
-array sleep mismatch slice sequencer: all
+array sleep mismatch slice sequencer model: all
 	$(SIGNOFF) sim signoff/topaz.toml $@ --corner $(CORNER)
 
 # datasheet plots from a sign-off run's folder

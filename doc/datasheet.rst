@@ -134,7 +134,7 @@ A search is taken on the rising edge at which OP is 10. KEY is registered
 on that edge and the search lines switch. The sense steps that follow are
 timed by the replica word. The table below lists them, with the time of
 each after the first search-line edge at tt, the latest over the searches
-of the array bench in run B (section 5).
+of the array bench in run R (section 5).
 
 .. table:: Sense steps of a search
 
@@ -194,38 +194,34 @@ given in section 5.
 5. Results
 ==========
 
-The runs behind every figure of this datasheet are listed in the table
-below.
+Every figure of this datasheet comes from one run, run R: ``signoff run
+--release`` on each configuration in signoff/, in a clean clone of commit
+b22e7b2 with an empty HOME, on 2026-12-23. The commit that carries this
+datasheet changes only the documents, the plots and one Makefile target. The drawn core's configuration
+(signoff/sense_core.toml) ended SIGNOFF PASS in 26 s, with DRC clean, LVS
+matched and its function row met at every corner. The macro's configuration
+(signoff/topaz.toml) ended SIGNOFF PASS in 3350 s on 8 cores, with its 21
+rows, its goal and its 3 planted faults passed. No lock file lay beside the
+clone, so the release run compared none; ``signoff lock`` in the working
+tree ended LOCK PASS.
 
-.. table:: Runs
+In run R every macro bench simulates the extracted sensing core of word 15
+(its cells.spice holds the netlist extracted by Magic), and the other words
+and the replica carry the wiring loads extracted from it. This source is
+named "extracted" below, although the run's values.csv names these rows
+"schematic". The model's figures come from block decks of the schematic
+cells (section 7). The limits are the specification's, and a row is judged
+only at the corners that the specification names for it. A blank cell is a
+corner at which the row is not judged. The table below gives the figures of
+the macro.
 
-   ===  ====================================================================================
-   Run  Description
-   ===  ====================================================================================
-   A    CI run (.ci/run) on a clean clone of commit 4dff343, 2026-12-23, 3076 s on 8 cores,
-        verdict SIGNOFF OPEN with every row met and only the model's agreement open
-   B    ``signoff sim signoff/topaz.toml array --corner tt`` on commit dd541f4 with word 3's
-        ML1 and ML2 added to the array bench's saved nodes, 2026-12-23, 2201 CPU seconds;
-        its rows at tt equal run A's to the digits given below
-   C    ``signoff sim -j 1 signoff/topaz.toml mismatch --corner ss_hot,ff_hot --samples 40``
-        on the same tree as run B, 2026-12-23, 2927 CPU seconds for 80 samples; its worst
-        margins and flags equal run A's
-   ===  ====================================================================================
-
-In run A every bench simulates the extracted sensing core, with the other
-words and the replica carrying its extracted loads, and this is the source
-named "extracted" below. The limits are the specification's, and a row is
-judged only at the corners that the specification names for it. A blank
-cell is a corner at which the row is not judged. The table below gives the
-figures of the macro.
-
-.. table:: Results of the macro, run A, extracted
+.. table:: Results of the macro, run R, extracted
 
    ======================================================  =================  =====  =======  ======  ======  =======
    Row                                                     Limit              tt     ss_cold  ss_hot  ff_hot  sf_cold
    ======================================================  =================  =====  =======  ======  ======  =======
    Wrong match flags, 16 writes and 14 searches            0                  0      0        0       0       0
-   Search delay, worst search (ns)                         at most 3.0        1.959  2.760    2.695   1.630   2.305
+   Search delay, worst search (ns)                         at most 3.0        1.959  2.760    2.695   1.630   2.306
    Energy per search, mean of 8 searches (pJ)              at most 4.0 at tt  2.382
    ML supply energy, all missing in ML1 over all matching  at most 0.5 at tt  0.431
    Word-line peak outside its own writes (mV)              at most 100        23.9   20.2     20.2    25.5    16.4
@@ -236,18 +232,23 @@ figures of the macro.
    Wake, wake edge to first correct match vector (ns)      at most 20                13.24    13.29
    Sleep current, data held (uA)                           at most 3                                  1.126
    Sleep current change between two windows (%)            at most 5                                  0.055
+   Model's ML supply ratio, all missing over all matching  at most 0.5 at tt  0.429
+   Model's energy against the transistors' (%)             at most 15 at tt   0.76
    ======================================================  =================  =====  =======  ======  ======  =======
 
-The stretch rows, 2 ns of search delay and 2 pJ a search, are not met. The
-energy per search leaves out the sequencer and its output drivers, whose
-stand-ins run on a bench supply of their own. In the same run the drawn
-core's own sign-off ended SIGNOFF PASS, with DRC clean, LVS matched and its
-function row met at every corner.
+The last two rows are the model's (section 7). The stretch rows, 2 ns of
+search delay and 2 pJ a search, are not met: the search delay is above 2 ns
+at ss_cold, ss_hot and sf_cold, and the energy is 2.382 pJ at tt.
 
-The sequencer is judged in its own benches, with no analog corner. The
-table below gives its figures from run A.
+The energy per search is that of VDD, VDDML and VDDP. The sequencer and the
+kit buffers that stand in for the wiring from its outputs run on bench
+supplies of their own. The array bench measures those buffers apart: 0.096
+pJ a search at tt. The sequencer's own energy is given below.
 
-.. table:: Results of the sequencer, run A
+The sequencer is judged in its own benches. The table below gives its
+figures from run R.
+
+.. table:: Results of the sequencer, run R
 
    ==============================================================  ===========  ======  =========================
    Row                                                             Limit        Value   Source
@@ -258,55 +259,136 @@ table below gives its figures from run A.
    Worst setup slack, slow and fast corners, 5% derate (ns)        at least 0   0.370   routed, OpenROAD flow
    Worst hold slack, slow and fast corners, 5% derate (ns)         at least 0   0.114   routed, OpenROAD flow
    SEARCH after every KEY bit at the routed outputs (ns)           at least 0   0.038   routed, OpenROAD flow
+   Sleep current, CLK stopped, ff_hot (uA)                         reported     4.006   routed gates, transistors
+   Sleep current change between two windows, ff_hot (%)            at most 5    0.063   routed gates, transistors
+   Energy per search, mean of 8 searches, tt (pJ)                  reported     3.519   routed gates, transistors
    ==============================================================  ===========  ======  =========================
+
+The last three rows come from the sequencer bench, which routes the
+sequencer with the OpenROAD flow, writes the routed gates as SPICE and
+simulates them with the kit's standard-cell netlists, each routed net
+loaded by its extracted capacitance and each output by a kit buffer. The
+bench also gave 0.076 uA in sleep at tt and 4.650 pJ a search at ff_hot.
+
+The specification's energy limit covers the macro's array and periphery,
+and the sequencer was not budgeted in it. The table below gives the energy
+per search at tt with and without the sequencer.
+
+.. table:: Energy per search at tt, run R
+
+   =====================================================  ==========  =====================
+   Part                                                   pJ          Source
+   =====================================================  ==========  =====================
+   Macro without the sequencer (VDD, VDDML, VDDP)         2.382       extracted
+   Sequencer, routed gates                                3.519       transistors
+   Macro with the sequencer                               5.900       sum
+   Buffers standing in for the outputs' wiring (bench)    0.096       array bench
+   =====================================================  ==========  =====================
+
+Every one of the sequencer's 84 flip-flops is clocked in every cycle, so
+its clock tree and flip-flops take most of that energy (design notes,
+section 26). Clock gating of the address, data and key registers would
+lower it and has not been made.
 
 6. Sleep current
 ================
 
 Sleep current is the mean of I(VDD) + I(VDDML) over a 100 ns window
 taken from a transient, after VDDP has reached VSS, with the full array
-holding data and CLK stopped. The table below gives its parts at ff_hot.
+holding data and CLK stopped. The specification's limit of 3 uA covers the
+array and its periphery. The table below gives the parts at ff_hot.
 
-.. table:: Sleep current at ff_hot
+.. table:: Sleep current at ff_hot, 1.32 V and 85 C
 
    ====================================================  ==========  =================  ===
    Part                                                  Current     Source             Run
    ====================================================  ==========  =================  ===
-   Macro without the sequencer, from VDD and VDDML       1.126 uA    extracted          A
+   Macro without the sequencer, from VDD and VDDML       1.126 uA    extracted          R
+   Sequencer, CLK stopped                                4.006 uA    transistors        R
+   Macro with the sequencer                              5.132 uA    sum                R
    IBIAS, still flowing from the bias source into VSS    10 uA       set by the bench   -
+   Macro with the sequencer and IBIAS                    15.13 uA    sum                R
    ====================================================  ==========  =================  ===
 
-The sequencer's own sleep current, with CLK stopped, comes from the
-sequencer bench at ff_hot, which simulates its gate netlist at transistor
-level with the kit's standard-cell SPICE models. IBIAS must keep flowing in
-sleep, because the wake time relies on a biased input diode, so the bias
-source adds its 10 uA to the macro's own current. The macro's total in
-sleep is the sum of the three parts.
+The sequencer's figure comes from the sequencer bench, which simulates its
+routed gates at transistor level with the kit's standard-cell netlists. The
+kit's standard-cell libraries have no fast corner at 85 C, so this
+transient is the only figure of its leakage here. IBIAS keeps flowing in
+sleep, because the wake time relies on a biased input diode. The sequencer
+alone draws more than the macro's 3 uA limit at ff_hot; its flip-flops
+draw 1.89 uA of it (design notes, section 26, from a run with a supply for
+each group of cells, not run R).
 
 7. Model
 ========
 
-A Python model predicts the false-match and false-miss rates, the search
-time and the energy per search from block simulations made at the same
-corner. Its noise is the sense inverter's input noise from .noise,
-integrated over the sense window. ngspice has no periodic noise analysis
-and its devices are silent in a transient, so that noise is an estimate.
-The model bench is described in the design notes, section X. The table
-below sets the model's predictions beside the transistors'.
+A Python model (model/topaz_model.py) predicts the energy per search, the
+ML supply ratio, the search time step by step and the false-match and
+false-miss probabilities of the critical word for the array bench's own
+case. Its inputs come only from block decks that the model bench runs at
+the same corner with the schematic cells: the supply charge of one sense
+slice for each outcome, of sense_timing, of a search-line driver and of the
+replica word; the static current; the ML1 and ML2 capacitance; the source
+current against line voltage; the sense inverter's trip point; the current
+of a single-digit miss; the sense-timing step delays; and the spread of
+source current and trip point over 20 fixed-seed mismatch samples of the
+blocks alone. No constant is fitted to a transistor figure (design notes,
+section 25).
 
-.. table:: Model against transistors at tt
+The noise is the sense inverter's input noise from .noise, integrated over
+the bandwidth of the sense window. ngspice has no periodic noise analysis
+and its devices are silent in a transient, so this noise is an estimate,
+not a simulation of the clocked latch.
 
-   ==================================================  ===================  =====
-   Figure                                              Transistors, run A   Model
-   ==================================================  ===================  =====
-   Energy per search, mean of 8 searches (pJ)          2.382
-   ML supply energy, all missing over all matching     0.431
-   Search delay, worst search (ns)                     1.959
-   ==================================================  ===================  =====
+The model bench runs at tt only, where the specification compares the
+model with the transistors. The table below sets the model's predictions
+beside the transistors' figures, both from run R (section 5). The
+transistor figures come from the array bench with the extracted core; the
+model's from the schematic block decks.
 
-The model's energy per search must agree with the transistors' within 15%
-at tt. Its false-match and false-miss probabilities at ss_hot and ff_hot
-stand beside the 40-sample runs of section 5, in which neither occurred.
+.. table:: Model against transistors at tt, run R
+
+   ===============================================================  ==================  ===========
+   Figure                                                           Transistors         Model
+   ===============================================================  ==================  ===========
+   Energy per search, mean of 8 searches (pJ)                       2.382               2.364
+   ML supply energy, all missing in ML1 over all matching           0.431               0.429
+   Search delay, worst search (ns)                                  1.959               1.939
+   done1, after the first search-line edge (ns)                     0.846               0.801
+   share (ns)                                                       1.106               1.046
+   done2 (ns)                                                       1.795               1.776
+   ===============================================================  ==================  ===========
+
+The model's energy is 0.76 % off the transistors', within the 15 % that
+the specification allows. Its search times are the replica's, which ends
+both windows: the line rises, computed from capacitance, source current and
+trip point, added to the logic delays read from its search deck. The
+transistors' times are the latest over the array bench's searches.
+
+Its error-rate figures at tt are given in the table below. The window
+margin is the time from the critical word's crossing to the closing edge
+of its window. The timing spread combines the source current and trip point
+spread of the critical word and of the replica.
+
+.. table:: Model's error rates at tt, run R
+
+   ========================================================  ===========
+   Figure                                                    Model
+   ========================================================  ===========
+   Window margin, ML1 and ML2 (ps)                           264, 291
+   Timing spread (one sigma), ML1 and ML2 (ps)               12.4, 24.8
+   Source current spread (one sigma), ML1 and ML2 (%)        2.56, 2.36
+   Trip point spread (one sigma), ML1 and ML2 (mV)           7.9, 9.9
+   Sense inverter input noise, estimate (uV rms)             315
+   False miss, margin in sigma and log10 probability         11.7, -31.4
+   False match, margin in sigma and log10 probability        38.3, -320
+   ========================================================  ===========
+
+The transistors' check of these rates is the mismatch bench: 40 samples of
+word 15 against the replica at ss_hot and at ff_hot, in which no false
+match or miss occurred and the worst window margin was 174.8 ps and
+148.3 ps (section 5). The model was not run at those corners, so the two
+are not compared corner for corner.
 
 8. Stability and start-up
 =========================
@@ -342,10 +424,15 @@ rows suggest.
 * No block contains a resistor or capacitor of the kit, so the passives
   corner changes no figure.
 * The noise of the clocked sense amplifiers is not simulated. The model
-  estimates it from .noise, and the model has not been run yet (section 7).
+  estimates it from .noise (section 7).
+* The model bench was run at tt only. Its error rates were not computed at
+  ss_hot and ff_hot, where the mismatch runs were made.
+* The model's block decks simulate the schematic cells, without the
+  extracted loads of the drawn core.
+* The sequencer's sleep current and energy come from its routed gates with
+  the routed nets' capacitance, at ff_hot and tt only, and its outputs are
+  loaded by kit buffers, not by the array.
 * Power-up from zero supplies was not simulated.
-* The energy per search and the sleep current leave out the sequencer
-  (sections 5 and 6).
 
 10. Plots
 =========
@@ -364,16 +451,17 @@ plots are made by doc/plots.py from the output folder of a sign-off run.
    Figure 2. ML1, ML2 and MATCH[3] of word 3 in the first search of the
    array bench (an exact match of a word with no X digit) at tt, with the
    search line that rises first. Made by ``python3 doc/plots.py
-   build/signoff/topaz.sim.array search`` from run B.
+   build/signoff/topaz search`` from run R.
 
 .. figure:: corners.png
 
    Figure 3. Search delay and energy per search at the five corners.
-   Energy is judged at tt only. Made by ``python3 doc/plots.py
-   build/signoff/topaz corners`` from a full sign-off run.
+   Energy is judged at tt only; at the other corners the bar is the array
+   bench's own print. Made by ``python3 doc/plots.py build/signoff/topaz
+   corners`` from run R.
 
 .. figure:: window_margin.png
 
    Figure 4. Window margin of word 15 over 40 mismatch samples at ss_hot
-   and ff_hot. Made by ``python3 doc/plots.py
-   build/signoff/topaz.sim.mismatch margin`` from run C.
+   and ff_hot. Made by ``python3 doc/plots.py build/signoff/topaz
+   margin`` from run R.

@@ -44,18 +44,20 @@ transistors' figures.
 
 ## 2. Results
 
-Every figure below comes from one CI run (`.ci/run` on a clean clone of
-commit 4dff343 with an empty HOME) on 2026-12-23, in which every bench
-simulates the extracted sensing core (doc/sense_core.png) and the other words
-carry its extracted loads. That run ended SIGNOFF OPEN, with every row met and
-only the model's agreement open, and took 3076 s on 8 cores. The limits are
-the specification's. A row is judged at the corners that the specification
-names for it, and only those figures were read from the run.
+Every figure below comes from one release run (`signoff run --release` on
+each configuration, in a clean clone of commit b22e7b2 with an empty HOME)
+on 2026-12-23, the run named R in the datasheet. Both configurations ended
+SIGNOFF PASS: signoff/sense_core.toml (DRC clean, LVS matched,
+core_function met at every corner) in 26 s and signoff/topaz.toml in 3350 s
+on 8 cores. Every macro bench simulates the extracted sensing core
+(doc/sense_core.png), and the other words carry its extracted loads. The
+limits are the specification's. A row is judged at the corners that the
+specification names for it, and only those figures were read from the run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | Wrong match flags, 16 writes and 14 searches (errors) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Search delay, worst of every search (ns) | at most 3.0 | 1.959 | 2.760 | 2.695 | 1.630 | 2.305 |
+| Search delay, worst of every search (ns) | at most 3.0 | 1.959 | 2.760 | 2.695 | 1.630 | 2.306 |
 | Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.382 | | | | |
 | ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.431 | | | | |
 | Word-line peak outside its own writes (mV) | at most 100 | 23.9 | 20.2 | 20.2 | 25.5 | 16.4 |
@@ -66,15 +68,14 @@ names for it, and only those figures were read from the run.
 | Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | | 13.24 | 13.29 | | |
 | Sleep current, data held (uA) | at most 3, at ff_hot | | | | 1.126 | |
 | Sleep current change between two windows (%) | at most 5, at ff_hot | | | | 0.055 | |
+| Model's ML supply ratio (model) | at most 0.5, at tt | 0.429 | | | | |
+| Model's energy against the transistors' (%) | at most 15, at tt | 0.76 | | | | |
 
-The energy per search leaves out the sequencer and its output drivers,
-whose buffers run on their own supply in the bench, until the sequencer's
-own energy is measured. The stretch rows (2 ns and 2 pJ) are missed. The
-drawn core's own configuration, signoff/sense_core.toml, ended SIGNOFF PASS
-in the same run (DRC clean, LVS matched, core_function met at every corner).
+The stretch rows (2 ns and 2 pJ) are missed. The energy per search and the
+sleep current are those of the array and its periphery, without the
+sequencer, which the specification's limits cover.
 
-The sequencer's rows come from its own benches, which run once with no
-analog corner. The table below lists them.
+The sequencer's rows come from its own benches. The table below lists them.
 
 | Row | Limit | Value |
 |---|---|---|
@@ -84,10 +85,14 @@ analog corner. The table below lists them.
 | Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.370 |
 | Worst hold slack (ns) | at least 0 | 0.114 |
 | Search after every KEY bit at the routed sequencer's outputs (ns) | at least 0 | 0.038 |
+| Sleep current with CLK stopped, routed gates at transistor level, ff_hot (uA) | reported | 4.006 |
+| Its change between two windows, ff_hot (%) | at most 5 | 0.063 |
+| Energy per search, routed gates at transistor level, tt (pJ) | reported | 3.519 |
 
-The model's energy per search is not measured yet, so its agreement with
-the transistors is open in signoff/pending. In that run each array run took
-2133 to 2330 CPU seconds and each sleep run 991 to 1188.
+With the sequencer the macro draws 5.132 uA in sleep at ff_hot (10 uA more
+while IBIAS flows) and takes 5.900 pJ a search at tt; the datasheet gives
+the parts. The model's predictions stand beside the transistors' figures
+in the datasheet, section 7.
 
 ## 3. Running
 
@@ -108,6 +113,9 @@ change to the layout, `make wire-loads` writes them again. The corner
 crossings (doc/crossings.rst) run outside CI:
 
     make crossings JOBS=2
+
+The model bench and the sequencer's transistor-level bench run the same
+way (`make model`, at tt, and `make sequencer CORNER=ff_hot`).
 
 The datasheet's plots are made from the output folder of a sign-off run:
 
@@ -130,7 +138,8 @@ The table below lists the folders.
 | benches/ | ngspice decks of the sign-off benches, their measurement scripts, and the composite levels in benches/lib/ |
 | benches/unit/ | short benches of single blocks, run by tools/handrun.py |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| flow/ | the OpenROAD flow script of the sequencer |
+| flow/ | the OpenROAD flow script of the sequencer, and the writer of its routed gates as SPICE |
+| model/ | the Python model of search energy, time and error rates, its block decks and its bench |
 | layout/ | the klayout.db script that draws the sensing core, and the script that plots it |
 | tools/ | generators of the composite netlists, the bench cases and the extracted wire loads, a runner for decks not yet listed, and the corner crossings |
 | tests/ | pytest tests, the sequencer's Icarus benches, and the generated cases in tests/cases/ |
