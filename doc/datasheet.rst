@@ -114,7 +114,13 @@ crossings document).
 ============
 
 Every input is registered on the rising edge of CLK. A command presented
-while READY is low is ignored. In the benches the sequencer runs as RTL,
+while READY is low is ignored. The sequencer was routed and timed with
+every input arriving 1.0 ns after a rising CLK edge and every output
+required 1.0 ns before the next one (20 % of the 5 ns period), in the kit's
+slow and fast standard-cell libraries with 5 % derate, and it met both
+(section 5). An input is therefore to be held stable from 4.0 ns before to
+1.0 ns after the rising edge that takes it, and READY is valid 1.0 ns
+before each rising edge. In the benches the sequencer runs as RTL,
 each of its outputs reaches the array through a kit buffer (sg13g2_buf_2)
 on a bench supply of its own, and each MATCH output drives a kit inverter.
 
@@ -196,10 +202,11 @@ given in section 5.
 
 Every figure of this datasheet comes from one run, run R: ``signoff run
 --release`` on each configuration in signoff/, in a clean clone of commit
-b22e7b2 with an empty HOME, on 2026-12-23. The commit that carries this
-datasheet changes only the documents, the plots and one Makefile target. The drawn core's configuration
-(signoff/sense_core.toml) ended SIGNOFF PASS in 26 s, with DRC clean, LVS
-matched and its function row met at every corner. The macro's configuration
+b22e7b2 with an empty HOME, on 2026-12-23. The commits after it, up to
+this datasheet's, change only the documents, the plots and one Makefile
+target. The drawn core's configuration (signoff/sense_core.toml) ended
+SIGNOFF PASS in 26 s, with DRC clean, LVS matched and its function row met
+at every corner. The macro's configuration
 (signoff/topaz.toml) ended SIGNOFF PASS in 3350 s on 8 cores, with its 21
 rows, its goal and its 3 planted faults passed. No lock file lay beside the
 clone, so the release run compared none; ``signoff lock`` in the working
