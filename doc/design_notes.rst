@@ -648,3 +648,21 @@ address, data and key registers and dropping the flow's port buffers are
 the changes that would lower them; neither has been made. Both sequencer
 figures are reported rows, and the totals are recorded as goals of the
 macro's configuration.
+
+27. Model's search deck loaded unlike the macro
+===============================================
+
+Reading the model's search deck beside the macro's netlist showed three
+differences. The dummy search line carried 17 compare gates and the 27 fF
+lumped load, where the macro gives it the 27 fF alone, which stands for its
+wire and gates together, so the dummy line was loaded twice over. The
+probe words' MATCH outputs had no 10 fF wire load. And the deck held its
+own copies of the macro's wire loads (18, 27 and 30 fF), which could drift
+from tools/make_netlists.py. The deck now imports the loads from
+tools/make_netlists.py, gives the dummy line the lumped load alone and
+loads each MATCH with its wire.
+
+With signoff sim of the model bench at tt on the corrected tree, the first
+step (search-line edge to en1_n) fell from 0.180 to 0.164 ns, the search
+time from 1.939 to 1.923 ns and the energy rose from 2.364 to 2.366 pJ,
+0.64 % below the array bench's 2.382 pJ. The ML supply ratio stayed 0.429.

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 from measure import Unreadable, crossings, integral, read_waves, value_at, wave   # noqa: E402
 from topaz_case import KEY, STORE                                                 # noqa: E402
+from make_netlists import CONTROL, DUMMY_LOAD, MATCH_WIRE, SL_WIRE                # noqa: E402
 
 PERIOD   = 5e-9
 DIGITS   = 16
@@ -123,10 +124,10 @@ def search_deck(header, netlist):
         lines.append(f"xsl{digit} kt{digit} kc{digit} sl_en vss sl{digit} slb{digit} vps vss sl_driver")
         for line in (f"sl{digit}", f"slb{digit}"):
             lines.append(f"xg{line} vss {line} vss vss sg13_lv_nmos w={STAND_IN_SLICES * COMPARE_GATE_UM}u l=0.13u")
-            lines.append(f"cw{line} {line} vss 18f")
+            lines.append(f"cw{line} {line} vss {SL_WIRE}f")
+    # the macro's dummy line: one lumped load for its wire and gates
     lines += ["xsld search vss sl_en vss sld sld_spare vpt vss sl_driver",
-              f"xgsld vss sld vss vss sg13_lv_nmos w={(WORDS + 1) * COMPARE_GATE_UM}u l=0.13u",
-              "cwsld sld vss 27f", "cwspare sld_spare vss 27f"]
+              f"cwsld sld vss {DUMMY_LOAD}f", f"cwspare sld_spare vss {DUMMY_LOAD}f"]
 
     lines += ["", "* sense timing, its lines loaded by the stand-in slices"]
     lines.append("xtiming sld hold done1 done2 en1_n lat1 share en2 lat2 dis vpt vss sense_timing")
@@ -135,13 +136,14 @@ def search_deck(header, netlist):
             lines.append(f"xp{line} vddx {line} vddx vddx sg13_lv_pmos w={STAND_IN_SLICES * pmos:.3g}u l=0.13u")
         if nmos:
             lines.append(f"xn{line} vss {line} vss vss sg13_lv_nmos w={STAND_IN_SLICES * nmos:.3g}u l=0.13u")
-        lines.append(f"cw{line} {line} vss 30f")
+        lines.append(f"cw{line} {line} vss {CONTROL}f")
 
     lines += ["", "* probe words and the replica"]
     for index, outcome in enumerate(OUTCOMES):
         lines.append(word_ports(outcome, PROBE_WORDS[outcome], "wl", (f"vml_{outcome}", f"vp_{outcome}")))
         lines.append(f"xload_{outcome} vss match_{outcome} vss vss sg13_lv_nmos w=0.74u l=0.13u")
         lines.append(f"xloadp_{outcome} vddx match_{outcome} vddx vddx sg13_lv_pmos w=1.12u l=0.13u")
+        lines.append(f"cw_match_{outcome} match_{outcome} vss {MATCH_WIRE}f")
     replica = ["vmlr", "vpr", "vdd", "vss"] + [line for digit in range(DIGITS) for line in (f"sl{digit}", f"slb{digit}")]
     replica += ["en1_n", "dis", "lat1", "share", "en2", "done1", "done2", "vbp", "vbpc"]
     lines.append("xreplica " + " ".join(replica) + " replica_word")
@@ -171,7 +173,7 @@ def sl_deck(header, netlist):
     lines.append("xsl kt kc sl_en vss sl slb vps vss sl_driver")
     for line in ("sl", "slb"):
         lines.append(f"xg{line} vss {line} vss vss sg13_lv_nmos w={(WORDS + 1) * COMPARE_GATE_UM}u l=0.13u")
-        lines.append(f"cw{line} {line} vss 18f")
+        lines.append(f"cw{line} {line} vss {SL_WIRE}f")
     stop = PERIOD * (len(SL_STEPS) + 1)
     lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
               "save i(vvps) v(sl) v(slb)", f"tran 10p {stop * 1e9:g}n 0 20p",
@@ -388,12 +390,12 @@ def read_search(folder, vdd, trips):
     start = min(rises)
     # the replica's second line first rises with the shared charge; its own
     # crossing of the trip point comes after share
-    moments_share = first("share", +1)
+    shared = first("share", +1)
     moments = {"sl": start, "sld": first("sld", +1), "en1": first("en1_n", -1), "done1": first("done1", +1),
-               "lat1": first("lat1", +1), "share": first("share", +1), "done2": first("done2", +1),
+               "lat1": first("lat1", +1), "share": shared, "done2": first("done2", +1),
                "lat2": first("lat2", +1), "match": first("match_match", +1),
                "rep_s1": first("xreplica.xsense1.s", -1), "rep_s2": first("xreplica.xsense2.s", -1),
-               "rep_ml1": first("xreplica.ml1", +1, trips[0]), "rep_ml2": first("xreplica.ml2", +1, trips[1], moments_share)}
+               "rep_ml1": first("xreplica.ml1", +1, trips[0]), "rep_ml2": first("xreplica.ml2", +1, trips[1], shared)}
     result["steps"] = {name: (moment - start) for name, moment in moments.items()}
 
     # flags of the steady searches, which the outcomes must give
