@@ -200,17 +200,22 @@ given in section 5.
 5. Results
 ==========
 
-Every figure of this datasheet comes from one run, run R: ``signoff run
+The figures of this datasheet come from two runs. Run R is ``signoff run
 --release`` on each configuration in signoff/, in a clean clone of commit
-b22e7b2 with an empty HOME, on 2026-12-23. The commits after it, up to
-this datasheet's, change only the documents, the plots and one Makefile
-target. The drawn core's configuration (signoff/sense_core.toml) ended
-SIGNOFF PASS in 26 s, with DRC clean, LVS matched and its function row met
-at every corner. The macro's configuration
-(signoff/topaz.toml) ended SIGNOFF PASS in 3350 s on 8 cores, with its 21
-rows, its goal and its 3 planted faults passed. No lock file lay beside the
-clone, so the release run compared none; ``signoff lock`` in the working
-tree ended LOCK PASS.
+b22e7b2 with an empty HOME, on 2026-12-23. The drawn core's configuration
+(signoff/sense_core.toml) ended SIGNOFF PASS in 26 s, with DRC clean, LVS
+matched and its function row met at every corner. The macro's
+configuration (signoff/topaz.toml) ended SIGNOFF PASS in 3350 s on 8 cores,
+with its 21 rows, its goal and its 3 planted faults passed. No lock file
+lay beside the clone, so the release run compared none; ``signoff lock``
+in the working tree ended LOCK PASS.
+
+After run R the model's search deck was corrected to load its lines as
+the macro does (design notes, section 27). Run M is ``signoff sim
+signoff/topaz.toml model --corner tt`` on the tree of commit abed2a5, on
+2026-12-24, and gives every model figure below. The other commits after
+b22e7b2 change only the documents, the plots and one Makefile target, so
+no other figure moved.
 
 In run R every macro bench simulates the extracted sensing core of word 15
 (its cells.spice holds the netlist extracted by Magic), and the other words
@@ -240,12 +245,13 @@ the macro.
    Sleep current, data held (uA)                           at most 3                                  1.126
    Sleep current change between two windows (%)            at most 5                                  0.055
    Model's ML supply ratio, all missing over all matching  at most 0.5 at tt  0.429
-   Model's energy against the transistors' (%)             at most 15 at tt   0.76
+   Model's energy against the transistors' (%)             at most 15 at tt   0.64
    ======================================================  =================  =====  =======  ======  ======  =======
 
-The last two rows are the model's (section 7). The stretch rows, 2 ns of
-search delay and 2 pJ a search, are not met: the search delay is above 2 ns
-at ss_cold, ss_hot and sf_cold, and the energy is 2.382 pJ at tt.
+The last two rows are the model's, from run M against run R (section 7).
+The stretch rows, 2 ns of search delay and 2 pJ a search, are not met:
+the search delay is above 2 ns at ss_cold, ss_hot and sf_cold, and the
+energy is 2.382 pJ at tt.
 
 The energy per search is that of VDD, VDDML and VDDP. The sequencer and the
 kit buffers that stand in for the wiring from its outputs run on bench
@@ -349,24 +355,25 @@ not a simulation of the clocked latch.
 
 The model bench runs at tt only, where the specification compares the
 model with the transistors. The table below sets the model's predictions
-beside the transistors' figures, both from run R (section 5). The
+beside the transistors' figures, the model's from run M and the
+transistors' from run R (section 5). The
 transistor figures come from the array bench with the extracted core; the
 model's from the schematic block decks.
 
-.. table:: Model against transistors at tt, run R
+.. table:: Model against transistors at tt, runs M and R
 
    ===============================================================  ==================  ===========
    Figure                                                           Transistors         Model
    ===============================================================  ==================  ===========
-   Energy per search, mean of 8 searches (pJ)                       2.382               2.364
+   Energy per search, mean of 8 searches (pJ)                       2.382               2.366
    ML supply energy, all missing in ML1 over all matching           0.431               0.429
-   Search delay, worst search (ns)                                  1.959               1.939
-   done1, after the first search-line edge (ns)                     0.846               0.801
-   share (ns)                                                       1.106               1.046
-   done2 (ns)                                                       1.795               1.776
+   Search delay, worst search (ns)                                  1.959               1.923
+   done1, after the first search-line edge (ns)                     0.846               0.786
+   share (ns)                                                       1.106               1.030
+   done2 (ns)                                                       1.795               1.761
    ===============================================================  ==================  ===========
 
-The model's energy is 0.76 % off the transistors', within the 15 % that
+The model's energy is 0.64 % off the transistors', within the 15 % that
 the specification allows. Its search times are the replica's, which ends
 both windows: the line rises, computed from capacitance, source current and
 trip point, added to the logic delays read from its search deck. The
@@ -377,7 +384,7 @@ margin is the time from the critical word's crossing to the closing edge
 of its window. The timing spread combines the source current and trip point
 spread of the critical word and of the replica.
 
-.. table:: Model's error rates at tt, run R
+.. table:: Model's error rates at tt, run M
 
    ========================================================  ===========
    Figure                                                    Model

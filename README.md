@@ -46,7 +46,10 @@ transistors' figures.
 
 Every figure below comes from one release run (`signoff run --release` on
 each configuration, in a clean clone of commit b22e7b2 with an empty HOME)
-on 2026-12-23, the run named R in the datasheet. Both configurations ended
+on 2026-12-23, the run named R in the datasheet, except the model's two
+rows, which come from the model bench run after its search deck was
+corrected (`signoff sim signoff/topaz.toml model --corner tt` on the tree of
+commit abed2a5, run M in the datasheet). Both configurations ended
 SIGNOFF PASS: signoff/sense_core.toml (DRC clean, LVS matched,
 core_function met at every corner) in 26 s and signoff/topaz.toml in 3350 s
 on 8 cores. Every macro bench simulates the extracted sensing core
@@ -69,7 +72,7 @@ specification names for it, and only those figures were read from the run.
 | Sleep current, data held (uA) | at most 3, at ff_hot | | | | 1.126 | |
 | Sleep current change between two windows (%) | at most 5, at ff_hot | | | | 0.055 | |
 | Model's ML supply ratio (model) | at most 0.5, at tt | 0.429 | | | | |
-| Model's energy against the transistors' (%) | at most 15, at tt | 0.76 | | | | |
+| Model's energy against the transistors' (%) | at most 15, at tt | 0.64 | | | | |
 
 The stretch rows (2 ns and 2 pJ) are missed. The energy per search and the
 sleep current are those of the array and its periphery, without the
