@@ -22,12 +22,15 @@ xmd2b d2b d2  vss vss sg13_lv_nmos w=0.30u l=0.13u
 xma2a bl2  wl d2  vss sg13_lv_nmos w=0.20u l=0.13u
 xma2b bl2b wl d2b vss sg13_lv_nmos w=0.20u l=0.13u
 
-* compare stacks, ML-D1-SLB and ML-D2-SL
+* compare stacks, ML-SLB-D1 and ML-SL-D2
+* The search device sits on the line, so an inner node loads the line only
+* while its search line is high: one a digit for any unmasked key, none for a
+* masked one, whatever is stored. The replica then bounds every word.
 * 0.5 um holds a missing line under 0.6 of the sense threshold with the
 * second-segment source (30 uA) flowing at the slow corners.
-xmc1d ml  d1  nc1 vss sg13_lv_nmos w=0.50u l=0.13u
-xmc1s nc1 slb vss vss sg13_lv_nmos w=0.50u l=0.13u
-xmc2d ml  d2  nc2 vss sg13_lv_nmos w=0.50u l=0.13u
-xmc2s nc2 sl  vss vss sg13_lv_nmos w=0.50u l=0.13u
+xmc1s ml  slb nc1 vss sg13_lv_nmos w=0.50u l=0.13u
+xmc1d nc1 d1  vss vss sg13_lv_nmos w=0.50u l=0.13u
+xmc2s ml  sl  nc2 vss sg13_lv_nmos w=0.50u l=0.13u
+xmc2d nc2 d2  vss vss sg13_lv_nmos w=0.50u l=0.13u
 
 .ends tcam_cell

@@ -83,8 +83,8 @@ def storage(bit):
 
 
 def compare():
-    """The compare stacks of the four digits, ML-D1-SLB and ML-D2-SL."""
-    return [(0.50, 0.13, "ml1", f"xdigit{k}.d{bit}", f"{line}{k}", "vss")
+    """The compare stacks of the four digits, ML-SLB-D1 and ML-SL-D2."""
+    return [(0.50, 0.13, "ml1", f"{line}{k}", f"xdigit{k}.d{bit}", "vss")
             for k in range(4) for bit, line in ((1, "slb"), (2, "sl"))]
 
 
