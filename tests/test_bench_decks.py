@@ -30,22 +30,53 @@ def digits_missed(key):
     return [digit for digit in range(DIGITS) if not word_matches(STORED[digit], key[digit])]
 
 
-@pytest.mark.parametrize("keys, edges, sample, deck", [
-    (make_mismatch_bench.SLICE_KEYS, make_mismatch_bench.edges(make_mismatch_bench.SLICE_KEYS),
-     make_mismatch_bench.SAMPLE_NS, make_mismatch_bench.slice_deck),
-    ([key for key, _, _ in make_core_bench.SEARCHES], make_core_bench.edges(), make_core_bench.SAMPLE_NS,
+SLICE_EDGES, SLICE_KEYS, SLICE_STORED = make_mismatch_bench.slice_searches()
+CORE_KEYS = [key for key, _, _ in make_core_bench.SEARCHES]
+
+
+@pytest.mark.parametrize("stored, keys, edges, sample, deck", [
+    (SLICE_STORED, SLICE_KEYS, SLICE_EDGES, make_mismatch_bench.SAMPLE_NS, make_mismatch_bench.slice_deck),
+    ([STORED] * len(CORE_KEYS), CORE_KEYS, make_core_bench.edges(), make_core_bench.SAMPLE_NS,
      make_core_bench.deck),
 ])
-def test_every_flag_is_judged_by_the_digit_rule(keys, edges, sample, deck):
+def test_every_flag_is_judged_by_the_digit_rule(stored, keys, edges, sample, deck):
     found = flags(deck())
     assert len(found) == len(keys)
-    for (name, time, wrong), key, edge in zip(found, keys, edges):
-        assert time == pytest.approx(edge + sample)
-        assert wrong == ("lt 0.9" if word_matches(STORED, key) else "gt 0.1")
+    for (name, time, wrong), word, key, edge in zip(found, stored, keys, edges):
+        assert time == pytest.approx(edge + sample, rel=1e-9, abs=0)
+        assert wrong == ("lt 0.9" if word_matches(word, key) else "gt 0.1")
+
+
+def pwl_levels(deck, source):
+    """(time ns, level in supplies) corners of a PWL source written with {vdd*level}."""
+    text = re.search(rf"^{source}\s+\S+\s+0\s+pwl\((.*)\)$", deck, re.M)[1]
+    points = re.findall(r"([\d.]+)n? \{vdd\*([\d.]+)\}", text)
+    assert len(points) == len(text.split()) // 2
+    return [(float(time), float(level)) for time, level in points]
+
+
+def test_slice_rewrites_word_15_with_both_bits_set_between_searches():
+    deck = make_mismatch_bench.slice_deck()
+    rewrite = make_mismatch_bench.REWRITE_NS
+    assert set(make_mismatch_bench.REWRITTEN) == {"N"}
+    assert max(edge for edge, word in zip(SLICE_EDGES, SLICE_STORED) if word == STORED) + 5 <= rewrite
+    assert min(edge for edge, word in zip(SLICE_EDGES, SLICE_STORED) if word != STORED) > rewrite + 2
+    word_line = re.search(r"^vwl\s+wld\s+0\s+pwl\((.*)\)$", deck, re.M)[1]
+    assert f"{rewrite + 0.55:g}n {{vdd}}" in word_line
+    for digit in range(DIGITS):
+        for line, level in (("bl1", 1), ("bl1b", 0), ("bl2", 1), ("bl2b", 0)):
+            assert pwl_levels(deck, f"v{line}_{digit}")[-1][1] == level
+
+
+def test_slice_masked_search_of_both_bits_set_and_a_key_that_shows_the_write():
+    searches = list(zip(SLICE_STORED, SLICE_KEYS))
+    rewritten = [(word, key) for word, key in searches if word == make_mismatch_bench.REWRITTEN]
+    assert ("N" * DIGITS, "X" * DIGITS) in rewritten
+    assert any(not word_matches(word, key) and word_matches(STORED, key) for word, key in rewritten)
 
 
 def test_slice_searches_cover_each_case():
-    keys = make_mismatch_bench.SLICE_KEYS
+    keys = [key for word, key in zip(SLICE_STORED, SLICE_KEYS) if word == STORED]
     missed = [digits_missed(key) for key in keys]
     assert [] in missed
     assert any(len(digits) == 1 and digits[0] < FIRST for digits in missed)

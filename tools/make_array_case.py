@@ -23,7 +23,7 @@ REWRITTEN   = 3
 
 
 def words():
-    """Every word stores 1 in digit 0, so a key 0 there misses every word in its first segment."""
+    """Every word stores 1 or (1,1) in digit 0, so a key 0 there misses every word in its first segment."""
     pick = random.Random(20261222)
     table = []
     for _ in range(WORDS):
@@ -36,6 +36,7 @@ def words():
     table[9][7] = "N"
     table[12] = list(table[3])
     table[12][10], table[12][14] = "X", "X"
+    table[10] = ["N"] * DIGITS               # (1,1) in every digit, matches only a fully masked key
     return ["".join(word) for word in table]
 
 

@@ -146,7 +146,8 @@ def deck():
     times = edges()
     out += [".control", "set num_threads=1", "option method=gear reltol=1e-4", "save v(vddp) v(match)",
             f"tran 10p {times[-1] + PERIOD_NS:g}n 0 20p", "",
-            ] + flag_checks(times, [key for key, _, _ in SEARCHES], [about for _, _, about in SEARCHES])
+            ] + flag_checks(times, [key for key, _, _ in SEARCHES], [STORED] * len(SEARCHES),
+                              [about for _, _, about in SEARCHES])
     return "\n".join(out)
 
 
