@@ -666,3 +666,51 @@ With signoff sim of the model bench at tt on the corrected tree, the first
 step (search-line edge to en1_n) fell from 0.180 to 0.164 ns, the search
 time from 1.939 to 1.923 ns and the energy rose from 2.364 to 2.366 pJ,
 0.64 % below the array bench's 2.382 pJ. The ML supply ratio stayed 0.429.
+
+28. Match-line load of a word storing (1,1)
+============================================
+
+A word storing (1,1) in every digit and searched with every digit masked
+must match, and at ff_hot it was latched as a miss. Each compare stack had
+its data device on the match-line side (ML-D1-SLB and ML-D2-SL). A digit
+storing 1 or 0 then hung one inner node on the line, X none and (1,1) two,
+while the replica carried one a digit, so a word of (1,1) digits carried
+more line capacitance than the replica and crossed after done. The slice
+bench with the case added (word 15 written again with (1,1) and searched
+with every digit masked) gave one wrong flag at ff_hot on the old cells
+(commit 8d8951e with the new slice generator, signoff sim at ff_hot). The
+same deck on that tree stopped at tt with a time step too small on node
+ibias at 0.45 ns, so no tt figure of the old cells was taken.
+
+The stacks are now ML-SLB-D1 and ML-SL-D2. An inner node joins the line
+only while its search line is high, which is one node a digit for any
+unmasked key and none for a masked one, whatever the cell stores. The
+replica cell is two stacks of the same order with their data gates tied to
+vss, so it carries exactly the load of a matching word for every key and
+each search line still sees one gate a cell. The drawn core follows the cell
+(DRC clean, LVS matched, core_function met at every corner, signoff run of
+signoff/sense_core.toml on commit a5282d3).
+
+The cost was measured on the stack change alone. The table below compares
+the old cells (commit 8d8951e) with the new ones (commit a5282d3).
+
+.. table:: Cost of the stack order
+
+   ==============================================  ===============  ===============
+   Figure                                          ML-D-S stacks    ML-S-D stacks
+   ==============================================  ===============  ===============
+   word bench match delay, ss_cold (ns)            2.429            2.427
+   word bench match delay, tt (ns)                 1.780            1.778
+   word bench window margin, ff_hot (ps)           98.51            98.17
+   mismatch deck at nominal, ff_hot, ML1/ML2 (ps)  171.5 / 169.4    171.2 / 169.7
+   mismatch deck at nominal, ss_hot, ML1/ML2 (ps)  231.0 / 213.8    230.4 / 214.0
+   model energy per search, tt (pJ)                2.366            2.366
+   ==============================================  ===============  ===============
+
+The word bench figures come from tools/crossings.py at the five sign-off
+corners on each tree, the mismatch figures from signoff sim with no
+mismatch samples, and the energies from the model bench at tt. The change
+costs nothing that these runs resolve, because every word in those benches
+stores 1 or 0 and sees one inner node a digit in either order. With the new
+cells the slice bench returned every flag at the five corners, the (1,1)
+searches included (signoff sim on commit 9de57de).
