@@ -54,7 +54,8 @@ SL_STEPS = {"idle": ("X", "X"), "rise": ("X", "1"), "swap": ("1", "0"), "fall": 
 SWEEP_STEP = 0.01
 RAMP_START = 2e-9
 RAMP_STOP  = 202e-9
-CAP_LEVELS = [0.05, 0.15, 0.25, 0.35, 0.45, 0.55]
+CAP_LEVELS = [round(0.05 * step, 2) for step in range(1, 24)]
+PAIR_LEVELS = [round(0.05 * step, 2) for step in range(28)]
 CAP_FREQUENCY = 1e6
 
 
@@ -150,9 +151,10 @@ def search_deck(header, netlist):
 
     supplies = ["i(vvmlr)", "i(vvpr)", "i(vvpt)", "i(vvps)", "i(vvmlb)"]
     supplies += [f"i(vv{kind}_{outcome})" for outcome in OUTCOMES for kind in ("ml", "p")]
-    nodes = ["v(sl0)", "v(slb0)", "v(sld)", "v(en1_n)", "v(done1)", "v(lat1)", "v(share)", "v(done2)", "v(lat2)",
-             "v(xreplica.ml1)", "v(xreplica.ml2)", "v(xreplica.xsense1.s)", "v(xreplica.xsense2.s)",
-             "v(xw_match.ml1)", "v(xw_match.ml2)"]
+    nodes = ["v(sl0)", "v(slb0)", "v(sld)", "v(dis)", "v(en1_n)", "v(done1)", "v(lat1)", "v(share)", "v(done2)",
+             "v(lat2)", "v(xreplica.en2_n)", "v(xreplica.ml1)", "v(xreplica.ml2)", "v(xreplica.xsense1.s)",
+             "v(xreplica.xsense2.s)", "v(xw_match.ml1)", "v(xw_match.ml2)", "v(xw_match.xslice.xsense1.s)",
+             "v(xw_match.xslice.xsense2.s)"]
     nodes += [f"v(match_{outcome})" for outcome in OUTCOMES]
     lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
               "save " + " ".join(supplies + nodes),
@@ -284,18 +286,53 @@ def cap_deck(header, netlist):
     return "\n".join(lines)
 
 
-def noise_deck(header, netlist, trip):
-    """Input noise of the first-segment sense inverter, biased at its trip point."""
-    lines = preamble("topaz-match model block: sense-inverter input noise", header, netlist)
+NOISE_SENSES = {1: "ml_sense", 2: "ml_sense2"}
+
+
+def noise_deck(header, netlist, segment, trip):
+    """Input noise of one segment's sense inverter, biased at its trip point."""
+    lines = preamble(f"topaz-match model block: sense-inverter input noise, segment {segment}", header, netlist)
     lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vvml vml 0 {vddml}",
               f"vin line 0 dc {trip:.6f} ac 1",
               "iibias vdd ibias 10u", "xbias ibias vss vss vbp vbpc vml vss ml_bias",
-              "xsense line vdd vss vss vss out vbp vbpc vml vdd vss ml_sense"]
+              f"xsense line vdd vss vss vss out vbp vbpc vml vdd vss {NOISE_SENSES[segment]}"]
     # KLU breaks .noise, so the default solver is kept here.
     lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
               "noise v(xsense.s) vin dec 20 1e6 1e11", "setplot noise1",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "wrdata noise.dat inoise_spectrum", ".endc", ".end", ""]
+              f"wrdata noise{segment}.dat inoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def source_noise_deck(header, netlist, segment, level):
+    """Output current noise of one segment's source into a line held at level."""
+    lines = preamble(f"topaz-match model block: source current noise, segment {segment}", header, netlist)
+    lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vvml vml 0 {vddml}",
+              "iibias vdd ibias 10u", "xbias ibias vss vss vbp vbpc vml vss ml_bias",
+              f"vline line 0 dc {level:.6f} ac 1",
+              f"xsense line vss vss vss vss out vbp vbpc vml vdd vss {NOISE_SENSES[segment]}",
+              "hprobe probe 0 vline 1"]
+    # The bias lines are common to every word and the replica, so their noise
+    # moves both sides of the race alike; large capacitors keep it out of the
+    # source's own noise. The transresistance reads the line current in A as V.
+    lines += ["cvbp vbp vss 1n", "cvbpc vbpc vss 1n"]
+    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+              "noise v(probe) vline dec 20 1e6 1e11", "setplot noise1",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata source_noise{segment}.dat onoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pair_deck(header, netlist):
+    """Current of the conducting pass pair from ML1 to ML2 over both line voltages."""
+    lines = preamble("topaz-match model block: charge-share pair", header, netlist)
+    step = PAIR_LEVELS[1] - PAIR_LEVELS[0]
+    lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vml1 ml1 0 0", "vml2 ml2 0 0",
+              "xpair ml1 ml2 vdd vdd vdd en2_n vdd vss cs_pair"]
+    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+              f"dc vml1 {PAIR_LEVELS[0]:g} {PAIR_LEVELS[-1]:g} {step:g} vml2 {PAIR_LEVELS[0]:g} {PAIR_LEVELS[-1]:g} {step:g}",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata pair.dat i(vml1) v(ml2)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -391,12 +428,21 @@ def read_search(folder, vdd, trips):
     # the replica's second line first rises with the shared charge; its own
     # crossing of the trip point comes after share
     shared = first("share", +1)
-    moments = {"sl": start, "sld": first("sld", +1), "en1": first("en1_n", -1), "done1": first("done1", +1),
+    done1 = first("done1", +1)
+    # The discharge device holds the line until dis is near its threshold,
+    # about a quarter of the supply, some 30 ps after the mid-supply crossing.
+    moments = {"sl": start, "sld": first("sld", +1), "en1": first("en1_n", -1), "dis_off": first("dis", -1, vdd / 4),
+               "done1": done1, "en1_off": first("en1_n", +1, start=done1), "en2": first("xreplica.en2_n", -1),
                "lat1": first("lat1", +1), "share": shared, "done2": first("done2", +1),
                "lat2": first("lat2", +1), "match": first("match_match", +1),
                "rep_s1": first("xreplica.xsense1.s", -1), "rep_s2": first("xreplica.xsense2.s", -1),
+               "word_s1": first("xw_match.xslice.xsense1.s", -1), "word_s2": first("xw_match.xslice.xsense2.s", -1),
                "rep_ml1": first("xreplica.ml1", +1, trips[0]), "rep_ml2": first("xreplica.ml2", +1, trips[1], shared)}
     result["steps"] = {name: (moment - start) for name, moment in moments.items()}
+
+    # the replica's lines where the model's line equations hand over
+    result["levels"] = {"ml1_at_off": value_at(time, wave(waves, "v(xreplica.ml1)"), moments["en1_off"]),
+                        "ml2_at_share": value_at(time, wave(waves, "v(xreplica.ml2)"), shared)}
 
     # flags of the steady searches, which the outcomes must give
     flags = {outcome: value_at(time, wave(waves, f"v(match_{outcome})"), SEARCHES[STEADY[-1]][1] + PERIOD - 0.1e-9) > half
@@ -455,9 +501,33 @@ def read_caps(log):
     return caps
 
 
-def read_noise(folder):
-    time, waves = read_waves(folder / "noise.dat")
-    return {"frequency_hz": time.tolist(), "density_v_rthz": wave(waves, "inoise_spectrum").tolist()}
+def read_noise(folder, name, vector):
+    frequency, waves = read_waves(folder / f"{name}.dat")
+    density = wave(waves, vector)
+    if len(frequency) < 10 or not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise BlockFailure(f"{name}: the noise spectrum is missing, short or not positive")
+    return {"frequency_hz": frequency.tolist(), "density": density.tolist()}
+
+
+def read_pair(folder):
+    """The pair's current table, rows by ML2 level and columns by ML1 level."""
+    path = folder / "pair.dat"
+    text = path.read_text().split("\n")
+    if [name.lower() for name in text[0].split()] != ["v-sweep", "i(vml1)", "v(ml2)"]:
+        raise BlockFailure(f"{path}: unexpected vectors {text[0]!r}")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in text[1:] if line.strip()])
+    except ValueError as error:
+        raise BlockFailure(f"{path}: {error}") from None
+    levels = np.array(PAIR_LEVELS)
+    count = len(levels)
+    if rows.shape != (count * count, 3):
+        raise BlockFailure(f"{path}: {rows.shape[0]} rows, {count * count} expected")
+    first = rows[:, 0].reshape(count, count)
+    second = rows[:, 2].reshape(count, count)
+    if not (np.allclose(first, levels[None, :], atol=1e-6) and np.allclose(second, levels[:, None], atol=1e-6)):
+        raise BlockFailure(f"{path}: the sweep does not follow the grid of PAIR_LEVELS")
+    return {"levels_v": levels.tolist(), "current_a": (-rows[:, 1].reshape(count, count)).tolist()}
 
 
 # ------------------------------------------------------------------------------
@@ -470,7 +540,8 @@ def simulate(folder, header, netlist, vdd, seeds, workers=2):
     folder.mkdir(parents=True, exist_ok=True)
     header_text = pathlib.Path(header).read_text()
     decks = {"search": search_deck(header, netlist), "sl": sl_deck(header, netlist),
-             "static": static_deck(header, netlist), "dc": dc_deck(header, netlist), "cap": cap_deck(header, netlist)}
+             "static": static_deck(header, netlist), "dc": dc_deck(header, netlist), "cap": cap_deck(header, netlist),
+             "pair": pair_deck(header, netlist)}
     for seed in seeds:
         sample_header = folder / f"header_seed{seed}.spice"
         sample_header.write_text(mismatch_header(header_text, seed))
@@ -480,10 +551,21 @@ def simulate(folder, header, netlist, vdd, seeds, workers=2):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         logs = dict(zip(decks, pool.map(lambda name: run(folder, name, decks[name]), decks)))
 
-    results = {"dc": read_dc(folder), "sl": read_sl(folder), "static": read_static(folder), "caps": read_caps(logs["cap"])}
+    results = {"dc": read_dc(folder), "sl": read_sl(folder), "static": read_static(folder), "caps": read_caps(logs["cap"]),
+               "pair": read_pair(folder)}
     results["search"] = read_search(folder, vdd, (results["dc"]["rep1_trip_v"], results["dc"]["rep2_trip_v"]))
     results["samples"] = [read_dc(folder, f"dc_seed{seed}") for seed in seeds]
-    run(folder, "noise", noise_deck(header, netlist, results["dc"]["src1_trip_v"]))
-    results["noise"] = read_noise(folder)
+
+    # noise decks, biased from the DC results
+    dc = results["dc"]
+    noise = {}
+    for segment in (1, 2):
+        noise[f"inverter{segment}"] = noise_deck(header, netlist, segment, dc[f"src{segment}_trip_v"])
+        noise[f"source{segment}"] = source_noise_deck(header, netlist, segment, dc[f"src{segment}_trip_v"] / 2)
+    names = {"inverter1": "noise1", "inverter2": "noise2", "source1": "source_noise1", "source2": "source_noise2"}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(lambda label: run(folder, names[label], noise[label]), noise))
+    results["noise"] = {label: read_noise(folder, names[label], "inoise_spectrum" if label.startswith("inverter")
+                                          else "onoise_spectrum") for label in noise}
     (folder / "blocks.json").write_text(json.dumps(results, indent=1))
     return results
