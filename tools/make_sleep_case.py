@@ -12,8 +12,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from make_array_case import words                                     # noqa: E402
-from topaz_case import KEY, STORE, match_vector, pack, storage_conditions   # noqa: E402
+from make_array_case import flip, words                               # noqa: E402
+from topaz_case import DIGITS, KEY, STORE, WORDS, match_vector, pack, storage_conditions   # noqa: E402
 
 PERIOD_NS   = 5.0
 RISE_NS     = 2.5
@@ -23,18 +23,39 @@ SLEEP       = 7            # cycle whose edge takes OP = 11
 CLOCK_STOP  = 11           # first cycle without a clock edge
 WAKE        = 131          # cycle whose edge takes the wake command
 SEARCHES    = 8            # search cycles offered after the wake edge
+REPEATS     = 3            # offers of the first key; READY is still low at the first
+DRAWN       = WORDS - 1    # the word inside the drawn sense core
 WINDOWS_NS  = [(455.0, 555.0), (555.0, 655.0)]
 
 
+def sleep_words():
+    """The array case's words, with the drawn word's X digits set alternately to 0 and 1."""
+    table = words()
+    levels = iter("01" * DIGITS)
+    table[DRAWN] = "".join(next(levels) if digit == "X" else digit for digit in table[DRAWN])
+    return table
+
+
 def keys_after_wake(table):
-    """Keys that reveal lost data: each matches one word with no X digit only if every bit survived."""
-    return [table[3], table[14], table[1], table[13]]
+    """Keys that reveal lost data: all but the second equal a stored word.
+
+    The first is the drawn word, which stores no X, so every one of its bits
+    is tested in the first search after wake. The second misses the drawn
+    word on its farthest digit alone."""
+    return [table[DRAWN], flip(table[DRAWN], DIGITS - 1), table[3], table[14], table[1], table[13]]
+
+
+def key_offered(keys, step):
+    """Key of the search offered STEP cycles after the one following the wake edge."""
+    return keys[max(0, step - REPEATS + 1)]
 
 
 def main():
     root = pathlib.Path(__file__).resolve().parents[1]
-    table = words()
+    table = sleep_words()
     keys = keys_after_wake(table)
+    if SEARCHES != REPEATS + len(keys) - 1:
+        raise SystemExit("make_sleep_case: the search cycles after wake do not offer every key once")
 
     cycles = []
     for cycle in range(WAKE + SEARCHES + 2):
@@ -44,8 +65,7 @@ def main():
         elif SLEEP <= cycle < WAKE:
             command = (3, keys[0])
         elif WAKE < cycle <= WAKE + SEARCHES:
-            step = cycle - WAKE - 1
-            command = (2, keys[0] if step < 4 else keys[step - 4])
+            command = (2, key_offered(keys, cycle - WAKE - 1))
         else:
             command = (0, keys[0])
         cycles.append((rst_n, *command))

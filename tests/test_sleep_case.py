@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# test_sleep_case.py  the sleep bench's generated case
+# ------------------------------------------------------------------------------
+import json
+import re
+import sys
+
+import pytest
+
+from bench_modules import ROOT
+
+sys.path.insert(0, str(ROOT / "tools"))
+from topaz_case import DIGITS, FIRST, KEY, STORE, WORDS, cell_node, digit_matches, pack, word_matches   # noqa: E402
+
+DRAWN = WORDS - 1
+
+
+def plan():
+    return json.loads((ROOT / "tests/cases/sleep_plan.json").read_text())
+
+
+def taken_after_wake(case):
+    """Searches after wake that the sequencer takes: READY is low in the cycle right after the wake edge."""
+    first = case["wake_edge_ns"] + 2 * case["period_ns"]
+    return [search for search in case["searches"] if search["after_wake"] and search["edge_ns"] >= first]
+
+
+def missed_digits(stored, key):
+    return [digit for digit in range(DIGITS) if not digit_matches(stored[digit], key[digit])]
+
+
+def drawn_word_roles(case):
+    """(matches in the first search taken after wake, misses on its farthest digit alone in a later one)."""
+    taken = taken_after_wake(case)
+    if not taken:
+        raise ValueError("the case takes no search after wake")
+    stored = case["words"][DRAWN]
+    first = word_matches(stored, taken[0]["key"])
+    far = any(missed_digits(stored, search["key"]) == [DIGITS - 1] for search in taken[1:])
+    return first, far
+
+
+def stored_data(text):
+    """Digit of every cell, read back from the .ic lines; a cell with a level other than 0 or 1 of vdd fails."""
+    levels = {}
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        terms = re.findall(r"v\((\S+?)\)=\{([01])\*vdd\}", line)
+        if not line.startswith(".ic ") or len(terms) != 4 or len(line.split()) != 5:
+            raise ValueError(f"unparsed line: {line}")
+        levels.update(dict(terms))
+    digits = {(STORE[value][0], STORE[value][1]): value for value in STORE}
+    words = []
+    for word in range(WORDS):
+        stored = ""
+        for digit in range(DIGITS):
+            names = [cell_node(word, digit, node) for node in ("d1", "d1b", "d2", "d2b")]
+            if not all(name in levels for name in names):
+                raise ValueError(f"word {word} digit {digit} has no initial condition")
+            d1, d1b, d2, d2b = (int(levels[name]) for name in names)
+            if d1 == d1b or d2 == d2b:
+                raise ValueError(f"word {word} digit {digit} holds equal levels on a bit's two nodes")
+            stored += digits[d1, d2]
+        words.append(stored)
+    return words
+
+
+def offered_keys(text, period_ns):
+    """(operation, key bus) of each cycle of the .vec file, by cycle."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        moment, *bits = line.split()
+        bits = "".join(bit.rstrip("s") for bit in bits)
+        if len(bits) != 1 + 2 + 4 + 32 + 32 or set(bits) - set("01"):
+            raise ValueError(f"unparsed line: {line}")
+        found[round(float(moment) * 1e9 / period_ns)] = (int(bits[1:3], 2), int(bits[-32:], 2))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# the drawn word
+# ------------------------------------------------------------------------------
+def test_the_drawn_word_matches_first_after_wake_and_later_misses_on_its_farthest_digit():
+    assert drawn_word_roles(plan()) == (True, True)
+
+
+def test_the_first_key_after_wake_tests_every_bit_of_the_drawn_word():
+    case = plan()
+    key = taken_after_wake(case)[0]["key"]
+    assert "X" not in key and "X" not in case["words"][DRAWN]
+    assert key == case["words"][DRAWN]
+
+
+def test_a_case_whose_drawn_word_only_misses_is_caught():
+    case = plan()
+    case["words"][DRAWN] = "1XX101X0X1XX1X11"
+    for search in case["searches"]:
+        search["key"] = "1110011100011010"
+    assert drawn_word_roles(case) == (False, False)
+
+
+@pytest.mark.parametrize("digit, roles", [(DIGITS - 2, (True, False)), (FIRST, (True, False))])
+def test_a_miss_on_another_digit_is_not_the_farthest(digit, roles):
+    case = plan()
+    stored = case["words"][DRAWN]
+    for search in case["searches"][2:]:
+        if missed_digits(stored, search["key"]) == [DIGITS - 1]:
+            key = list(stored)
+            key[digit] = {"1": "0", "0": "1"}[stored[digit]]
+            search["key"] = "".join(key)
+    assert drawn_word_roles(case) == roles
+
+
+def test_a_case_with_no_search_after_wake_fails():
+    case = plan()
+    case["searches"] = [search for search in case["searches"] if not search["after_wake"]]
+    with pytest.raises(ValueError):
+        drawn_word_roles(case)
+
+
+# ------------------------------------------------------------------------------
+# the files agree with the plan
+# ------------------------------------------------------------------------------
+def test_the_initial_conditions_hold_the_planned_words():
+    assert stored_data((ROOT / "tests/cases/sleep_ic.inc").read_text()) == plan()["words"]
+
+
+def test_garbled_initial_conditions_fail():
+    text = (ROOT / "tests/cases/sleep_ic.inc").read_text()
+    with pytest.raises(ValueError):
+        stored_data(text.replace("={1*vdd}", "={0.5*vdd}", 1))
+    with pytest.raises(ValueError):
+        stored_data("\n".join(text.splitlines()[:-1]))
+
+
+def test_every_search_offers_its_planned_key_and_expects_the_digit_rule():
+    case = plan()
+    cycles = offered_keys((ROOT / "tests/cases/sleep.vec").read_text(), case["period_ns"])
+    for search in case["searches"]:
+        cycle = round((search["edge_ns"] - case["period_ns"] / 2) / case["period_ns"])
+        assert cycles[cycle] == (2, pack(search["key"], KEY))
+        assert search["expected"] == [int(word_matches(stored, search["key"])) for stored in case["words"]]
+
+
+def test_keys_after_wake_reveal_lost_data():
+    case = plan()
+    keys = [search["key"] for search in taken_after_wake(case)]
+    revealing = [key for key in keys if key in case["words"]]
+    assert len(set(revealing)) == len(set(keys)) - 1
+    assert set(keys) - set(revealing) == {search["key"] for search in taken_after_wake(case)
+                                          if missed_digits(case["words"][DRAWN], search["key"]) == [DIGITS - 1]}
+
+
+def test_a_garbled_command_line_fails():
+    line = (ROOT / "tests/cases/sleep.vec").read_text().splitlines()[5]
+    with pytest.raises(ValueError):
+        offered_keys(line.replace("1s", "xs", 1).replace("0s", "xs", 1), 5.0)
