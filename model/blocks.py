@@ -237,7 +237,7 @@ def dc_deck(header, netlist, name="dc"):
     # writes it first and the sweep runs as a slow ramp. The line's own
     # charging current is under 1% of the source current.
     vectors = [f"i(va_{label})" for label in DC_SOURCES] + ["i(va_miss)"]
-    vectors += [f"v(x{label}.s)" for label in DC_SOURCES] + [f"v(x{label}.sa)" for label in DC_SOURCES] + ["v(line)"]
+    vectors += [f"v(x{label}.{node})" for node in ("s", "sa", "sb") for label in DC_SOURCES] + ["v(line)"]
     lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
               "save " + " ".join(vectors), f"tran 50p {RAMP_STOP * 1e9:g}n 0 200p",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -320,6 +320,70 @@ def source_noise_deck(header, netlist, segment, level):
               "noise v(probe) vline dec 20 1e6 1e11", "setplot noise1",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"wrdata source_noise{segment}.dat onoise_spectrum", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+STEP_OFFSET = 10e-9              # the bias settles as long as it does before the timed search
+STEP_SOURCES = {"rep1": ("ml_sense_replica", "en1_n", "source1_wire"), "rep2": ("ml_sense2_replica", "en2_n", "source2_wire"),
+                "src1": ("ml_sense", "en1_n", "source1_wire"), "src2": ("ml_sense2", "en2_n", "source2_wire")}
+
+
+def ramp(edge, vdd_name="vdd"):
+    """Full-swing ramp through an edge's 80% and 20% crossings, as PWL points (time, fraction of the supply)."""
+    (first, second), falling = edge
+    extend = (second - first) / 3
+    levels = (1, 0) if falling else (0, 1)
+    return [(first - extend, levels[0]), (second + extend, levels[1])]
+
+
+def enable_source(name, node, edges):
+    """A PWL enable that reproduces the search deck's edges: high, then each edge in turn."""
+    points = ["0 {vdd}"]
+    for edge in edges:
+        for moment, level in ramp(edge):
+            points.append(f"{(STEP_OFFSET + moment) * 1e9:.6g}n {{vdd*{level}}}")
+    return f"v{name} {node} 0 pwl({' '.join(points)})"
+
+
+def step_deck(header, netlist, edges, level, span):
+    """Current that each source gives a held line as its enable opens and closes, on the search deck's bias load.
+
+    The probe words of the search deck load the bias, and their sources
+    switch with the replica's, so each probe word has its two sources here;
+    a word that misses in its first segment never enables its second.
+    """
+    lines = preamble("topaz-match model block: source currents through the enable edges", header, netlist)
+    lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vvml vml 0 {vddml}",
+              "iibias vdd ibias 10u", "xbias ibias vss vss vbp vbpc vml vss ml_bias",
+              f"vline line 0 dc {level:.6f}", ""]
+
+    # The enables follow the search deck's measured edges directly, so the
+    # sources open and close when they did there.
+    lines += ["* enables, from the search deck's edges",
+              enable_source("en1", "en1_n", [(edges["en1_fall"], True), (edges["en1_rise"], False)]),
+              enable_source("en2", "en2_n", [(edges["en2_fall"], True)])]
+
+    lines += ["", "* the replica's sources and the matching word's, each on its own ammeter"]
+    for label, (cell, enable, wire) in STEP_SOURCES.items():
+        lines.append(f"va_{label} line l_{label} 0")
+        lines.append(f"x{label} l_{label} {enable} vss vss vss out_{label} vbp vbpc vml vdd vss {cell}")
+        lines.append(f"cwire_{label} x{label}.sa vss {{{wire}}}")
+    lines += ["", "* the other probe words' sources"]
+    for outcome in OUTCOMES:
+        if outcome == "match":
+            continue
+        second = "vdd" if outcome == "miss1" else "en2_n"
+        lines += [f"x{outcome}_1 line en1_n vss vss vss out_{outcome}_1 vbp vbpc vml vdd vss ml_sense",
+                  f"cwire_{outcome}_1 x{outcome}_1.sa vss {{source1_wire}}",
+                  f"x{outcome}_2 line {second} vss vss vss out_{outcome}_2 vbp vbpc vml vdd vss ml_sense2",
+                  f"cwire_{outcome}_2 x{outcome}_2.sa vss {{source2_wire}}"]
+
+    vectors = [f"i(va_{label})" for label in STEP_SOURCES]
+    stop = STEP_OFFSET + span
+    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+              "save " + " ".join(vectors), f"tran 5p {stop * 1e9:.6g}n {(STEP_OFFSET - 1e-9) * 1e9:.6g}n 10p",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "wrdata step.dat " + " ".join(vectors), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -440,6 +504,14 @@ def read_search(folder, vdd, trips):
                "rep_ml1": first("xreplica.ml1", +1, trips[0]), "rep_ml2": first("xreplica.ml2", +1, trips[1], shared)}
     result["steps"] = {name: (moment - start) for name, moment in moments.items()}
 
+    # enable edges, each as its 80% and 20% crossings, for the source-start deck
+    high, low = 0.8 * vdd, 0.2 * vdd
+    result["edges"] = {
+        "en1_fall": [first("en1_n", -1, high) - start, first("en1_n", -1, low) - start],
+        "en1_rise": [first("en1_n", +1, low, done1) - start, first("en1_n", +1, high, done1) - start],
+        "en2_fall": [first("xreplica.en2_n", -1, high) - start, first("xreplica.en2_n", -1, low) - start],
+    }
+
     # the replica's lines where the model's line equations hand over
     result["levels"] = {"ml1_at_off": value_at(time, wave(waves, "v(xreplica.ml1)"), moments["en1_off"]),
                         "ml2_at_share": value_at(time, wave(waves, "v(xreplica.ml2)"), shared)}
@@ -485,7 +557,8 @@ def read_dc(folder, name="dc"):
         if len(found) != 1:
             raise BlockFailure(f"{name}: the {label} sense inverter crossed mid-supply {len(found)} times")
         result[f"{label}_trip_v"] = found[0]
-        result[f"{label}_sa_v"] = np.interp(grid, line[ramp], wave(waves, f"v(x{label}.sa)")[ramp]).tolist()
+        for node in ("sa", "sb"):
+            result[f"{label}_{node}_v"] = np.interp(grid, line[ramp], wave(waves, f"v(x{label}.{node})")[ramp]).tolist()
     result["miss_a"] = np.interp(grid, line[ramp], wave(waves, "i(va_miss)")[ramp]).tolist()
     return result
 
@@ -507,6 +580,18 @@ def read_noise(folder, name, vector):
     if len(frequency) < 10 or not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise BlockFailure(f"{name}: the noise spectrum is missing, short or not positive")
     return {"frequency_hz": frequency.tolist(), "density": density.tolist()}
+
+
+def read_step(folder, span):
+    """Source currents of the step deck against time after the search-line edge."""
+    time, waves = read_waves(folder / "step.dat")
+    after = time - STEP_OFFSET
+    if after[0] > 0 or after[-1] < 0.999 * span:
+        raise BlockFailure("step deck: the run does not cover the window")
+    result = {"time_s": after.tolist()}
+    for label in STEP_SOURCES:
+        result[f"{label}_a"] = (-wave(waves, f"i(va_{label})")).tolist()
+    return result
 
 
 def read_pair(folder):
@@ -563,8 +648,16 @@ def simulate(folder, header, netlist, vdd, seeds, workers=2):
         noise[f"inverter{segment}"] = noise_deck(header, netlist, segment, dc[f"src{segment}_trip_v"])
         noise[f"source{segment}"] = source_noise_deck(header, netlist, segment, dc[f"src{segment}_trip_v"] / 2)
     names = {"inverter1": "noise1", "inverter2": "noise2", "source1": "source_noise1", "source2": "source_noise2"}
+
+    # source start on the search deck's enable edges, line held at half the trip point
+    span = 2 * results["search"]["steps"]["lat2"]
+    noise["step"] = step_deck(header, netlist, results["search"]["edges"], dc["src1_trip_v"] / 2, span)
+    names["step"] = "step"
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(lambda label: run(folder, names[label], noise[label]), noise))
+    results["step"] = read_step(folder, span)
+    results["step"]["level_v"] = dc["src1_trip_v"] / 2
+    del noise["step"]
     results["noise"] = {label: read_noise(folder, names[label], "inoise_spectrum" if label.startswith("inverter")
                                           else "onoise_spectrum") for label in noise}
     (folder / "blocks.json").write_text(json.dumps(results, indent=1))

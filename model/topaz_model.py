@@ -158,15 +158,18 @@ def without_trip(caps, trip, guard):
     return {"levels_v": levels[keep].tolist(), "farads": farads[keep].tolist()}
 
 
-def start_level(c_line, c_near, c_source, source_drop, vddml):
-    """Line voltage just after the enable opens.
+def source_gain(step, dc, label):
+    """A source's current in the step deck over its DC current at the same held level, against time.
 
-    The node between cascode and enable (c_near) and the mirror drains
-    (c_source) sit at VDDML while the source is off; on enable c_near joins
-    the line and the drains fall by source_drop:
-    V0 = (c_near * VDDML + c_source * source_drop) / (c_line + c_near)
+    The mirror drains, the cascode node and the bias lines move as the
+    enables switch, so a source gives more than its DC current for a while
+    after it opens and tapers as it closes: I(V, t) = I_dc(V) * g(t).
     """
-    return (c_near * vddml + c_source * source_drop) / (c_line + c_near)
+    level = step["level_v"]
+    current = float(np.interp(level, dc["line_v"], dc[f"{label}_a"]))
+    if current <= 0:
+        raise ModelError(f"the {label} source gives no current at the step deck's level")
+    return np.asarray(step["time_s"]), np.asarray(step[f"{label}_a"]) / current
 
 
 def shared_level(c_first, v_first, c_second, v_second):
@@ -191,11 +194,13 @@ def pair_current(pair, first, second):
 def window(lines, moments, scale1=1.0, scale2=1.0, shift2=0.0, miss1=None, miss2=None, steps=6000):
     """Both lines of one word through a sense window, by Heun steps of a fixed count.
 
-    C1(V1) dV1/dt = I1(V1) - I_pair(V1, V2) - I_miss1(V1)    source 1 on from start to off1
-    C2(V2) dV2/dt = I2(V2) + I_pair(V1, V2) - I_miss2(V2)    source 2 on from on2, pair from share
-    The enable's inner node joins a line while its source is on, and V2 steps
-    by the start charge of its source at on2. scale1 and scale2 scale the
-    source currents; shift2 moves on2, as a word's own first-segment crossing does.
+    C1(V1) dV1/dt = I1(V1) g1(t) - I_pair(V1, V2) - I_miss1(V1)          from start
+    C2(V2) dV2/dt = I2(V2) g2(t - shift2) + I_pair(V1, V2) - I_miss2(V2)   pair from share
+    Both lines start discharged. g1 and g2 are the sources' gains through
+    their enable edges (source_gain); the enable's inner node joins line 1
+    until off1 and line 2 from on2. scale1 and scale2 scale the source
+    currents; shift2 moves the second source's start, as a word's own
+    first-segment crossing does.
     """
     levels = lines["levels"]
     zero = np.zeros_like(levels)
@@ -203,13 +208,14 @@ def window(lines, moments, scale1=1.0, scale2=1.0, shift2=0.0, miss1=None, miss2
     miss2 = zero if miss2 is None else np.asarray(miss2)
     start, stop = moments["start"], moments["stop"]
     off1, on2, share = moments["off1"], moments["on2"] + shift2, moments["share"]
+    gain1, gain2 = lines["gain1"], lines["gain2"]
 
     def slope(regime, v1, v2):
         first_on, second_on = regime < off1, regime >= on2
-        i1 = scale1 * float(np.interp(v1, levels, lines["current1"])) if first_on else 0.0
-        i2 = scale2 * float(np.interp(v2, levels, lines["current2"])) if second_on else 0.0
-        c1 = float(np.interp(v1, *lines["cap1"])) + (lines["near1"] if first_on else 0.0)
-        c2 = float(np.interp(v2, *lines["cap2"])) + (lines["near2"] if second_on else 0.0)
+        i1 = scale1 * float(np.interp(v1, levels, lines["current1"]) * np.interp(regime, *gain1))
+        i2 = scale2 * float(np.interp(v2, levels, lines["current2"]) * np.interp(regime - shift2, *gain2))
+        c1 = float(np.interp(v1, *lines["cap1"])) + (float(np.interp(v1, levels, lines["near1"])) if first_on else 0.0)
+        c2 = float(np.interp(v2, *lines["cap2"])) + (float(np.interp(v2, levels, lines["near2"])) if second_on else 0.0)
         ip = pair_current(lines["pair"], v1, v2) if regime >= share else 0.0
         return ((i1 - ip - float(np.interp(v1, levels, miss1))) / c1,
                 (i2 + ip - float(np.interp(v2, levels, miss2))) / c2)
@@ -218,13 +224,9 @@ def window(lines, moments, scale1=1.0, scale2=1.0, shift2=0.0, miss1=None, miss2
     events = [moment for moment in (off1, on2, share) if start < moment < stop]
     time = np.unique(np.concatenate([np.linspace(start, stop, steps + 1), events]))
     first, second = np.zeros(len(time)), np.zeros(len(time))
-    v1, v2, started = lines["start1"], 0.0, False
-    first[0] = v1
+    v1, v2 = 0.0, 0.0
     for index in range(len(time) - 1):
         t, step = time[index], time[index + 1] - time[index]
-        if not started and t >= on2:
-            v2, started = v2 + lines["jump2"], True
-            second[index] = v2
         regime = t + step / 2
         k1 = slope(regime, v1, v2)
         k2 = slope(regime, v1 + step * k1[0], v2 + step * k1[1])
@@ -243,26 +245,38 @@ def rising(time, values, level, after=-math.inf):
     return None
 
 
+def follower_load(dc, caps, side, segment, vddml):
+    """Load of a source's inner nodes on its line, against line voltage.
+
+    The enable's inner node (sb) and the mirror drains (sa) move with the
+    line only as far as their DC levels do, so each adds its capacitance
+    times its slope against the line: C_sb dVsb/dV + C_sa dVsa/dV. At low
+    line levels the enable is saturated and sb hardly moves; near VDDML it
+    is in triode and sb follows the line.
+    """
+    levels = np.asarray(dc["line_v"])
+    load = np.zeros_like(levels)
+    for node in ("sb", "sa"):
+        slope = np.gradient(np.asarray(dc[f"{side}{segment}_{node}_v"]), levels)
+        load += capacitance(caps[f"word_{node}{segment}"], vddml / 2) * np.clip(slope, 0.0, None)
+    return load
+
+
 def line_inputs(blocks, vddml, side, guard=0.1):
     """The line equations' inputs for the replica (side 'rep') or a word (side 'src')."""
-    dc, caps = blocks["dc"], blocks["caps"]
+    dc, caps, step = blocks["dc"], blocks["caps"], blocks["step"]
     levels = np.array(dc["line_v"])
     trip1, trip2 = dc[f"{side}1_trip_v"], dc[f"{side}2_trip_v"]
     owner = "replica" if side == "rep" else "word"
     cap1 = without_trip(caps[f"{owner}_ml1"], trip1, guard)
     cap2 = without_trip(caps[f"{owner}_ml2"], trip2, guard)
-    c1, c2 = capacitance(cap1, 0.0), capacitance(cap2, 0.0)
-    near1, near2 = capacitance(caps["word_sb1"], vddml / 2), capacitance(caps["word_sb2"], vddml / 2)
-    drains1, drains2 = capacitance(caps["word_sa1"], vddml / 2), capacitance(caps["word_sa2"], vddml / 2)
-    drop1 = vddml - float(np.interp(0.0, levels, dc[f"{side}1_sa_v"]))
-    drop2 = vddml - float(np.interp(0.0, levels, dc[f"{side}2_sa_v"]))
     pair = blocks["pair"]
     return {
         "levels": levels, "current1": np.array(dc[f"{side}1_a"]), "current2": np.array(dc[f"{side}2_a"]),
+        "gain1": source_gain(step, dc, f"{side}1"), "gain2": source_gain(step, dc, f"{side}2"),
         "cap1": (cap1["levels_v"], cap1["farads"]), "cap2": (cap2["levels_v"], cap2["farads"]),
-        "near1": near1, "near2": near2, "trip1": trip1, "trip2": trip2, "c1": c1, "c2": c2,
-        "start1": start_level(c1, near1, drains1, drop1, vddml),
-        "jump2": start_level(c2, near2, drains2, drop2, vddml),
+        "near1": follower_load(dc, caps, side, 1, vddml), "near2": follower_load(dc, caps, side, 2, vddml),
+        "trip1": trip1, "trip2": trip2, "c1": capacitance(cap1, 0.0), "c2": capacitance(cap2, 0.0),
         "pair": {"levels": np.array(pair["levels_v"]), "current": np.array(pair["current_a"])},
     }
 
@@ -348,7 +362,8 @@ def trip_slopes(lines):
     for segment in (1, 2):
         trip = lines[f"trip{segment}"]
         current = float(np.interp(trip, lines["levels"], lines[f"current{segment}"]))
-        slopes[segment] = current / (float(np.interp(trip, *lines[f"cap{segment}"])) + lines[f"near{segment}"])
+        slopes[segment] = current / (float(np.interp(trip, *lines[f"cap{segment}"]))
+                                     + float(np.interp(trip, lines["levels"], lines[f"near{segment}"])))
     return slopes
 
 
@@ -508,7 +523,7 @@ def missing_peaks(blocks, vddml, moments, epsilon=0.01):
     lines = line_inputs(blocks, vddml, "src")
     miss = np.array(blocks["dc"]["miss_a"])
     alone = dict(moments, on2=math.inf, share=math.inf)
-    first = window(lines, alone, miss1=miss)
+    first = window(lines, alone, scale2=0.0, miss1=miss)
     peak1 = float(np.max(first["ml1"][first["time"] <= moments["off1"]]))
 
     def peak2(scale):
@@ -542,7 +557,7 @@ def error_rates(blocks, parts, shape, vddml):
         noise[f"inverter{segment}"] = integrated_noise(inverter["frequency_hz"], inverter["density"],
                                                        window_bandwidth(rise[segment]))
         noise[f"source{segment}"] = line_noise(source["frequency_hz"], source["density"], on_time[segment],
-                                               lines[f"c{segment}"] + lines[f"near{segment}"])
+                                               lines[f"c{segment}"] + float(lines[f"near{segment}"][0]))
 
     # false miss
     margins = {1: steps["done1"] - steps["word_s1"], 2: steps["done2"] - steps["word_s2"]}

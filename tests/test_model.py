@@ -137,9 +137,27 @@ def test_without_trip_bridges_the_trip_point():
         model.without_trip(caps, 0.75, 0.1)
 
 
-def test_start_level():
-    # 2 fF at 1.2 V and 10 fF dropping by 0.2 V onto a 20 fF line
-    assert model.start_level(20 * FF, 2 * FF, 10 * FF, 0.2, 1.2) == pytest.approx((2.4 + 2.0) / 22, rel=1e-9, abs=0)
+def test_source_gain():
+    step = {"level_v": 0.3, "time_s": [0.0, 1 * NS, 2 * NS], "src1_a": [0.0, 30 * UA, 15 * UA]}
+    dc = {"line_v": [0.0, 0.3, 0.6], "src1_a": [22 * UA, 15 * UA, 10 * UA]}
+    time, gain = model.source_gain(step, dc, "src1")
+    assert list(time) == [0.0, 1 * NS, 2 * NS]
+    assert gain == pytest.approx([0.0, 2.0, 1.0], rel=1e-12, abs=0)
+    dc["src1_a"] = [22 * UA, 0.0, 10 * UA]
+    with pytest.raises(model.ModelError):
+        model.source_gain(step, dc, "src1")
+
+
+def test_follower_load():
+    # sb follows the line at half its slope, sa at a tenth
+    levels = np.round(np.arange(0, 1.21, 0.01), 2)
+    dc = {"line_v": levels.tolist(), "src1_sb_v": (0.7 + 0.5 * levels).tolist(), "src1_sa_v": (0.9 + 0.1 * levels).tolist()}
+    caps = {"word_sb1": cap_curve(2 * FF), "word_sa1": cap_curve(10 * FF)}
+    load = model.follower_load(dc, caps, "src", 1, 1.2)
+    assert load == pytest.approx(np.full(len(levels), 0.5 * 2 * FF + 0.1 * 10 * FF), rel=1e-9, abs=0)
+    # a node that falls as the line rises gives no charge to it
+    dc["src1_sa_v"] = (0.9 - 0.1 * levels).tolist()
+    assert model.follower_load(dc, caps, "src", 1, 1.2) == pytest.approx(np.full(len(levels), 1 * FF), rel=1e-9, abs=0)
 
 
 def test_shared_level():
@@ -168,16 +186,19 @@ def flat(farads):
 def bare_lines(**changes):
     levels = np.round(np.arange(0, 1.21, 0.01), 2)
     lines = {"levels": levels, "current1": np.zeros_like(levels), "current2": np.zeros_like(levels),
-             "cap1": flat(20 * FF), "cap2": flat(40 * FF), "near1": 0.0, "near2": 0.0, "start1": 1.0, "jump2": 0.0,
+             "gain1": (np.array([-1.0, 10 * NS]), np.ones(2)), "gain2": (np.array([-1.0, 10 * NS]), np.ones(2)),
+             "cap1": flat(20 * FF), "cap2": flat(40 * FF), "near1": np.zeros_like(levels), "near2": np.zeros_like(levels),
              "trip1": 0.6, "trip2": 0.65, "pair": linear_pair(0.0, 0.0)}
     lines.update(changes)
     return lines
 
 
 def test_window_shares_through_the_pair():
-    # V1 - V2 decays with tau = 1 / (G (1/C1 + 1/C2)); C1 V1 + C2 V2 holds
+    # 400 uA for 50 ps takes ML1 to 1 V; then V1 - V2 decays with tau = 1 / (G (1/C1 + 1/C2)); C1 V1 + C2 V2 holds
     conductance = 0.5e-3
-    lines = bare_lines(pair=linear_pair(conductance, conductance))
+    levels = np.round(np.arange(0, 1.21, 0.01), 2)
+    pulse = (np.array([-1.0, 0.05 * NS, 0.05 * NS + 1e-18, 10 * NS]), np.array([1.0, 1.0, 0.0, 0.0]))
+    lines = bare_lines(pair=linear_pair(conductance, conductance), current1=np.full_like(levels, 400 * UA), gain1=pulse)
     moments = {"start": 0.0, "off1": 0.0, "on2": math.inf, "share": 0.1 * NS, "stop": 1.0 * NS}
     trace = model.window(lines, moments)
     tau = 1 / (conductance * (1 / (20 * FF) + 1 / (40 * FF)))
@@ -206,10 +227,8 @@ STEPS = {"sl": 0.0, "sld": 0.01 * NS, "en1": 0.15 * NS, "dis_off": 0.2 * NS, "do
          "en2": 0.9 * NS, "lat1": 0.95 * NS, "share": 1.1 * NS, "done2": 1.75 * NS, "lat2": 1.9 * NS, "match": 1.8 * NS,
          "rep_s1": 0.7 * NS, "rep_s2": 1.6 * NS, "word_s1": 0.7 * NS, "word_s2": 1.55 * NS,
          "rep_ml1": 0.64 * NS, "rep_ml2": 1.7 * NS}
-START1 = (N1 * VDDML + D1 * 0.2) / (C1 + N1)
-JUMP2 = (N2 * VDDML + D2 * 0.1) / (C2 + N2)
-CROSS1 = 0.2 * NS + (C1 + N1) * (0.6 - START1) / I1
-CROSS2 = 0.9 * NS + (C2 + N2) * (0.65 - JUMP2) / I2
+CROSS1 = 0.2 * NS + C1 * 0.6 / I1
+CROSS2 = 0.9 * NS + C2 * 0.65 / I2
 
 
 def dc_result(ratio1=1.0, ratio2=1.0, trip1=0.0, trip2=0.0):
@@ -221,6 +240,8 @@ def dc_result(ratio1=1.0, ratio2=1.0, trip1=0.0, trip2=0.0):
             "src1_trip_v": 0.6 + trip1, "rep1_trip_v": 0.6, "src2_trip_v": 0.65 + trip2, "rep2_trip_v": 0.65,
             "src1_sa_v": [VDDML - 0.2] * len(levels), "rep1_sa_v": [VDDML - 0.2] * len(levels),
             "src2_sa_v": [VDDML - 0.1] * len(levels), "rep2_sa_v": [VDDML - 0.1] * len(levels),
+            "src1_sb_v": [VDDML - 0.3] * len(levels), "rep1_sb_v": [VDDML - 0.3] * len(levels),
+            "src2_sb_v": [VDDML - 0.3] * len(levels), "rep2_sb_v": [VDDML - 0.3] * len(levels),
             "miss_a": (MISS * levels).tolist()}
 
 
@@ -240,7 +261,17 @@ def window_blocks():
     noise = {name: {"frequency_hz": FREQUENCY.tolist(), "density": [value] * len(FREQUENCY)} for name, value in DENSITY.items()}
     pair = {"levels_v": PAIR_GRID.tolist(), "current_a": np.zeros((len(PAIR_GRID), len(PAIR_GRID))).tolist()}
     return {"dc": dc_result(), "caps": caps, "pair": pair, "samples": samples, "noise": noise,
-            "search": {"steps": dict(STEPS)}}
+            "search": {"steps": dict(STEPS)}, "step": step_result()}
+
+
+def step_result(off1=1.0 * NS, on2=0.9 * NS, rise=1e-15):
+    """A step deck whose sources give their DC current at 0.3 V, the first until off1, the second from on2."""
+    time = [-1 * NS, on2 - rise, on2, off1 - rise, off1, 10 * NS]
+    time, first, second = sorted(time), [], []
+    for moment in time:
+        first.append(I1 if moment < off1 else 0.0)
+        second.append(I2 if moment >= on2 else 0.0)
+    return {"level_v": 0.3, "time_s": time, "src1_a": first, "rep1_a": first, "src2_a": second, "rep2_a": second}
 
 
 def test_search_time_known_answer():
@@ -250,8 +281,8 @@ def test_search_time_known_answer():
     for name, value in expected.items():
         assert parts[name] == pytest.approx(value, rel=1e-6, abs=0), name
     assert parts["total"] == pytest.approx(sum(expected.values()), rel=1e-6, abs=0)
-    assert shape["ml1_at_off"] == pytest.approx(START1 + I1 * 0.8 * NS / (C1 + N1), rel=1e-6, abs=0)
-    assert shape["ml2_at_share"] == pytest.approx(JUMP2 + I2 * 0.2 * NS / (C2 + N2), rel=1e-6, abs=0)
+    assert shape["ml1_at_off"] == pytest.approx(I1 * 0.8 * NS / C1, rel=1e-6, abs=0)
+    assert shape["ml2_at_share"] == pytest.approx(I2 * 0.2 * NS / C2, rel=1e-6, abs=0)
     assert shape["deck_ml1"] == pytest.approx(0.44 * NS, rel=1e-9, abs=0)
     assert shape["deck_ml2"] == pytest.approx(0.6 * NS, rel=1e-9, abs=0)
 
@@ -259,7 +290,7 @@ def test_search_time_known_answer():
 def test_search_time_follows_en1_off_and_the_pair():
     # en1_n turning off before the crossing stops the first line short of its trip point
     blocks_ = window_blocks()
-    blocks_["search"]["steps"]["en1_off"] = 0.5 * NS
+    blocks_["step"] = step_result(off1=0.5 * NS)
     with pytest.raises(model.ModelError):
         model.search_time(blocks_, VDDML)
 
@@ -394,19 +425,19 @@ def test_error_rates_known_answer():
 
     rise1, rise2 = CROSS1 - 0.2 * NS, CROSS2 - 1.1 * NS
     noise = {"inverter1": 10e-9 * math.sqrt(1 / (2 * rise1)), "inverter2": 20e-9 * math.sqrt(1 / (2 * rise2)),
-             "source1": math.sqrt((2e-12) ** 2 * rise1 / 2) / (C1 + N1),
-             "source2": math.sqrt((3e-12) ** 2 * (CROSS2 - 0.9 * NS) / 2) / (C2 + N2)}
+             "source1": math.sqrt((2e-12) ** 2 * rise1 / 2) / C1,
+             "source2": math.sqrt((3e-12) ** 2 * (CROSS2 - 0.9 * NS) / 2) / C2}
     for name, value in noise.items():
         assert found["noise"][name] == pytest.approx(value, rel=2e-3, abs=0), name
-    assert found["slopes"][1] == pytest.approx(I1 / (C1 + N1), rel=1e-9, abs=0)
-    assert found["slopes"][2] == pytest.approx(I2 / (C2 + N2), rel=1e-9, abs=0)
+    assert found["slopes"][1] == pytest.approx(I1 / C1, rel=1e-9, abs=0)
+    assert found["slopes"][2] == pytest.approx(I2 / C2, rel=1e-9, abs=0)
     assert found["window_margin1"] == pytest.approx(0.15 * NS, rel=1e-9, abs=0)
     assert found["window_margin2"] == pytest.approx(0.20 * NS, rel=1e-9, abs=0)
 
-    # a missing first segment peaks at its start charge; a missing second decays from its start toward I2 / G by share
-    hold2 = I2 / MISS
-    peak2 = hold2 + (JUMP2 - hold2) * math.exp(-0.2 * NS * MISS / (C2 + N2))
-    assert found["miss_peak1"] == pytest.approx(START1, rel=1e-6, abs=0)
+    # each missing line rises from zero toward I / G with tau = C / G, ML1 until off1 and ML2 from on2 to the end
+    peak1 = I1 / MISS * (1 - math.exp(-0.8 * NS * MISS / C1))
+    peak2 = I2 / MISS * (1 - math.exp(-(3.6 - 0.9) * NS * MISS / C2))
+    assert found["miss_peak1"] == pytest.approx(peak1, rel=1e-6, abs=0)
     assert found["miss_peak2"] == pytest.approx(peak2, rel=1e-3, abs=0)
 
     root2 = math.sqrt(2)
@@ -414,7 +445,7 @@ def test_error_rates_known_answer():
         current1, current2 = 0.02 * root2 * scale, 0.03 * root2 * scale
         trip1, trip2 = 0.005 * root2 * scale, 0.008 * root2 * scale
         hold1s, hold2s = I1 / MISS * 0.02 * root2 * scale, I2 / MISS * 0.03 * root2 * scale
-        k1, k2 = I1 / (C1 + N1), I2 / (C2 + N2)
+        k1, k2 = I1 / C1, I2 / C2
         timing1 = math.sqrt((rise1 * current1) ** 2 + (trip1 / k1) ** 2
                             + 2 * (noise["inverter1"] ** 2 + noise["source1"] ** 2) / k1 ** 2)
         timing2 = math.sqrt((rise1 * current1) ** 2 + (trip1 / k1) ** 2 + ((CROSS2 - 0.9 * NS) * current2) ** 2
@@ -428,10 +459,10 @@ def test_error_rates_known_answer():
         assert rates["level_sigma2"] == pytest.approx(level2, rel=2e-3, abs=0), case
         assert rates["false_miss_sigma1"] == pytest.approx(0.15 * NS / timing1, rel=2e-3, abs=0), case
         assert rates["false_miss_sigma2"] == pytest.approx(0.20 * NS / timing2, rel=2e-3, abs=0), case
-        assert rates["false_match_sigma1"] == pytest.approx((0.6 - START1) / level1, rel=2e-3, abs=0), case
+        assert rates["false_match_sigma1"] == pytest.approx((0.6 - peak1) / level1, rel=2e-3, abs=0), case
         assert rates["false_match_sigma2"] == pytest.approx((0.65 - peak2) / level2, rel=2e-3, abs=0), case
         miss = [model.log10_tail(0.15 * NS / timing1), model.log10_tail(0.20 * NS / timing2)]
-        match = max(model.log10_tail((0.6 - START1) / level1), model.log10_tail((0.65 - peak2) / level2))
+        match = max(model.log10_tail((0.6 - peak1) / level1), model.log10_tail((0.65 - peak2) / level2))
         assert rates["false_miss_log10"] == pytest.approx(model.macro_log10(miss, 16), rel=1e-2, abs=0), case
         assert rates["false_match_log10"] == pytest.approx(model.macro_log10([match], 16), rel=1e-2, abs=0), case
 
