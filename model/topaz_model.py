@@ -523,7 +523,7 @@ def missing_peaks(blocks, vddml, moments, epsilon=0.01):
     lines = line_inputs(blocks, vddml, "src")
     miss = np.array(blocks["dc"]["miss_a"])
     alone = dict(moments, on2=math.inf, share=math.inf)
-    first = window(lines, alone, scale2=0.0, miss1=miss)
+    first = window(lines, alone, miss1=miss)
     peak1 = float(np.max(first["ml1"][first["time"] <= moments["off1"]]))
 
     def peak2(scale):

@@ -210,6 +210,19 @@ def test_window_shares_through_the_pair():
     assert float(np.interp(0.09 * NS, trace["time"], trace["ml1"])) == pytest.approx(1.0, rel=1e-9, abs=0)
 
 
+def test_window_drops_the_inner_nodes_at_off1():
+    # ML1 charged to 1 V by 50 ps, source off at 0.1 ns, then one missing digit discharges it with tau = C1 / G
+    levels = np.round(np.arange(0, 1.21, 0.01), 2)
+    conductance = 0.2e-3
+    pulse = (np.array([-1.0, 0.05 * NS, 0.05 * NS + 1e-18, 10 * NS]), np.array([1.0, 1.0, 0.0, 0.0]))
+    lines = bare_lines(current1=np.full_like(levels, 400 * UA), gain1=pulse, near1=np.full_like(levels, 20 * FF))
+    moments = {"start": 0.0, "off1": 0.1 * NS, "on2": math.inf, "share": math.inf, "stop": 1.0 * NS}
+    trace = model.window(lines, moments, miss1=conductance * levels)
+    expected = math.exp(-0.2 * NS * conductance / (20 * FF))
+    at_off = float(np.interp(0.1 * NS, trace["time"], trace["ml1"]))
+    assert float(np.interp(0.3 * NS, trace["time"], trace["ml1"])) == pytest.approx(at_off * expected, rel=1e-3, abs=0)
+
+
 def test_rising():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     values = np.array([0.0, 0.4, 0.8, 0.2])
@@ -614,3 +627,23 @@ def test_read_noise_fails_on_a_bad_spectrum(tmp_path):
     (tmp_path / "noise1.dat").write_text("frequency inoise_spectrum\n" + "\n".join(f"{10 ** (6 + k / 4):.4e} 0" for k in range(20)) + "\n")
     with pytest.raises(blocks.BlockFailure):
         blocks.read_noise(tmp_path, "noise1", "inoise_spectrum")
+
+
+def test_enable_ramp():
+    # 80% at 1 ns and 20% at 1.3 ns: full swing from 0.9 ns to 1.4 ns
+    (start, high), (stop, low) = blocks.ramp(((1.0 * NS, 1.3 * NS), True))
+    assert (start, stop) == pytest.approx((0.9 * NS, 1.4 * NS), rel=1e-9, abs=0) and (high, low) == (1, 0)
+    (start, low), (stop, high) = blocks.ramp(((2.0 * NS, 2.6 * NS), False))
+    assert (start, stop) == pytest.approx((1.8 * NS, 2.8 * NS), rel=1e-9, abs=0) and (low, high) == (0, 1)
+
+
+def test_step_reader(tmp_path):
+    names = " ".join(f"i(va_{label})" for label in blocks.STEP_SOURCES)
+    rows = [f"{blocks.STEP_OFFSET + moment:.6e} " + " ".join(["-2e-05"] * len(blocks.STEP_SOURCES))
+            for moment in (-0.5 * NS, 0.5 * NS, 1.0 * NS, 2.0 * NS)]
+    (tmp_path / "step.dat").write_text("time " + names + "\n" + "\n".join(rows) + "\n")
+    found = blocks.read_step(tmp_path, 2.0 * NS)
+    assert found["time_s"] == pytest.approx([-0.5 * NS, 0.5 * NS, 1.0 * NS, 2.0 * NS], rel=1e-5, abs=0)
+    assert found["rep1_a"] == pytest.approx([20 * UA] * 4, rel=1e-9, abs=0)
+    with pytest.raises(blocks.BlockFailure):
+        blocks.read_step(tmp_path, 3.0 * NS)
