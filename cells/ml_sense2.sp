@@ -19,7 +19,7 @@ xmc  sb   vbpc sa    vddml sg13_lv_pmos w=2.7u l=0.13u  ; same density as the re
 xme  ml   en_n sb    vddml sg13_lv_pmos w=1.0u l=0.13u  ; under 0.15 V drop at 30 uA
 
 * discharge
-xmd  ml   dis  vss   vss   sg13_lv_nmos w=0.5u l=0.13u
+xmd  ml   dis  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  ; light dis, the line still empties before the next window
 
 * sense inverter
 xmip s    ml   vddp  vddp  sg13_lv_pmos w=1.6u l=0.13u  ; trip near 0.57 V at ss, 1.08 V

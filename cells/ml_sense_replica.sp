@@ -15,10 +15,10 @@ xms4 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms5 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xms6 sa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xmc  sb   vbpc sa    vddml sg13_lv_pmos w=1.8u l=0.13u  ; same density as the reference cascode
-xme  ml   en_n sb    vddml sg13_lv_pmos w=1.0u l=0.13u  ; under 0.15 V drop at 30 uA
+xme  ml   en_n sb    vddml sg13_lv_pmos w=1.0u l=0.13u  ; under 0.15 V drop at 30 uA, a narrower one slows ML1 at ss
 
 * discharge
-xmd  ml   dis  vss   vss   sg13_lv_nmos w=0.5u l=0.13u
+xmd  ml   dis  vss   vss   sg13_lv_nmos w=0.3u l=0.13u  ; light dis, the line still empties before the next window
 
 * sense inverter
 xmip s    ml   vddp  vddp  sg13_lv_pmos w=1.6u l=0.13u  ; trip near 0.57 V at ss, 1.08 V

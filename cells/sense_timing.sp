@@ -6,8 +6,8 @@
 * input inverters
 xhp  holdn  hold   vddp vddp sg13_lv_pmos w=0.6u  l=0.13u
 xhn  holdn  hold   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xd1p done1n done1  vddp vddp sg13_lv_pmos w=1.2u  l=0.13u
-xd1n done1n done1  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
+xd1p done1n done1  vddp vddp sg13_lv_pmos w=0.6u  l=0.13u  ; rises only after the window
+xd1n done1n done1  vss  vss  sg13_lv_nmos w=1.6u  l=0.13u  ; fast fall, so en1_n turns off soon after done1
 
 * start pulse on the rising edge of sld
 * The window may outlast the 2.5 ns search pulse, so only the edge may set it.
@@ -32,8 +32,8 @@ xsn3 ns2    holdn vss  vss  sg13_lv_nmos w=3.0u l=0.13u
 * run = NAND(startn, runn), runn = NAND(run, endn, holdn)
 xrp1 run  startn vddp vddp sg13_lv_pmos w=4.0u l=0.13u
 xrp2 run  runn   vddp vddp sg13_lv_pmos w=1.0u l=0.13u
-xrn1 run  startn nr1  vss  sg13_lv_nmos w=2.0u l=0.13u
-xrn2 nr1  runn   vss  vss  sg13_lv_nmos w=2.0u l=0.13u
+xrn1 run  startn nr1  vss  sg13_lv_nmos w=1.0u l=0.13u  ; run falls at the window end, not timed
+xrn2 nr1  runn   vss  vss  sg13_lv_nmos w=1.0u l=0.13u
 xup1 runn run    vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xup2 runn endn   vddp vddp sg13_lv_pmos w=0.6u l=0.13u
 xup3 runn holdn  vddp vddp sg13_lv_pmos w=0.6u l=0.13u
@@ -52,25 +52,33 @@ xen1 endn lat2d ne1  vss  sg13_lv_nmos w=0.6u l=0.13u
 xen2 ne1  done2 vss  vss  sg13_lv_nmos w=0.6u l=0.13u
 
 * dis
-xdp  dis  run   vddp vddp sg13_lv_pmos w=2.4u l=0.13u
-xdn  dis  run   vss  vss  sg13_lv_nmos w=2.0u l=0.13u
+xdp  dis  run   vddp vddp sg13_lv_pmos w=1.2u l=0.13u  ; rises after the window, not timed
+xdn  dis  run   vss  vss  sg13_lv_nmos w=1.6u l=0.13u  ; dis falls with en1_n on the lighter line
 
-* en2, for the whole window
+* en2, from the window start until lat2 closes
 * en2 rises with the window, not with share. A word's second-segment source
 * then starts as soon as its own first segment has crossed, which cannot
 * disturb the first-segment result and saves about 0.6 ns at ss, 1.08 V. A
 * word that misses in its first segment still never charges its second.
-xe2p  en2  runn  vddp vddp sg13_lv_pmos w=2.4u l=0.13u
-xe2n  en2  runn  vss  vss  sg13_lv_nmos w=1.2u l=0.13u
+* en2 = NOT(runn OR (lat2 AND share)). en2 falls one gate after lat2 closes,
+* so every ML2 source stops once MATCH is latched. share is low at the window
+* start, so the lat2 still high from the last window cannot hold en2 off, and
+* it loads neither done2 nor the replica.
+xe2p1 ne2  runn  vddp vddp sg13_lv_pmos w=2.4u l=0.13u
+xe2p2 en2  share ne2  vddp sg13_lv_pmos w=1.0u l=0.13u
+xe2p3 en2  lat2  ne2  vddp sg13_lv_pmos w=0.6u l=0.13u
+xe2n1 en2  runn  vss  vss  sg13_lv_nmos w=0.6u l=0.13u
+xe2n2 en2  lat2  ne2n vss  sg13_lv_nmos w=2.4u l=0.13u
+xe2n3 ne2n share vss  vss  sg13_lv_nmos w=1.6u l=0.13u
 
 * en1_n, sources on from start to done1
-xfp1 en1_n run    vddp vddp sg13_lv_pmos w=2.0u l=0.13u
-xfp2 en1_n done1n vddp vddp sg13_lv_pmos w=2.0u l=0.13u
+xfp1 en1_n run    vddp vddp sg13_lv_pmos w=0.6u l=0.13u  ; en1_n is high from done1 on
+xfp2 en1_n done1n vddp vddp sg13_lv_pmos w=5.0u l=0.13u  ; ML1 sources off soon after done1
 xfn1 en1_n run    nf1  vss  sg13_lv_nmos w=3.2u l=0.13u
-xfn2 nf1   done1n vss  vss  sg13_lv_nmos w=3.2u l=0.13u
+xfn2 nf1   done1n vss  vss  sg13_lv_nmos w=2.4u l=0.13u
 
 * lat1, closed from done1 to the window end
-xl1p1 l1n run   vddp vddp sg13_lv_pmos w=1.0u l=0.13u
+xl1p1 l1n run   vddp vddp sg13_lv_pmos w=0.5u l=0.13u  ; window end only
 xl1p2 l1n done1 vddp vddp sg13_lv_pmos w=1.0u l=0.13u
 xl1n1 l1n run   nl1  vss  sg13_lv_nmos w=2.0u l=0.13u
 xl1n2 nl1 done1 vss  vss  sg13_lv_nmos w=2.0u l=0.13u
@@ -78,7 +86,7 @@ xl1p  lat1 l1n  vddp vddp sg13_lv_pmos w=4.0u l=0.13u
 xl1n  lat1 l1n  vss  vss  sg13_lv_nmos w=1.2u l=0.13u
 
 * share, after lat1 at the far end
-xs1p1 shn run   vddp vddp sg13_lv_pmos w=1.0u l=0.13u
+xs1p1 shn run   vddp vddp sg13_lv_pmos w=0.5u l=0.13u  ; window end only
 xs1p2 shn lat1 vddp vddp sg13_lv_pmos w=1.0u l=0.13u
 xs1n1 shn run   nsh  vss  sg13_lv_nmos w=2.4u l=0.13u
 xs1n2 nsh lat1 vss  vss  sg13_lv_nmos w=2.4u l=0.13u
@@ -88,12 +96,12 @@ xshn  share shn vss  vss  sg13_lv_nmos w=1.2u l=0.13u
 * lat2, open from the window start to done2 and under hold
 * l2n = NOT(holdn AND (runn OR done2))
 xl2p1 l2n holdn  vddp vddp sg13_lv_pmos w=0.6u l=0.13u
-xl2p2 l2n runn   nl2p vddp sg13_lv_pmos w=2.0u l=0.13u
-xl2p3 nl2p done2 vddp vddp sg13_lv_pmos w=2.0u l=0.13u
+xl2p2 l2n runn   nl2p vddp sg13_lv_pmos w=1.0u l=0.13u  ; lat2 opens long before any ML2 result
+xl2p3 nl2p done2 vddp vddp sg13_lv_pmos w=1.0u l=0.13u
 xl2n1 l2n holdn  nl2  vss  sg13_lv_nmos w=1.2u l=0.13u
 xl2n2 nl2 runn   vss  vss  sg13_lv_nmos w=1.2u l=0.13u
 xl2n3 nl2 done2  vss  vss  sg13_lv_nmos w=1.2u l=0.13u
 xl2p  lat2 l2n   vddp vddp sg13_lv_pmos w=3.6u l=0.13u
-xl2n  lat2 l2n   vss  vss  sg13_lv_nmos w=1.2u l=0.13u
+xl2n  lat2 l2n   vss  vss  sg13_lv_nmos w=0.6u l=0.13u
 
 .ends sense_timing

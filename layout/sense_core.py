@@ -121,13 +121,13 @@ SENSE2 = latch("xsense2", "ml2", "lat2", "match", mirrored=True)
 PAIR1_N = [TAP, *[nmos for nmos, _ in SENSE1],
            (0.3,  0.13, "out1", "clamp", "vss"),                   # xsense1.xmcl
            (0.6,  0.13, "vss", "en2", "out1", "en2_n"),            # xmgn2 xmgn1
-           (0.5,  0.13, "vss", "dis", "ml1"),                      # xsense1.xmd
+           (0.3,  0.13, "vss", "dis", "ml1"),                      # xsense1.xmd
            (1.0,  0.13, "ml1", "out1", "share", "ml2"),            # xmp1 xmp2
-           (0.5,  0.13, "ml2", "dis", "vss"),                      # xsense2.xmd
+           (0.3,  0.13, "ml2", "dis", "vss"),                      # xsense2.xmd
            TAP]
 PAIR1_P = [("well", "vddp"), TAP, *joined(SENSE1, 1),
            ("join", 8, 1, (0.5, 0.13, "vddp", "out1", "en2_n")),   # xmgp1
-           (0.5,  0.13, "en2_n", "en2", "vddp"),                   # xmgp2
+           (0.3,  0.13, "en2_n", "en2", "vddp"),                   # xmgp2
            TAP,
            ("well", "vddml"), TAP,
            (1.0,  0.13, "xsense2.sb", "en2_n", "ml2"),             # xsense2.xme

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 from measure import Unreadable, crossings, integral, read_waves, value_at, wave   # noqa: E402
 from topaz_case import KEY, STORE                                                 # noqa: E402
-from make_netlists import CONTROL, DUMMY_LOAD, MATCH_WIRE, SL_WIRE                # noqa: E402
+from make_netlists import CONTROL, DUMMY_LOAD, MATCH_WIRE, SL_WIRE, slice_gates   # noqa: E402
 
 PERIOD   = 5e-9
 DIGITS   = 16
@@ -43,8 +43,7 @@ STEADY     = [2, 3]          # searches whose charges are taken: outcome repeate
 SEARCH_END = 25e-9
 
 # gate load of one sense slice on each timing line, (PMOS width, NMOS width) in um
-SLICE_GATES = {"en1_n": (1.0, 0.0), "dis": (0.0, 1.0), "lat1": (0.6, 0.3), "lat2": (0.6, 0.3),
-               "share": (0.0, 1.0), "en2": (0.5, 0.6)}
+SLICE_GATES = slice_gates()      # gate um of one slice on each timing line: (pmos, nmos)
 STAND_IN_SLICES = WORDS - len(PROBE_WORDS)
 COMPARE_GATE_UM = 0.5        # one word's compare gate on a search line
 

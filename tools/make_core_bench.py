@@ -38,7 +38,7 @@ OTHER_VBPC_UM     = 75.6         # 15 words at 1.8 + 2.7 um, the replica at 1.5 
 WINDOW = {
     "dis":   (1, [(0.5, 0), (3.9, 1)]),
     "en1_n": (1, [(0.5, 0), (1.8, 1)]),
-    "en2":   (0, [(0.8, 1), (3.9, 0)]),
+    "en2":   (0, [(0.8, 1), (3.5, 0)]),     # falls 0.2 ns after lat2 closes, as sense_timing's en2
     "lat2":  (1, [(0.9, 0), (3.3, 1)]),
     "lat1":  (0, [(1.8, 1), (4.1, 0)]),
     "share": (0, [(2.0, 1), (4.1, 0)]),
@@ -48,7 +48,7 @@ WINDOW = {
 # lat1 (sense_timing's step from lat1 to share at ff_hot). ML1 then falls
 # below the trip point, and only the closed latch keeps the first-segment
 # result.
-LATE = dict(WINDOW, en2=(0, [(1.88, 1), (3.9, 0)]), share=(0, [(1.88, 1), (4.1, 0)]))
+LATE = dict(WINDOW, en2=(0, [(1.88, 1), (3.5, 0)]), share=(0, [(1.88, 1), (4.1, 0)]))
 
 BEFORE = flipped(STORED, 0)
 SEARCHES = [                     # (key, window, what it checks)

@@ -14,6 +14,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from core_names import CONFIG, core_node              # noqa: E402
+from make_netlists import slice_gates                 # noqa: E402
 from topaz_case import DIGITS, KEY, STORE, word_matches   # noqa: E402
 
 STORED      = "".join("1" if digit % 2 == 0 else "0" for digit in range(DIGITS))
@@ -79,31 +80,27 @@ iibias ibsup ibias 10u
 ribias ibsup ibias 100meg
 """
 
-TIMING = """\
-* sense timing and its lines
-* Each line is two halves joined by its wire resistance. The near half holds
-* the replica and eight slices, the far half seven slices and word 15. The
-* other slices are stood in for by their gate load.
-xtiming sld hold done1 done2 en1_n lat1 share en2 lat2 dis vddp vss sense_timing
-xpen1_near vddml en1_n   vddml vddml sg13_lv_pmos w=8.0u l=0.13u
-xpen1_far  vddml en1_n_f vddml vddml sg13_lv_pmos w=7.0u l=0.13u
-xndis_near vss   dis     vss   vss   sg13_lv_nmos w=8.0u l=0.13u
-xndis_far  vss   dis_f   vss   vss   sg13_lv_nmos w=7.0u l=0.13u
-xplat1_near vddp lat1    vddp  vddp  sg13_lv_pmos w=4.8u l=0.13u
-xnlat1_near vss  lat1    vss   vss   sg13_lv_nmos w=2.4u l=0.13u
-xplat1_far  vddp lat1_f  vddp  vddp  sg13_lv_pmos w=4.2u l=0.13u
-xnlat1_far  vss  lat1_f  vss   vss   sg13_lv_nmos w=2.1u l=0.13u
-xplat2_near vddp lat2    vddp  vddp  sg13_lv_pmos w=4.8u l=0.13u
-xnlat2_near vss  lat2    vss   vss   sg13_lv_nmos w=2.4u l=0.13u
-xplat2_far  vddp lat2_f  vddp  vddp  sg13_lv_pmos w=4.2u l=0.13u
-xnlat2_far  vss  lat2_f  vss   vss   sg13_lv_nmos w=2.1u l=0.13u
-xnshare_near vss share   vss   vss   sg13_lv_nmos w=8.0u l=0.13u
-xnshare_far  vss share_f vss   vss   sg13_lv_nmos w=7.0u l=0.13u
-xpen2_near  vddp en2     vddp  vddp  sg13_lv_pmos w=4.0u l=0.13u
-xnen2_near  vss  en2     vss   vss   sg13_lv_nmos w=4.8u l=0.13u
-xpen2_far   vddp en2_f   vddp  vddp  sg13_lv_pmos w=3.5u l=0.13u
-xnen2_far   vss  en2_f   vss   vss   sg13_lv_nmos w=4.2u l=0.13u
-"""
+NEAR_SLICES = 8
+FAR_SLICES  = 7
+
+
+def timing():
+    """sense_timing with its lines in two halves, the other slices stood in for by their gate load."""
+    out = ["* sense timing and its lines",
+           "* Each line is two halves joined by its wire resistance. The near half holds",
+           "* the replica and eight slices, the far half seven slices and word 15. The",
+           "* other slices are stood in for by their gate load.",
+           "xtiming sld hold done1 done2 en1_n lat1 share en2 lat2 dis vddp vss sense_timing"]
+    rails = {"en1_n": "vddml"}
+    for line, (pmos, nmos) in slice_gates().items():
+        for half, node, count in (("near", line, NEAR_SLICES), ("far", f"{line}_f", FAR_SLICES)):
+            rail = rails.get(line, "vddp")
+            if pmos:
+                out.append(f"xp{line}_{half:<4} {rail:<5} {node:<7} {rail:<5} {rail:<5} sg13_lv_pmos w={count * pmos:.4g}u l=0.13u")
+            if nmos:
+                out.append(f"xn{line}_{half:<4} vss   {node:<7} vss   vss   sg13_lv_nmos w={count * nmos:.4g}u l=0.13u")
+    return "\n".join(out) + "\n"
+
 
 MISMATCH_TAIL = """\
 .control
@@ -190,7 +187,7 @@ def circuit():
     out += ["xgsld  vss sld vss vss sg13_lv_nmos w=8.5u l=0.13u   ; 17 gates, as a search line",
             "cwsld  sld vss 27f", "cwspare sld_spare vss 27f", ""]
 
-    out.append(TIMING)
+    out.append(timing())
     for line in ("en1_n", "dis", "lat1", "lat2", "share", "en2"):
         out.append(f"c{line}_near {line} vss 15f")
         out.append(f"c{line}_far  {line}_f vss 15f")

@@ -8,7 +8,9 @@ switch, with the estimated wire loads of the lines this level owns) and
 benches/macro_bench.inc (supplies, bias, sequencer, bridges and buffers)."""
 
 import pathlib
+import re
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORDS, DIGITS = 16, 16
 
 # estimated wire loads, fF
@@ -22,6 +24,55 @@ CONTROL    = 30      # each sense-timing line across 17 slices
 # Supplies lead every long instance line: ngspice replaces a node past the
 # hundredth with the parameter of the same name (vdd, vddml).
 SUPPLIES = ["vddml", "vddp", "vdd", "vss"]
+
+
+# ------------------------------------------------------------------------------
+# gate load of one sense slice on each sense-timing line
+# ------------------------------------------------------------------------------
+TIMING_LINES = ["en1_n", "dis", "lat1", "lat2", "share", "en2"]
+SLICE = ROOT / "benches/lib/sense_slice.sp"
+
+
+def subckt(cell, path):
+    """(ports, device and instance lines split into words) of subcircuit CELL in PATH."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(.*?)^\.ends", path.read_text())
+    if not found:
+        raise ValueError(f"{path.name} holds no subcircuit {cell}")
+    lines = [line.split(";")[0].split() for line in re.sub(r"\n\+", " ", found[1]).split("\n")]
+    return lines[0], [words for words in lines[1:] if words and words[0].lower().startswith("x")]
+
+
+def subckt_gates(cell, folder=ROOT / "cells"):
+    """{port: [pmos um, nmos um]} of the gates that CELL's ports drive, read from FOLDER/CELL.sp."""
+    ports, devices = subckt(cell, folder / f"{cell}.sp")
+    gates = {port: [0.0, 0.0] for port in ports}
+    for words in devices:
+        if len(words) < 6 or words[5] not in ("sg13_lv_pmos", "sg13_lv_nmos"):
+            raise ValueError(f"{cell}.sp: unread device line {' '.join(words)}")
+        width = [word for word in words[6:] if word.startswith("w=")]
+        if len(width) != 1 or not width[0].endswith("u"):
+            raise ValueError(f"{cell}.sp: no width in um on {words[0]}")
+        if words[2] in gates:
+            gates[words[2]][words[5] == "sg13_lv_nmos"] += float(width[0][2:-1])
+    return gates
+
+
+def slice_gates(folder=ROOT / "cells", slice_path=SLICE):
+    """{line: (pmos um, nmos um)}: the gate width that one sense slice hangs on each timing line,
+    from the slice's instances and their cells."""
+    total = {line: [0.0, 0.0] for line in TIMING_LINES}
+    _, instances = subckt("sense_slice", slice_path)
+    for words in instances:
+        cell, nets = words[-1], words[1:-1]
+        ports = subckt(cell, folder / f"{cell}.sp")[0]
+        if len(ports) != len(nets):
+            raise ValueError(f"{words[0]} gives {len(nets)} nets to the {len(ports)} ports of {cell}")
+        gates = subckt_gates(cell, folder)
+        for port, net in zip(ports, nets):
+            if net in total:
+                total[net][0] += gates[port][0]
+                total[net][1] += gates[port][1]
+    return {line: (round(pmos, 6), round(nmos, 6)) for line, (pmos, nmos) in total.items()}
 
 
 def continued(head, words, width=100):
