@@ -154,7 +154,7 @@ def search_deck(header, netlist):
     nodes = ["v(sl0)", "v(slb0)", "v(sld)", "v(dis)", "v(en1_n)", "v(done1)", "v(lat1)", "v(share)", "v(done2)",
              "v(lat2)", "v(xreplica.en2_n)", "v(xreplica.ml1)", "v(xreplica.ml2)", "v(xreplica.xsense1.s)",
              "v(xreplica.xsense2.s)", "v(xw_match.ml1)", "v(xw_match.ml2)", "v(xw_match.xslice.xsense1.s)",
-             "v(xw_match.xslice.xsense2.s)"]
+             "v(xw_match.xslice.xsense2.s)", "v(en2)", "v(xw_match.out1)"]
     nodes += [f"v(match_{outcome})" for outcome in OUTCOMES]
     lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
               "save " + " ".join(supplies + nodes),
@@ -497,6 +497,7 @@ def read_search(folder, vdd, trips):
     # about a quarter of the supply, some 30 ps after the mid-supply crossing.
     moments = {"sl": start, "sld": first("sld", +1), "en1": first("en1_n", -1), "dis_off": first("dis", -1, vdd / 4),
                "done1": done1, "en1_off": first("en1_n", +1, start=done1), "en2": first("xreplica.en2_n", -1),
+               "en2_on": first("en2", +1), "word_out1": first("xw_match.out1", +1),
                "lat1": first("lat1", +1), "share": shared, "done2": first("done2", +1),
                "lat2": first("lat2", +1), "match": first("match_match", +1),
                "rep_s1": first("xreplica.xsense1.s", -1), "rep_s2": first("xreplica.xsense2.s", -1),

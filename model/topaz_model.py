@@ -289,7 +289,18 @@ def window_moments(steps):
     """
     start = max(steps["en1"], steps["dis_off"])
     return {"start": start, "off1": steps["en1_off"], "on2": steps["en2"], "share": steps["share"],
-            "stop": steps["lat2"] + (steps["lat2"] - start)}
+            "out1": steps["word_out1"], "en2": steps["en2_on"], "stop": steps["lat2"] + (steps["lat2"] - start)}
+
+
+def second_start(moments, shift1):
+    """Move of a word's second-source start when its own out1 rises shift1 later.
+
+    en2_n = NAND(out1, en2) falls one gate after the later of its inputs, so
+    the word's own first-segment crossing moves its second source only while
+    its out1 comes after the shared en2 edge.
+    """
+    own, shared = moments["out1"], moments["en2"]
+    return max(own + shift1, shared) - max(own, shared)
 
 
 def crossings_of(lines, moments, **options):
@@ -335,9 +346,10 @@ def search_time(blocks, vddml):
 def sensitivities(lines, moments, epsilon=0.01, shift=5e-12):
     """Crossing-time sensitivities by central differences of the line equations.
 
-    ml1_current1 = dt1/d(I1/I1), ml2_current1 = dt2/d(I1/I1) with the word's
-    second source starting as its own first line crosses, ml2_current2 =
-    dt2/d(I2/I2), ml2_start = dt2/d(start of the second source).
+    ml1_current1 = dt1/d(I1/I1); ml2_current1 = dt2/d(I1/I1), through the
+    charge shared by the pass pair and, while out1 is later than en2, the
+    second source's start; ml2_current2 = dt2/d(I2/I2); ml2_start = dt2/dt1
+    through the second source's start alone (second_start).
     """
     def times(**options):
         first, second, _ = crossings_of(lines, moments, **options)
@@ -346,12 +358,12 @@ def sensitivities(lines, moments, epsilon=0.01, shift=5e-12):
     first, _ = times()
     early1, _ = times(scale1=1 + epsilon)
     late1, _ = times(scale1=1 - epsilon)
-    _, early2 = times(scale1=1 + epsilon, shift2=early1 - first)
-    _, late2 = times(scale1=1 - epsilon, shift2=late1 - first)
+    _, early2 = times(scale1=1 + epsilon, shift2=second_start(moments, early1 - first))
+    _, late2 = times(scale1=1 - epsilon, shift2=second_start(moments, late1 - first))
     _, fast2 = times(scale2=1 + epsilon)
     _, slow2 = times(scale2=1 - epsilon)
-    _, before = times(shift2=-shift)
-    _, after = times(shift2=shift)
+    _, before = times(shift2=second_start(moments, -shift))
+    _, after = times(shift2=second_start(moments, shift))
     return {"ml1_current1": (early1 - late1) / (2 * epsilon), "ml2_current1": (early2 - late2) / (2 * epsilon),
             "ml2_current2": (fast2 - slow2) / (2 * epsilon), "ml2_start": (after - before) / (2 * shift)}
 
@@ -485,10 +497,11 @@ def timing_sigmas(sense, slopes, sigmas, noise):
     """Sigma of each line's crossing time against the replica's.
 
     sigma_t1^2 = (dt1/de1 s_I1)^2 + (s_trip1 / k1)^2 + 2 (v_inv1^2 + v_src1^2) / k1^2
-    sigma_t2^2 = (dt2/de1 s_I1)^2 + (dt2/dt_on2 * s_trip1 / k1)^2 + (dt2/de2 s_I2)^2
+    sigma_t2^2 = (dt2/de1 s_I1)^2 + (dt2/dt1 * s_trip1 / k1)^2 + (dt2/de2 s_I2)^2
                  + (s_trip2 / k2)^2 + 2 (v_inv2^2 + v_src2^2) / k2^2
     k is the line's slope at its trip point; the noise counts twice, for the
-    word and for the replica.
+    word and for the replica. dt2/dt1 is zero while the word's out1 comes
+    before en2 (second_start).
     """
     k1, k2 = slopes[1], slopes[2]
     first = math.sqrt((sense["ml1_current1"] * sigmas["current1"]) ** 2 + (sigmas["trip1"] / k1) ** 2

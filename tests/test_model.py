@@ -239,7 +239,7 @@ MISS = 1e-3                                    # one missing digit, A/V
 STEPS = {"sl": 0.0, "sld": 0.01 * NS, "en1": 0.15 * NS, "dis_off": 0.2 * NS, "done1": 0.85 * NS, "en1_off": 1.0 * NS,
          "en2": 0.9 * NS, "lat1": 0.95 * NS, "share": 1.1 * NS, "done2": 1.75 * NS, "lat2": 1.9 * NS, "match": 1.8 * NS,
          "rep_s1": 0.7 * NS, "rep_s2": 1.6 * NS, "word_s1": 0.7 * NS, "word_s2": 1.55 * NS,
-         "rep_ml1": 0.64 * NS, "rep_ml2": 1.7 * NS}
+         "rep_ml1": 0.64 * NS, "rep_ml2": 1.7 * NS, "en2_on": 0.3 * NS, "word_out1": 0.85 * NS}
 CROSS1 = 0.2 * NS + C1 * 0.6 / I1
 CROSS2 = 0.9 * NS + C2 * 0.65 / I2
 
@@ -324,6 +324,38 @@ def test_sensitivities_known_answer():
     assert sense["ml2_current1"] == pytest.approx(-(CROSS1 - 0.2 * NS), rel=1e-3, abs=0)
     assert sense["ml2_current2"] == pytest.approx(-(CROSS2 - 0.9 * NS), rel=1e-3, abs=0)
     assert sense["ml2_start"] == pytest.approx(1.0, rel=1e-3, abs=0)
+
+
+def test_second_start_follows_the_later_input():
+    moments = {"out1": 0.85 * NS, "en2": 0.3 * NS}
+    assert model.second_start(moments, 20e-12) == pytest.approx(20e-12, rel=1e-9, abs=0)
+    assert model.second_start(moments, -20e-12) == pytest.approx(-20e-12, rel=1e-9, abs=0)
+    moments = {"out1": 0.3 * NS, "en2": 0.85 * NS}
+    assert model.second_start(moments, 20e-12) == 0.0
+    # out1 just before en2: only the part past en2 moves the source
+    moments = {"out1": 0.84 * NS, "en2": 0.85 * NS}
+    assert model.second_start(moments, 30e-12) == pytest.approx(20e-12, rel=1e-6, abs=0)
+
+
+def test_sensitivities_with_out1_before_en2():
+    # the second source starts at en2 whatever the first line does, and no charge is shared
+    steps = dict(STEPS, en2_on=1.0 * NS)
+    lines = model.line_inputs(window_blocks(), VDDML, "rep")
+    sense = model.sensitivities(lines, model.window_moments(steps))
+    assert sense["ml1_current1"] == pytest.approx(-(CROSS1 - 0.2 * NS), rel=1e-3, abs=0)
+    assert sense["ml2_current1"] == 0.0
+    assert sense["ml2_start"] == 0.0
+    assert sense["ml2_current2"] == pytest.approx(-(CROSS2 - 0.9 * NS), rel=1e-3, abs=0)
+
+    # with a conducting pair the first source still moves the second crossing, through the shared charge alone
+    blocks_ = window_blocks()
+    blocks_["pair"]["current_a"] = (0.2e-3 * (PAIR_GRID[None, :] - PAIR_GRID[:, None])).tolist()
+    lines = model.line_inputs(blocks_, VDDML, "rep")
+    shared = model.sensitivities(lines, model.window_moments(steps))
+    both = model.sensitivities(lines, model.window_moments(STEPS))
+    assert shared["ml2_start"] == 0.0
+    assert shared["ml2_current1"] < 0
+    assert abs(shared["ml2_current1"]) < abs(both["ml2_current1"])
 
 
 # ------------------------------------------------------------------------------
