@@ -516,6 +516,12 @@ def read_search(folder, vdd, trips):
     result["levels"] = {"ml1_at_off": value_at(time, wave(waves, "v(xreplica.ml1)"), moments["en1_off"]),
                         "ml2_at_share": value_at(time, wave(waves, "v(xreplica.ml2)"), shared)}
 
+    # The search lines couple into both lines while dis is still weakening,
+    # so neither is empty when the window opens; the model starts from these.
+    opened = max(moments["en1"], moments["dis_off"])
+    result["start_levels"] = {side: [value_at(time, wave(waves, f"v({word}.{line})"), opened) for line in ("ml1", "ml2")]
+                              for side, word in (("rep", "xreplica"), ("src", "xw_match"))}
+
     # flags of the steady searches, which the outcomes must give
     flags = {outcome: value_at(time, wave(waves, f"v(match_{outcome})"), SEARCHES[STEADY[-1]][1] + PERIOD - 0.1e-9) > half
              for outcome in OUTCOMES}

@@ -50,6 +50,8 @@ def figures(prediction, results):
         "deck_ml1_at_en1_off_v": results["search"]["levels"]["ml1_at_off"],
         "ml2_at_share_v": shape["ml2_at_share"],
         "deck_ml2_at_share_v": results["search"]["levels"]["ml2_at_share"],
+        "deck_ml1_at_start_v": results["search"]["start_levels"]["rep"][0],
+        "deck_ml2_at_start_v": results["search"]["start_levels"]["rep"][1],
 
         "window_margin1_ps": errors["window_margin1"] * 1e12,
         "window_margin2_ps": errors["window_margin2"] * 1e12,

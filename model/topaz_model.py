@@ -196,7 +196,8 @@ def window(lines, moments, scale1=1.0, scale2=1.0, shift2=0.0, miss1=None, miss2
 
     C1(V1) dV1/dt = I1(V1) g1(t) - I_pair(V1, V2) - I_miss1(V1)          from start
     C2(V2) dV2/dt = I2(V2) g2(t - shift2) + I_pair(V1, V2) - I_miss2(V2)   pair from share
-    Both lines start discharged. g1 and g2 are the sources' gains through
+    Both lines start from the levels that the search deck gives them when
+    the window opens (lines["initial"]). g1 and g2 are the sources' gains through
     their enable edges (source_gain); the enable's inner node joins line 1
     until off1 and line 2 from on2. scale1 and scale2 scale the source
     currents; shift2 moves the second source's start, as a word's own
@@ -223,8 +224,8 @@ def window(lines, moments, scale1=1.0, scale2=1.0, shift2=0.0, miss1=None, miss2
     # the switching moments lie on the grid, and each step takes the regime of its midpoint
     events = [moment for moment in (off1, on2, share) if start < moment < stop]
     time = np.unique(np.concatenate([np.linspace(start, stop, steps + 1), events]))
-    first, second = np.zeros(len(time)), np.zeros(len(time))
-    v1, v2 = 0.0, 0.0
+    v1, v2 = (float(level) for level in lines["initial"])
+    first, second = np.full(len(time), v1), np.full(len(time), v2)
     for index in range(len(time) - 1):
         t, step = time[index], time[index + 1] - time[index]
         regime = t + step / 2
@@ -278,6 +279,7 @@ def line_inputs(blocks, vddml, side, guard=0.1):
         "near1": follower_load(dc, caps, side, 1, vddml), "near2": follower_load(dc, caps, side, 2, vddml),
         "trip1": trip1, "trip2": trip2, "c1": capacitance(cap1, 0.0), "c2": capacitance(cap2, 0.0),
         "pair": {"levels": np.array(pair["levels_v"]), "current": np.array(pair["current_a"])},
+        "initial": tuple(blocks["search"]["start_levels"][side]),
     }
 
 

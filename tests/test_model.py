@@ -188,7 +188,7 @@ def bare_lines(**changes):
     lines = {"levels": levels, "current1": np.zeros_like(levels), "current2": np.zeros_like(levels),
              "gain1": (np.array([-1.0, 10 * NS]), np.ones(2)), "gain2": (np.array([-1.0, 10 * NS]), np.ones(2)),
              "cap1": flat(20 * FF), "cap2": flat(40 * FF), "near1": np.zeros_like(levels), "near2": np.zeros_like(levels),
-             "trip1": 0.6, "trip2": 0.65, "pair": linear_pair(0.0, 0.0)}
+             "trip1": 0.6, "trip2": 0.65, "pair": linear_pair(0.0, 0.0), "initial": (0.0, 0.0)}
     lines.update(changes)
     return lines
 
@@ -221,6 +221,17 @@ def test_window_drops_the_inner_nodes_at_off1():
     expected = math.exp(-0.2 * NS * conductance / (20 * FF))
     at_off = float(np.interp(0.1 * NS, trace["time"], trace["ml1"]))
     assert float(np.interp(0.3 * NS, trace["time"], trace["ml1"])) == pytest.approx(at_off * expected, rel=1e-3, abs=0)
+
+
+def test_window_starts_from_the_initial_levels():
+    # 20 uA on 20 fF adds 0.5 V in 0.5 ns to the 0.1 V that ML1 opens with; ML2 has no source and holds its 0.05 V
+    levels = np.round(np.arange(0, 1.21, 0.01), 2)
+    lines = bare_lines(current1=np.full_like(levels, 20 * UA), initial=(0.1, 0.05))
+    moments = {"start": 0.0, "off1": math.inf, "on2": math.inf, "share": math.inf, "stop": 1.0 * NS}
+    trace = model.window(lines, moments)
+    assert trace["ml1"][0] == pytest.approx(0.1, rel=1e-12, abs=0)
+    assert float(np.interp(0.5 * NS, trace["time"], trace["ml1"])) == pytest.approx(0.6, rel=1e-6, abs=0)
+    assert trace["ml2"][-1] == pytest.approx(0.05, rel=1e-12, abs=0)
 
 
 def test_rising():
@@ -274,7 +285,7 @@ def window_blocks():
     noise = {name: {"frequency_hz": FREQUENCY.tolist(), "density": [value] * len(FREQUENCY)} for name, value in DENSITY.items()}
     pair = {"levels_v": PAIR_GRID.tolist(), "current_a": np.zeros((len(PAIR_GRID), len(PAIR_GRID))).tolist()}
     return {"dc": dc_result(), "caps": caps, "pair": pair, "samples": samples, "noise": noise,
-            "search": {"steps": dict(STEPS)}, "step": step_result()}
+            "search": {"steps": dict(STEPS), "start_levels": {"rep": [0.0, 0.0], "src": [0.0, 0.0]}}, "step": step_result()}
 
 
 def step_result(off1=1.0 * NS, on2=0.9 * NS, rise=1e-15):
@@ -298,6 +309,16 @@ def test_search_time_known_answer():
     assert shape["ml2_at_share"] == pytest.approx(I2 * 0.2 * NS / C2, rel=1e-6, abs=0)
     assert shape["deck_ml1"] == pytest.approx(0.44 * NS, rel=1e-9, abs=0)
     assert shape["deck_ml2"] == pytest.approx(0.6 * NS, rel=1e-9, abs=0)
+
+
+def test_search_time_from_the_search_decks_start_levels():
+    blocks_ = window_blocks()
+    blocks_["search"]["start_levels"] = {"rep": [0.12, 0.05], "src": [0.0, 0.0]}
+    parts, shape = model.search_time(blocks_, VDDML)
+    assert parts["ml1"] == pytest.approx(C1 * (0.6 - 0.12) / I1, rel=1e-6, abs=0)
+    assert parts["ml2"] == pytest.approx(0.9 * NS + C2 * (0.65 - 0.05) / I2 - 1.1 * NS, rel=1e-6, abs=0)
+    assert shape["ml1_at_off"] == pytest.approx(0.12 + I1 * 0.8 * NS / C1, rel=1e-6, abs=0)
+    assert shape["ml2_at_share"] == pytest.approx(0.05 + I2 * 0.2 * NS / C2, rel=1e-6, abs=0)
 
 
 def test_search_time_follows_en1_off_and_the_pair():
