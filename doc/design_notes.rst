@@ -738,12 +738,17 @@ ff_hot (signoff sim of the model bench at each corner).
    start charge dropped on the line at once            7.3 / 6.7       13.4 / 12.5     0.5 / 12.6
    source from a step deck, inner node a fixed load    12.5 / 11.4     4.8 / 1.1       10.7 / 10.9
    step deck and inner nodes by their DC slopes        3.64 / 7.54     4.56 / 2.92     4.56 / 10.71
+   the same, after the window's energy cut             2.76 / 4.22     3.57 / 1.15     4.06 / 18.63
+   inner-node load from a ramp deck, not taken         4.33 / 7.81     -               6.26 / 13.44
+   lines start from the deck's levels at the start     0.64 / 8.32     1.68 / 3.44     3.84 / 5.64
    ==================================================  ==============  ==============  ==============
 
 The first row came from development trees before commit 1b1ea00, the
 second from a hand run of the step deck on development block results, and
 the third from the model bench on commits c2ed29f (tt) and ecae1ea (ss_hot,
-ff_hot). Taking the line's start at dis's mid-supply crossing instead of a
+ff_hot), the fourth on commit 858e432, which holds the energy cut of
+section 30, the fifth from hand runs on the block results of commit 82040d6
+(ss_hot not run), and the last on commit ba1137e. Taking the line's start at dis's mid-supply crossing instead of a
 quarter of the supply had left ML1 13.5 % short at tt.
 
 Hand runs of the ss_hot search deck, with the mirror drains, the bias lines
@@ -759,12 +764,29 @@ deck's bias load gives through the measured enable edges, and loads the
 line with each inner node's capacitance times its DC slope against the
 line.
 
-The ML2 rise still misses at ff_hot by 0.71 points, so the row
-model_ml2_rise is printed and gates nothing, while model_ml1_rise gates at
-the three corners. The model's ML1 at en1_n's turn-off reads 0.03 to 0.05 V
-low at every corner, which shares too little charge into ML2. The likely
-cause is the mirror-drain capacitance, which the AC deck gives at half of
-VDDML and cannot give near VDDML, where its reading turns negative.
+With the energy cut of section 30, en1_n turns off earlier and the ML2
+rise at ff_hot missed by 18.6 %. The model's ML1 at en1_n's turn-off read
+0.03 to 0.05 V low and its ML2 at share 0.035 to 0.039 V low at every
+corner. Hand runs of the ff_hot search deck, with ammeters in series with
+the replica's enable drains and the pass pair, gave the cause. The search
+lines couple into both lines while dis is turning off, so neither is empty
+when the window opens: ML1 holds 0.044 V and ML2 0.026 V at ff_hot (0.018
+and 0.024 V at tt). ML2 carries that offset whole into its level at share.
+The model's lines now start from the levels that the search deck gives the
+replica and the matching word at the window's start, and every rise lies
+within 10 % at the three corners, so both rise rows gate there. Two errors
+still cancel in ML1. The model's ML1 source gives about 18 % more charge
+than the deck up to en2_n, while its line capacitance with the inner-node
+load is about 12 % high.
+
+A word's second source starts when its en2_n (out1 and en2) falls, so the
+model takes the later of the word's out1 and en2, both read from the
+search deck. In every run en2 rose 0.44 to 0.53 ns before a matching
+word's out1, so the word's own ML1 crossing moves its ML2 start, and the
+ML1 terms stay in the ML2 sigma (22.5 and 11.2 ps of 32.1 ps at ff_hot on
+commit f95bd6a). The model's ML2 sigma is therefore wider than the
+mismatch bench's for word 15 (18.2 ps at ff_hot). The cause of that gap has
+not been found.
 
 The error rates are given per search of the whole macro (16 words, both
 segments) at the two-sided 95 % chi-square bound of 40 samples. The
