@@ -33,10 +33,10 @@ xmnb nb    ibias vss  vss   sg13_lv_nmos w=0.5u l=3u    ; a third of a unit
 * Each boost leg is a scaled copy of its leg, joined to the node only while
 * wake_boost is high, so the node slews and settles within the boost cycle and
 * its final voltage stays put. The reference copy runs at eight times its
-* leg's current. Every copy is made of fingers of its leg's own devices: a
-* single wide finger of this kit carries less current per width than the
-* narrow leg device, and left each node well off its level at the end of the
-* boost.
+* leg's current. Every copy is built from fingers of its leg's own devices,
+* because a single wide finger of this kit carries less current per width
+* than the narrow leg device and left each node well off its level when the
+* boost ended.
 xmwa1  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xmwa2  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xmwa3  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
