@@ -34,9 +34,9 @@ xmnb nb    ibias vss  vss   sg13_lv_nmos w=0.5u l=3u    ; a third of a unit
 * wake_boost is high, so the node slews and settles within the boost cycle and
 * its final voltage stays put. The reference copy runs at eight times its
 * leg's current. Every copy is built from fingers of its leg's own devices,
-* because a single wide finger of this kit carries less current per width
-* than the narrow leg device and left each node well off its level when the
-* boost ended.
+* because in this kit the current of a single wide finger does not scale
+* from a narrow one by width, and the wide copies left each node well off
+* its level when the boost ended.
 xmwa1  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xmwa2  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
 xmwa3  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
