@@ -33,59 +33,19 @@ xmnb nb    ibias vss  vss   sg13_lv_nmos w=0.5u l=3u    ; a third of a unit
 * Each boost leg is a scaled copy of its leg, joined to the node only while
 * wake_boost is high, so the node slews and settles within the boost cycle and
 * its final voltage stays put. The reference copy runs at eight times its
-* leg's current. Every copy is built from fingers of its leg's own devices,
-* because in this kit the current of a single wide finger does not scale
-* from a narrow one by width, and the wide copies left each node well off
-* its level when the boost ended.
-xmwa1  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmwa2  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmwa3  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmwa4  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmwa5  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmwa6  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmwa7  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmwa8  wa   vbp  vddml vddml sg13_lv_pmos w=0.3u l=0.3u
-xmwac1 wd   vbpc wa    vddml sg13_lv_pmos w=0.3u l=0.13u
-xmwac2 wd   vbpc wa    vddml sg13_lv_pmos w=0.3u l=0.13u
-xmwac3 wd   vbpc wa    vddml sg13_lv_pmos w=0.3u l=0.13u
-xmwac4 wd   vbpc wa    vddml sg13_lv_pmos w=0.3u l=0.13u
-xmwac5 wd   vbpc wa    vddml sg13_lv_pmos w=0.3u l=0.13u
-xmwac6 wd   vbpc wa    vddml sg13_lv_pmos w=0.3u l=0.13u
-xmwac7 wd   vbpc wa    vddml sg13_lv_pmos w=0.3u l=0.13u
-xmwac8 wd   vbpc wa    vddml sg13_lv_pmos w=0.3u l=0.13u
-xmwat  wd   wake_boost vbp vss sg13_lv_nmos w=2u l=0.13u
-xmwas  wd   wake_boost wna vss sg13_lv_nmos w=2u l=0.13u
-xmwna1 wna  ibias vss  vss   sg13_lv_nmos w=0.55u l=1u
-xmwna2 wna  ibias vss  vss   sg13_lv_nmos w=0.55u l=1u
-xmwna3 wna  ibias vss  vss   sg13_lv_nmos w=0.55u l=1u
-xmwna4 wna  ibias vss  vss   sg13_lv_nmos w=0.55u l=1u
-xmwna5 wna  ibias vss  vss   sg13_lv_nmos w=0.55u l=1u
-xmwna6 wna  ibias vss  vss   sg13_lv_nmos w=0.55u l=1u
-xmwna7 wna  ibias vss  vss   sg13_lv_nmos w=0.55u l=1u
-xmwna8 wna  ibias vss  vss   sg13_lv_nmos w=0.55u l=1u
+* leg's current.
+xmwa  wa   vbp  vddml vddml sg13_lv_pmos w=2.4u l=0.3u
+xmwac wd   vbpc wa    vddml sg13_lv_pmos w=2.4u l=0.13u
+xmwat wd   wake_boost vbp vss sg13_lv_nmos w=2u l=0.13u
+xmwas wd   wake_boost wna vss sg13_lv_nmos w=2u l=0.13u
+xmwna wna  ibias vss  vss   sg13_lv_nmos w=4u l=1u
 
 * wake boost, cascode bias
-* 16 times the leg's current, since vbpc climbs from vss on the gates of
+* 32 times the leg's current, since vbpc climbs from vss on the gates of
 * every cascode
-xmwb1  wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb2  wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb3  wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb4  wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb5  wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb6  wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb7  wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb8  wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb9  wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb10 wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb11 wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb12 wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb13 wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb14 wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb15 wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwb16 wdb  vbpc vddml vddml sg13_lv_pmos w=0.15u l=2u
-xmwbt  wdb  wake_boost vbpc vss sg13_lv_nmos w=1u l=0.13u  ; small, its charge lands on vbpc at the boost end
-xmwbs  wdb  wake_boost wnb vss sg13_lv_nmos w=1u l=0.13u
-xmwnb1 wnb  ibias vss  vss   sg13_lv_nmos w=4u l=3u
-xmwnb2 wnb  ibias vss  vss   sg13_lv_nmos w=4u l=3u
+xmwb  wdb  vbpc vddml vddml sg13_lv_pmos w=4.8u l=2u
+xmwbt wdb  wake_boost vbpc vss sg13_lv_nmos w=1u l=0.13u  ; small, its charge lands on vbpc at the boost end
+xmwbs wdb  wake_boost wnb vss sg13_lv_nmos w=1u l=0.13u
+xmwnb wnb  ibias vss  vss   sg13_lv_nmos w=16u l=3u
 
 .ends ml_bias

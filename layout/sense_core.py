@@ -162,22 +162,18 @@ BIAS_N = [(0.5,  1,    "ibias",         "ibias",         "vss"),            # xm
           (0.5,  3,    BIAS + "nb",     "ibias",         "vss"),            # xmnb
           (2.0,  0.13, BIAS + "wd",     "wake_boost",    "vbp"),            # xmwat
           (2.0,  0.13, BIAS + "wd",     "wake_boost",    BIAS + "wna"),     # xmwas
+          (4.0,  1,    BIAS + "wna",    "ibias",         "vss"),            # xmwna
           (1.0,  0.13, BIAS + "wdb",    "wake_boost",    "vbpc"),           # xmwbt
           (1.0,  0.13, BIAS + "wdb",    "wake_boost",    BIAS + "wnb"),     # xmwbs
-          (4.0,  3,    BIAS + "wnb",    "ibias",         "vss"),            # xmwnb1
-          (4.0,  3,    BIAS + "wnb",    "ibias",         "vss")]            # xmwnb2
+          (16,   3,    BIAS + "wnb",    "ibias",         "vss")]            # xmwnb
 BIAS_P = [(0.3,  0.13, BIAS + "sleepn", "sleep",         "vddml"),          # xmsp
           (0.5,  0.13, "vbp",           BIAS + "sleepn", "vddml"),          # xmpa
           (0.3,  0.13, "vbp",           "vbpc",          BIAS + "ra"),      # xmrc
           (0.5,  0.13, BIAS + "cbh",    "sleep",         "vddml"),          # xmch
-          (0.15, 2,    "vbpc",          "vbpc",          BIAS + "cbh")]     # xmcb
-
-# Boost copies, fingers of their legs' own devices, since wide single
-# fingers of this kit do not scale from narrow ones.
-BOOST_REF_P = [(0.3, 0.3, BIAS + "wa", "vbp", "vddml"),             # xmwa1 to xmwa8
-               (0.3, 0.13, BIAS + "wd", "vbpc", BIAS + "wa")] * 8   # xmwac1 to xmwac8
-BOOST_REF_N = [(0.55, 1, BIAS + "wna", "ibias", "vss")] * 8         # xmwna1 to xmwna8
-BOOST_CASCODE_P = [(0.15, 2, BIAS + "wdb", "vbpc", "vddml")] * 8    # xmwb1 to xmwb16, in two rows
+          (0.15, 2,    "vbpc",          "vbpc",          BIAS + "cbh"),     # xmcb
+          (2.4,  0.3,  BIAS + "wa",     "vbp",           "vddml"),          # xmwa
+          (2.4,  0.13, BIAS + "wd",     "vbpc",          BIAS + "wa"),      # xmwac
+          (4.8,  2,    BIAS + "wdb",    "vbpc",          "vddml")]          # xmwb
 
 # Mirror units, common centroid. R is ml_bias's reference unit, A the six
 # units of ml_sense, B the nine of ml_sense2. Nine and one are odd, so the
@@ -214,12 +210,8 @@ ROWS = [
     (True, PAIR), (False, PAIR),
     (False, [(MIRROR_X - 9000, "p", "vddml", BIAS_P)]),
 ] + [(False, [(MIRROR_X, "p", "vddml", row)]) for row in mirror_rows()] + [
-    (False, [(0, "p", "vddml", BOOST_REF_P)]),
-    (False, [(0, "p", "vddml", BOOST_CASCODE_P)]),
-    (False, [(0, "p", "vddml", BOOST_CASCODE_P)]),
     (False, [(0, "n", "vss", BIAS_N[:8] + [TAP] + BIAS_N[8:9])]),
-    (False, [(0, "n", "vss", BIAS_N[9:11] + BOOST_REF_N)]),
-    (False, [(0, "n", "vss", BIAS_N[11:])]),
+    (False, [(0, "n", "vss", BIAS_N[9:12] + [TAP] + BIAS_N[12:])]),
 ]
 PAIRS = {0: (0, *storage(2)), 2: (0, *storage(1)),
          5: (0, PAIR1_N, PAIR1_P), 7: (6000, PAIR2_N, PAIR2_P)}
