@@ -304,7 +304,8 @@ The sleep bench gave the figures below.
 
 No run of the crossings failed, and no ngspice run ended with an error. The
 ml_bias bench missed at ff_cold and ss_cold_1v32, as in the earlier runs of
-this check. Every other bench met every criterion at every crossing. The word
+this check, and three attempts to mend it were not taken (section 5.1).
+Every other bench met every criterion at every crossing. The word
 bench, which missed or failed at every crossing before the replica was
 trimmed against the schematic words, now meets with at least 95.58 ps of
 window margin (ff_cold) against 81.5 ps, and its longest match delay is
@@ -359,6 +360,70 @@ sleep bench, and in ml_bias itself, which the sleep bench takes from the
 extracted core with its wiring. Which of these gives the smaller error was
 not examined.
 
+5.1.1 Attempts
+^^^^^^^^^^^^^^
+
+Probe runs of the ml_bias bench, which also read both nodes at the end of
+the boost, showed that each boost copy holds its node away from its leg's
+level while wake_boost is high. At ff_cold vbpc ended the boost at 195.5 mV
+against 459.7 mV, and at ss_cold_1v32 vbp ended it 44.5 mV low. Each copy
+is one wide finger (4.8 um for the cascode-bias copy, 2.4 um for the
+reference copy, with 16 um and 4 um sinks), while its leg is made of narrow
+devices (0.15 um and 0.3 um, with 0.5 um and 0.55 um sinks), and in this kit
+the current of a wide single finger does not scale from a narrow one by
+width. The attempts therefore built the copies from fingers of their legs'
+own devices. They were made by tools/handrun.py on copies of the ml_bias
+bench's deck with added measures and saves, each with a candidate ml_bias,
+on the tree of commit 7bd9d3a, and they are not kept in the project. The
+table below gives their errors 10 ns after the end of sleep at the two
+crossings.
+
+.. table:: Bias errors 10 ns after the end of sleep, attempts (mV)
+
+   ===  ========================================================  ============  ================
+   No.  Boost copies                                              ff_cold vbpc  ss_cold_1v32 vbp
+   ===  ========================================================  ============  ================
+   -    wide fingers, as committed                                -131.7        -21.85
+   -    no cascode-bias copy                                      -275.3        4.05
+   1    cascode-bias copy, 8 fingers of diode and sink            -63.31        -11.11
+   1    cascode-bias copy, 16 fingers of diode and sink           -18.86        -22.10
+   2    reference copy, 8 fingers of each device                  -132.3        -0.01
+   3    both copies of fingers, one 4.4 um reference sink         -23.08        -28.20
+   3    both copies of fingers, two 4 um cascode-bias sinks       -23.43        3.257
+   3    as above, reference copy at 16 times, 4 um switches       -7.47         -20.74
+   ===  ========================================================  ============  ================
+
+The cascode-bias copy of fingers (attempt 1) cured vbpc but left vbp at
+ss_cold_1v32 as low as before, and the reference copy of fingers (attempt 2)
+cured vbp but left vbpc at ff_cold unchanged. Both together (attempt 3, the
+second-last row) met at every crossing and sign-off corner. Its largest
+errors were 15.23 mV of vbp at ss_hot and 36.09 mV of vbpc at fs_hot
+(``tools/crossings.py --bench ml_bias``, section 7.1), and sf_cold, which
+misses by 0.006 mV today (section 6), gave 5.00 mV. It was drawn, in three
+more rows of pMOS and one of nMOS (1906 um2 against 1678 um2), and passed
+DRC, LVS and the core bench (``signoff run signoff/sense_core.toml``). A
+stronger reference copy (last row) missed vbp again at every condition at
+which it was run.
+
+Attempt 3 was not taken, because the sleep bench on its drawn core left both
+bias nodes further from their levels before sleep at the first search after
+wake than the committed copies do (section 5.6). At ff_hot vbpc stood
+119.9 mV high against 23.5 mV low, and at ss_cold vbp stood 44.1 mV high
+against 7.7 mV. Every flag was still correct and wake_ns grew by 0.20 to
+0.26 ns. The ml_bias bench holds the enables of every source off, while in
+the macro the sources are enabled in sleep (vddp is off) and are disabled
+only as vddp returns, and the clamps are released and the latches cleared at
+the edge that ends wake_boost. vbpc then rises by 50 to 63 mV at ss_cold
+after the boost has ended, and only the cascode-bias leg's own current
+brings it back. The committed copies, which pull vbpc too low while the
+boost lasts, partly offset that rise, and matched copies do not. The bench's
+misses at ff_cold and ss_cold_1v32 are therefore kept. A mend needs the
+ml_bias bench to drive its loads' enables from a waking vddp and to release
+the clamps as the macro does, so that its criteria follow the sleep bench.
+Keeping wake_boost high for one more cycle, until after the clamps are
+released, would let the boost copies absorb that rise, but it is a change to
+the sequencer.
+
 5.2 Sleep bench at ff_cold and ss_cold_1v32
 -------------------------------------------
 
@@ -383,9 +448,9 @@ between the two sleep windows. The row that limits this to 5 % is set at
 ff_hot only, and at ss_cold_1v32 the 11.4 % is about 1 nA. Neither figure is
 a row condition at the crossings.
 
-Word 15, the drawn core, is never a matching word in the sleep bench's
-searches, so the bench checks it for false matches only. The matching words
-are schematic words with the extracted loads.
+In the case of these runs word 15, the drawn core, was never a matching
+word, so the bench checked it for false matches only. The case has since
+been changed (section 5.6).
 
 5.3 Slice bench and the schematic core
 --------------------------------------
@@ -418,6 +483,48 @@ search-line driver whose supply is off (xs03.sl_n at ff_cold, xs03.slb_n at
 ff_hot) and then found its operating point by gmin stepping. Both sleep runs
 found theirs by dynamic gmin stepping and printed no warning. These runs are
 judged like any other.
+
+5.6 Sleep bench with word 15 matching
+-------------------------------------
+
+The sleep case now gives word 15 data with no X (the array case's word with
+its X digits set alternately to 0 and 1). The search before sleep and the
+first two searches taken after wake use that word as key, so the drawn word
+is the matching word at the first search after wake, and the next search
+misses it on digit 15 alone. The keys of words 3, 14, 1 and 13 follow. The
+sleep bench was run on this case by ``signoff sim`` on the extracted core,
+with the committed boost copies at tt, ss_cold and ff_hot, and with those of
+attempt 3 (section 5.1.1) at ss_cold and ff_hot. Every run returned every
+flag, word 15's included, so errors and first_search_errors were 0
+throughout. The table below gives the other figures of benches/sleep_post.py.
+
+.. table:: Sleep bench with the new case
+
+   =======  ============  ============  =====================  =====================
+   Corner   Boost copies  wake_ns (ns)  sleep_current_ua (uA)  window_change_pct (%)
+   =======  ============  ============  =====================  =====================
+   tt       committed     12.31         0.01828                6.124
+   ss_cold  committed     13.26         0.01300                23.52
+   ff_hot   committed     11.88         1.137                  0.05486
+   ss_cold  attempt 3     13.52         0.01297                23.42
+   ff_hot   attempt 3     12.08         1.135                  0.05266
+   =======  ============  ============  =====================  =====================
+
+The window change at tt and ss_cold is a change of 1 to 3 nA, and the row
+that limits it is set at ff_hot. The table below gives the bias levels before sleep and at the first
+search taken after wake, 10 ns after the wake edge.
+
+.. table:: Bias levels in the sleep bench with the new case (mV)
+
+   =======  ============  ==========  =========  ===========  ==========
+   Corner   Boost copies  vbp before  vbp after  vbpc before  vbpc after
+   =======  ============  ==========  =========  ===========  ==========
+   tt       committed     522.4       531.8      250.5        273.4
+   ss_cold  committed     346.2       353.9      122.8        189.9
+   ff_hot   committed     717.5       724.2      420.9        397.4
+   ss_cold  attempt 3     346.2       390.3      123.4        221.0
+   ff_hot   attempt 3     717.5       734.8      421.2        541.1
+   =======  ============  ==========  =========  ===========  ==========
 
 6. Sign-off corners
 ===================
@@ -528,3 +635,33 @@ working tree that became commit 75db0bf, gave the same figures for every unit
 bench and the slice bench at every crossing and corner. Its sleep runs, on
 the schematic core, also returned every flag, with wake_ns 11.74 and
 12.19 ns.
+
+7.1 Runs on the new sleep case and for the attempts
+---------------------------------------------------
+
+The runs below were made in the working tree on 2026-12-24. The sleep runs
+with the committed copies were made at tt and ss_cold on the tree of commit
+7bd9d3a, and at ff_hot on the tree of commit f5753a9 with cells/ml_bias.sp,
+layout/sense_core.py and benches/lib/wire_loads.sp of commit 7bd9d3a put
+back and the core drawn again. The runs of attempt 3 were made on the tree
+of commit f5753a9, which holds it. Every sleep run was made with ``signoff
+sim signoff/topaz.toml sleep --corner CORNER --out FOLDER``, and the ml_bias
+runs with ``python3 tools/crossings.py --bench ml_bias -j 2 --out FOLDER``
+at the crossings and the same with ``--at tt,ss_cold,ss_hot,ff_hot,sf_cold``
+at the sign-off corners. Attempt 3 was reverted afterwards. The table below
+gives the runs, their folders under build and their CPU time.
+
+.. table:: Runs on the new sleep case and for the attempts
+
+   ====================================  =========================  ====  =======
+   Run                                   Folder                     Runs  CPU (s)
+   ====================================  =========================  ====  =======
+   sleep, tt, committed copies           sims/sleep_case_tt         1     1125
+   sleep, ss_cold, committed copies      sims/sleep_case_ss_cold    1     1172
+   sleep, ff_hot, committed copies       sims/sleep_premend_ff_hot  1     1175
+   sleep, ss_cold, attempt 3             sims/sleep_mend_ss_cold    1     1255
+   sleep, ff_hot, attempt 3              sims/sleep_mend_ff_hot     1     1348
+   ml_bias, crossings, attempt 3         runs/ml_bias_cross         6     62.6
+   ml_bias, sign-off corners, attempt 3  runs/ml_bias_corners       5     52.0
+   ====================================  =========================  ====  =======
+
