@@ -848,3 +848,47 @@ happened to offset part of that rise. Attempt 3 was reverted (commit
 section 5.1). A mend needs a unit bench that drives its loads' enables from
 a waking vddp and releases the clamps as the macro does, or a wake boost
 held through the clamp release, which costs one cycle of wake.
+
+30. Energy of the sense window
+==============================
+
+At commit a5282d3 the model bench gave 2.366 pJ a search at tt, and the
+array bench 2.382 pJ (CI run of commit 4dff343). Of the model's figure,
+744 fC came from the VDDP of sense_timing and the dummy-line driver. A copy
+of the model's search deck with an ammeter on each timing line and a supply
+for each pull-up of sense_timing split one search at tt. Each of the six
+lines took 65 to 75 fC, about half of it the 30 fF of wire, and its driver
+10 to 15 fC more. The inner nodes of sense_timing took about 210 fC (run 46,
+startn 29, runn 24, l2n 24, done1n 20, shn 19 and l1n 18), and the
+dummy-line driver 66 fC.
+
+en2 now falls after lat2 closes rather than with the window's end, so the
+second-segment sources stop once MATCH is latched. Only dis can disturb a
+closed latch, and dis still waits for lat2's far end and the hold time
+(design review, R3). A first form gated by done2 loaded the replica's
+output, delayed done2 by 37 ps and raised the replica's VDDP charge from 58
+to 72 fC, so share gates it instead, which is low at every window start and
+is not driven by the replica. en1_n turns off 128 ps after done1 at tt
+instead of 235 ps, and 205 ps instead of 368 ps at ss_cold. A matching
+word's ML1 then reaches share at 1.061 V instead of 1.068 V at ss_cold, and
+the step from share to the word's ML2 crossing grew from 683 to 692 ps. The
+discharge devices went from 0.5 to 0.3 um and the en2 PMOS of cs_pair from
+0.5 to 0.3 um, and pull-ups that only act at the window's end were halved.
+The stand-in gate loads of the benches and the model are now read from the
+cells (tools/make_netlists.py), so they follow any later resize.
+
+The following were simulated on the mismatch deck at nominal and not
+taken. An enable device of 0.5 um on the ML1 sources delayed word 15's ML1
+crossing by 64 ps at ss_cold. cs_pair's NAND pull-downs at 0.4 um started
+the ML2 source 23 ps later at ss_cold. A 1.6 um pull-down on en1_n's done1n
+input delayed en1_n's fall by 25 ps and MATCH by 39 ps at tt.
+
+The array bench on commit a2e68a0 (signoff sim at tt and ss_cold) gave
+2.261 pJ a search at tt, search delays of 1.892 ns at tt and 2.696 ns at
+ss_cold, and no wrong flags. The ML supply ratio rose from 0.431 to 0.456,
+over the 0.45 that the design keeps below the specification's 0.5. The
+array's all-match search masks every digit, so its lines carry no inner
+node and reach the rail early, and with en2 falling after lat2 the
+matching words' second segments now stop below it. The model puts the
+ratio at 0.417, because its matching-word charge comes from a probe word
+searched with an unmasked key, and so it does not follow this change.
