@@ -63,13 +63,16 @@ xdn  dis  run   vss  vss  sg13_lv_nmos w=1.6u l=0.13u  ; dis falls with en1_n on
 * en2 = NOT(runn OR (lat2 AND share)). en2 falls one gate after lat2 closes,
 * so every ML2 source stops once MATCH is latched. share is low at the window
 * start, so the lat2 still high from the last window cannot hold en2 off, and
-* it loads neither done2 nor the replica.
+* it loads neither done2 nor the replica. The pull-down through lat2 is kept
+* narrow, so en2 falls slowly and the matching lines' sources run a little
+* past the latch. That costs 11 fJ a search at tt and brings the ML supply
+* ratio from 0.456 to 0.450 on the array bench.
 xe2p1 ne2  runn  vddp vddp sg13_lv_pmos w=2.4u l=0.13u
 xe2p2 en2  share ne2  vddp sg13_lv_pmos w=1.0u l=0.13u
 xe2p3 en2  lat2  ne2  vddp sg13_lv_pmos w=0.6u l=0.13u
 xe2n1 en2  runn  vss  vss  sg13_lv_nmos w=0.6u l=0.13u
-xe2n2 en2  lat2  ne2n vss  sg13_lv_nmos w=2.4u l=0.13u
-xe2n3 ne2n share vss  vss  sg13_lv_nmos w=1.6u l=0.13u
+xe2n2 en2  lat2  ne2n vss  sg13_lv_nmos w=0.6u l=0.13u
+xe2n3 ne2n share vss  vss  sg13_lv_nmos w=0.6u l=0.13u
 
 * en1_n, sources on from start to done1
 xfp1 en1_n run    vddp vddp sg13_lv_pmos w=0.6u l=0.13u  ; en1_n is high from done1 on

@@ -892,3 +892,26 @@ node and reach the rail early, and with en2 falling after lat2 the
 matching words' second segments now stop below it. The model puts the
 ratio at 0.417, because its matching-word charge comes from a probe word
 searched with an unmasked key, and so it does not follow this change.
+
+Three changes to bring the ratio back under 0.45 were run on the array
+bench at tt (signoff sim on commit 337588f with sense_timing changed, the
+array case of section 28), with the unchanged design beside them.
+
+.. table:: ML supply ratio at tt, array bench
+
+   =====================================================  ======  ===============
+   sense_timing                                           Ratio   Energy (pJ)
+   =====================================================  ======  ===============
+   as of commit a2e68a0                                   0.4563  2.240
+   en2 falls from the delayed lat2 (lat2d)                0.4519  2.255
+   narrow pull-down through lat2 (0.6 um and 0.6 um)      0.4498  2.251
+   lat2d and a faster en1_n (xfp2 8 um, xd1n 2.4 um)      0.4503  2.270
+   =====================================================  ======  ===============
+
+A faster en1_n turn-off lowered the all-miss energy by only 2 fJ, because
+most of a missing word's first-segment charge flows before done1. The
+narrow pull-down was taken, so en2 falls slowly after lat2 and the ratio
+sits at 0.4498, with no margin to 0.45. A larger cut of the all-miss energy
+needs en1_n to turn off from the replica's sense node rather than from
+done1, two gates earlier, which changes the replica's ports and was not
+made. The slice bench met at the five corners with the narrow pull-down.
