@@ -526,6 +526,31 @@ search taken after wake, 10 ns after the wake edge.
    ff_hot   attempt 3     717.5       734.8      421.2        541.1
    =======  ============  ==========  =========  ===========  ==========
 
+5.7 Word bench after the stack order and the window energy cut
+----------------------------------------------------------------
+
+The compare stacks now hold their search device on the match line, and the
+sense window's control lines were resized to save energy (design notes,
+sections 28 and 30). The word bench was run again at the six crossings on
+commit 203e2a0 (``tools/crossings.py --bench word``). Every crossing met, as
+the table below gives. The smallest window margin is 96.55 ps at ff_cold,
+against 95.58 ps before the changes, and the longest match delay 2.418 ns
+at ss_cold_bcs, against 2.429 ns. The other benches were not run again at
+the crossings.
+
+.. table:: word (benches/unit/word.sp), commit 203e2a0
+
+   ============  ===================  ==================  ================  =======
+   Crossing      wrong_flags (flags)  window_margin (ps)  match_delay (ns)  Verdict
+   ============  ===================  ==================  ================  =======
+   ss_cold_bcs   0                    196.8               2.418             met
+   ff_hot_1v08   0                    130.9               1.68              met
+   ff_cold       0                    96.55               1.502             met
+   sf_hot        0                    152                 1.989             met
+   fs_hot        0                    172.3               1.959             met
+   ss_cold_1v32  0                    132.1               1.821             met
+   ============  ===================  ==================  ================  =======
+
 6. Sign-off corners
 ===================
 
