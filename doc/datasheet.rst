@@ -32,6 +32,15 @@ closes its latches a fixed number of gate delays after the replica's
 crossing, and the time from a word's crossing to that closing edge is the
 window margin.
 
+Each compare stack of a cell holds its search device on the match line and
+its data device below it. An inner node of a stack therefore joins the line
+only while its search line is high, which gives one node a digit for an
+unmasked key digit and none for a masked one, whatever the digit stores.
+The replica cell is built of the same stacks with their data devices off,
+so its line load equals that of a matching word for every key, and no
+stored state, a word of (1,1) digits included, loads a line more than the
+replica's.
+
 In sleep the periphery supply (VDDP) is switched off by a header and pulled
 to VSS, the bias legs are cut and the word, search and match lines are
 clamped low. The storage array stays on VDD, so the stored data is held.
