@@ -915,3 +915,33 @@ sits at 0.4498, with no margin to 0.45. A larger cut of the all-miss energy
 needs en1_n to turn off from the replica's sense node rather than from
 done1, two gates earlier, which changes the replica's ports and was not
 made. The slice bench met at the five corners with the narrow pull-down.
+
+33. Window margin spread after the stack order
+==============================================
+
+The 40-sample mismatch runs of the CI run of commit 203e2a0 gave word 15 a
+wider spread of window margin than the design before the stack change. The
+table below compares them (mean, sigma and worst in ps).
+
+.. table:: Window margin of word 15 over mismatch samples (ps)
+
+   ===================================  ==================  ==================
+   Run                                  ss_hot ML1 / ML2    ff_hot ML1 / ML2
+   ===================================  ==================  ==================
+   commit 4dff343, 40 samples, sigma    17.9 / 25.7         13.9 / 18.2
+   commit 203e2a0, 40 samples, mean     228.7 / 205.5       172.6 / 185.3
+   commit 203e2a0, 40 samples, sigma    23.9 / 42.5         17.2 / 31.1
+   commit 203e2a0, 40 samples, worst    173.6 / 113.0       130.9 / 127.8
+   ===================================  ==================  ==================
+
+No sample gave a false match or a false miss, and the smallest margin is
+4.8 sigma of the new spread from the mean (ML2 at ss_hot). Twenty samples
+at ff_hot on each side of the stack change alone (signoff sim of the
+mismatch bench on commits 8d8951e and a5282d3) gave sigmas of 13.1 / 22.2
+ps and 17.4 / 30.8 ps, so the wider spread comes with the stack order and
+not with the energy cut of section 30. The mean margins did not move. The
+cause has not been found. Each sample draws its mismatch by device order,
+so the draws differ between the two netlists, but the rise of the ML2
+sigma at 40 samples is far outside the sampling error of the estimate. The
+spread stays open in signoff/pending, against the design's aim of a sigma
+within 10 % of the earlier one.
