@@ -149,24 +149,25 @@ A search is taken on the rising edge at which OP is 10. KEY is registered
 on that edge and the search lines switch. The sense steps that follow are
 timed by the replica word. The table below lists them, with the time of
 each after the first search-line edge at tt, the latest over the searches
-of the array bench in run R (section 5).
+of the array bench in run C (section 5).
 
 .. table:: Sense steps of a search
 
    ======  ======================================================================  ===========
    Signal  Event                                                                   tt (ns)
    ======  ======================================================================  ===========
-   sld     dummy search line, switched with the key, releases the match-line       0.004
+   sld     dummy search line, switched with the key, releases the match-line       0.005
            discharge and starts every ML1 source
-   done1   the replica's ML1 crosses its threshold, after every matching ML1       0.846
-   lat1    every word's ML1 result is latched                                      0.982
-   share   each word that matched in ML1 shares its ML1 charge with ML2 and        1.106
+   done1   the replica's ML1 crosses its threshold, after every matching ML1       0.829
+   lat1    every word's ML1 result is latched                                      0.963
+   share   each word that matched in ML1 shares its ML1 charge with ML2 and        1.080
            starts its ML2 source
-   done2   the replica's ML2 crosses its threshold, after every matching ML2       1.795
+   done2   the replica's ML2 crosses its threshold, after every matching ML2       1.744
    ======  ======================================================================  ===========
 
-done2 then closes the MATCH latches (lat2), and the match lines are
-discharged again. Search delay runs from the first rising search-line edge
+done2 then closes the MATCH latches (lat2), en2 falls after lat2 and stops
+every second-segment source, and the match lines are discharged again.
+The first-segment sources stop soon after done1. Search delay runs from the first rising search-line edge
 of a search to the later of lat2 and its last rising MATCH flag, and is at
 most 3 ns at every corner (section 5). The flags of a search are read at
 the next rising CLK edge and stay valid until the next search clears them.
@@ -209,24 +210,17 @@ given in section 5.
 5. Results
 ==========
 
-The figures of this datasheet come from two runs. Run R is ``signoff run
---release`` on each configuration in signoff/, in a clean clone of commit
-b22e7b2 with an empty HOME, on 2026-12-23. The drawn core's configuration
-(signoff/sense_core.toml) ended SIGNOFF PASS in 26 s, with DRC clean, LVS
-matched and its function row met at every corner. The macro's
-configuration (signoff/topaz.toml) ended SIGNOFF PASS in 3350 s on 8 cores,
-with its 21 rows, its goal and its 3 planted faults passed. No lock file
-lay beside the clone, so the release run compared none; ``signoff lock``
-in the working tree ended LOCK PASS.
+The figures of this datasheet come from run C, the continuous-integration
+run (``bash .ci/run``) of commit 203e2a0 in a clean clone with an empty
+HOME, on 2026-12-24. It built everything, ran the tests and then
+``signoff run`` on each configuration in signoff/. The drawn core's
+configuration (signoff/sense_core.toml) ended SIGNOFF PASS, with DRC clean,
+LVS matched and its function row met at every corner. The macro's
+configuration (signoff/topaz.toml) ended SIGNOFF PASS with its 23 rows, its
+goal and its 3 planted faults passed. The run took 2940 s on 8 cores. The
+commits after 203e2a0 change only the documents and the plots.
 
-After run R the model's search deck was corrected to load its lines as
-the macro does (design notes, section 27). Run M is ``signoff sim
-signoff/topaz.toml model --corner tt`` on the tree of commit abed2a5, on
-2026-12-24, and gives every model figure below. The other commits after
-b22e7b2 change only the documents, the plots and one Makefile target, so
-no other figure moved.
-
-In run R every macro bench simulates the extracted sensing core of word 15
+In run C every macro bench simulates the extracted sensing core of word 15
 (its cells.spice holds the netlist extracted by Magic), and the other words
 and the replica carry the wiring loads extracted from it. This source is
 named "extracted" below, although the run's values.csv names these rows
@@ -236,31 +230,41 @@ only at the corners that the specification names for it. A blank cell is a
 corner at which the row is not judged. The table below gives the figures of
 the macro.
 
-.. table:: Results of the macro, run R, extracted
+.. table:: Results of the macro, run C, extracted
 
    ======================================================  =================  =====  =======  ======  ======  =======
    Row                                                     Limit              tt     ss_cold  ss_hot  ff_hot  sf_cold
    ======================================================  =================  =====  =======  ======  ======  =======
    Wrong match flags, 16 writes and 14 searches            0                  0      0        0       0       0
-   Search delay, worst search (ns)                         at most 3.0        1.959  2.760    2.695   1.630   2.306
-   Energy per search, mean of 8 searches (pJ)              at most 4.0 at tt  2.382
-   ML supply energy, all missing in ML1 over all matching  at most 0.5 at tt  0.431
-   Word-line peak outside its own writes (mV)              at most 100        23.9   20.2     20.2    25.5    16.4
+   Search delay, worst search (ns)                         at most 3.0        1.888  2.688    2.620   1.553   2.225
+   Energy per search, mean of 8 searches (pJ)              at most 4.0 at tt  2.251
+   ML supply energy, all missing in ML1 over all matching  at most 0.5 at tt  0.450
+   Word-line peak outside its own writes (mV)              at most 100        23.9   21.0     17.0    25.5    16.4
    Wrong flags of word 15, slice bench                     0                  0      0        0       0       0
    False matches and misses of word 15, 40 samples         0                                  0       0
-   Worst window margin of word 15, 40 samples (ps)         reported                           174.8   148.3
+   Worst window margin of word 15, 40 samples (ps)         reported                           113.0   127.8
    Wrong flags after wake, sleep bench                     0                  0      0        0       0       0
-   Wake, wake edge to first correct match vector (ns)      at most 20                13.24    13.29
-   Sleep current, data held (uA)                           at most 3                                  1.126
-   Sleep current change between two windows (%)            at most 5                                  0.055
-   Model's ML supply ratio, all missing over all matching  at most 0.5 at tt  0.429
-   Model's energy against the transistors' (%)             at most 15 at tt   0.64
+   Wake, wake edge to first correct match vector (ns)      at most 20                13.22    13.26
+   Sleep current, data held (uA)                           at most 3                                  1.140
+   Sleep current change between two windows (%)            at most 5                                  0.052
+   Model's ML supply ratio, all missing over all matching  at most 0.5 at tt  0.409
+   Model's energy against the transistors' (%)             at most 15 at tt   0.02
    ======================================================  =================  =====  =======  ======  ======  =======
 
-The last two rows are the model's, from run M against run R (section 7).
-The stretch rows, 2 ns of search delay and 2 pJ a search, are not met:
+The array case holds word 10 with (1,1) in every digit, searched with every
+digit masked (a match), and the slice bench writes word 15 with (1,1) in
+every digit and searches it fully masked and then with one digit unmasked.
+The ML supply ratio is 0.4498, inside the 0.45 that the design keeps below
+the specification's limit (design notes, section 30). The window margin's
+spread over the 40 samples is wider than before the stack order changed:
+ML1 and ML2 sigma of 23.9 and 42.5 ps at ss_hot and 17.2 and 31.1 ps at
+ff_hot, against 17.9, 25.7, 13.9 and 18.2 ps (design notes, section 33).
+No sample gave a false flag.
+
+The last two rows are the model's, from its bench in the same run (section
+7). The stretch rows, 2 ns of search delay and 2 pJ a search, are not met:
 the search delay is above 2 ns at ss_cold, ss_hot and sf_cold, and the
-energy is 2.382 pJ at tt.
+energy is 2.251 pJ at tt.
 
 The energy per search is that of VDD, VDDML and VDDP. The sequencer and the
 kit buffers that stand in for the wiring from its outputs run on bench
@@ -268,9 +272,9 @@ supplies of their own. The array bench measures those buffers apart: 0.096
 pJ a search at tt. The sequencer's own energy is given below.
 
 The sequencer is judged in its own benches. The table below gives its
-figures from run R.
+figures from run C.
 
-.. table:: Results of the sequencer, run R
+.. table:: Results of the sequencer, run C
 
    ==============================================================  ===========  ======  =========================
    Row                                                             Limit        Value   Source
@@ -281,7 +285,7 @@ figures from run R.
    Worst setup slack, slow and fast corners, 5% derate (ns)        at least 0   0.370   routed, OpenROAD flow
    Worst hold slack, slow and fast corners, 5% derate (ns)         at least 0   0.114   routed, OpenROAD flow
    SEARCH after every KEY bit at the routed outputs (ns)           at least 0   0.038   routed, OpenROAD flow
-   Sleep current, CLK stopped, ff_hot (uA)                         reported     4.006   routed gates, transistors
+   Sleep current, CLK stopped, ff_hot (uA)                         reported     4.002   routed gates, transistors
    Sleep current change between two windows, ff_hot (%)            at most 5    0.063   routed gates, transistors
    Energy per search, mean of 8 searches, tt (pJ)                  reported     3.519   routed gates, transistors
    ==============================================================  ===========  ======  =========================
@@ -289,23 +293,50 @@ figures from run R.
 The last three rows come from the sequencer bench, which routes the
 sequencer with the OpenROAD flow, writes the routed gates as SPICE and
 simulates them with the kit's standard-cell netlists, each routed net
-loaded by its extracted capacitance and each output by a kit buffer. The
-bench also gave 0.076 uA in sleep at tt and 4.650 pJ a search at ff_hot.
+loaded by its extracted capacitance and each output by a kit buffer. An
+earlier run of the bench (design notes, section 26) also gave 0.076 uA in
+sleep at tt and 4.650 pJ a search at ff_hot.
 
 The specification's energy limit covers the macro's array and periphery,
 and the sequencer was not budgeted in it. The table below gives the energy
 per search at tt with and without the sequencer.
 
-.. table:: Energy per search at tt, run R
+.. table:: Energy per search at tt, run C
 
    =====================================================  ==========  =====================
    Part                                                   pJ          Source
    =====================================================  ==========  =====================
-   Macro without the sequencer (VDD, VDDML, VDDP)         2.382       extracted
+   Macro without the sequencer (VDD, VDDML, VDDP)         2.251       extracted
    Sequencer, routed gates                                3.519       transistors
-   Macro with the sequencer                               5.900       sum
+   Macro with the sequencer                               5.770       sum
    Buffers standing in for the outputs' wiring (bench)    0.096       array bench
    =====================================================  ==========  =====================
+
+The macro's own energy fell from 2.382 pJ (commit 4dff343) with the sense
+window's energy cut (design notes, section 30). The table below gives the
+supply charge of each block and outcome at tt, from the model's block decks
+on commit a5282d3 (before the cut, with the present model code) and in run
+C.
+
+.. table:: Supply charge of the blocks in one search at tt (fC)
+
+   ===============================================  ==========  ======
+   Block and supply                                 Before      Run C
+   ===============================================  ==========  ======
+   sense_timing and dummy-line driver, VDDP         743.6       706.8
+   slice, miss in ML1, VDDML                        24.3        22.1
+   slice, miss in ML1, VDDP                         2.6         2.7
+   slice, miss in ML2, VDDML                        79.3        74.4
+   slice, miss in ML2, VDDP                         23.7        23.7
+   slice, both segments match, VDDML                63.9        61.8
+   slice, both segments match, VDDP                 52.3        53.4
+   replica word, VDDML                              62.0        59.8
+   replica word, VDDP                               58.3        62.5
+   ===============================================  ==========  ======
+
+The macro's energy a search is the sum of such measured charges times the
+supply voltages and the number of words with each outcome, with the
+search-line drivers and the static current added (section 7).
 
 Every one of the sequencer's 84 flip-flops is clocked in every cycle, so
 its clock tree and flip-flops take most of that energy (design notes,
@@ -325,11 +356,11 @@ array and its periphery. The table below gives the parts at ff_hot.
    ====================================================  ==========  =================  ===
    Part                                                  Current     Source             Run
    ====================================================  ==========  =================  ===
-   Macro without the sequencer, from VDD and VDDML       1.126 uA    extracted          R
-   Sequencer, CLK stopped                                4.006 uA    transistors        R
-   Macro with the sequencer                              5.132 uA    sum                R
+   Macro without the sequencer, from VDD and VDDML       1.140 uA    extracted          C
+   Sequencer, CLK stopped                                4.002 uA    transistors        C
+   Macro with the sequencer                              5.143 uA    sum                C
    IBIAS, still flowing from the bias source into VSS    10 uA       set by the bench   -
-   Macro with the sequencer and IBIAS                    15.13 uA    sum                R
+   Macro with the sequencer and IBIAS                    15.14 uA    sum                C
    ====================================================  ==========  =================  ===
 
 The sequencer's figure comes from the sequencer bench, which simulates its
@@ -339,79 +370,89 @@ transient is the only figure of its leakage here. IBIAS keeps flowing in
 sleep, because the wake time relies on a biased input diode. The sequencer
 alone draws more than the macro's 3 uA limit at ff_hot; its flip-flops
 draw 1.89 uA of it (design notes, section 26, from a run with a supply for
-each group of cells, not run R).
+each group of cells, not run C).
 
 7. Model
 ========
 
 A Python model (model/topaz_model.py) predicts the energy per search, the
-ML supply ratio, the search time step by step and the false-match and
-false-miss probabilities of the critical word for the array bench's own
-case. Its inputs come only from block decks that the model bench runs at
-the same corner with the schematic cells: the supply charge of one sense
-slice for each outcome, of sense_timing, of a search-line driver and of the
-replica word; the static current; the ML1 and ML2 capacitance; the source
-current against line voltage; the sense inverter's trip point; the current
-of a single-digit miss; the sense-timing step delays; and the spread of
-source current and trip point over 20 fixed-seed mismatch samples of the
-blocks alone. No constant is fitted to a transistor figure (design notes,
-section 25).
+ML supply ratio, the rise of each match-line segment and the search time,
+and the false-match and false-miss rates of the macro. Its inputs come only
+from block decks that the model bench runs at the same corner with the
+schematic cells. No constant is fitted to a transistor figure.
 
-The noise is the sense inverter's input noise from .noise, integrated over
-the bandwidth of the sense window. ngspice has no periodic noise analysis
-and its devices are silent in a transient, so this noise is an estimate,
-not a simulation of the clocked latch.
+The model's energy is a sum of measured block charges. Each block deck
+gives the supply charge of one sense slice for each outcome (a miss in
+ML1, a miss in ML2, a match), of sense_timing, of the replica word, of a
+search-line driver for each toggle, and the static current. The model
+multiplies them by the supply voltages and by the number of words with
+each outcome in the array case. It is therefore an accounting check of
+the array bench, not a prediction from capacitance and voltage.
 
-The model bench runs at tt only, where the specification compares the
-model with the transistors. The table below sets the model's predictions
-beside the transistors' figures, the model's from run M and the
-transistors' from run R (section 5). The
-transistor figures come from the array bench with the extracted core; the
-model's from the schematic block decks.
+The line equations integrate ML1 and ML2 through the window. The source
+current is the DC current against line voltage, times the gain that a step
+deck on the search deck's bias load gives through the measured enable
+edges. The line capacitance is the AC deck's, with the source's inner
+nodes added by their slopes against the line. ML1 rises until en1_n turns
+off, ML2 starts from the charge shared through the pass pair, whose
+current comes from a DC table of cs_pair, and both lines start from the
+levels that the search deck gives them when the window opens. Every moment
+(the window's start, en1_n's turn-off, en2, share) is read from the search
+deck.
 
-.. table:: Model against transistors at tt, runs M and R
+The error rates combine the spread of source current, trip point and a
+missing line's hold level over 40 fixed-seed mismatch samples of the
+blocks, each taken at its 95 % upper bound from the chi-square
+distribution of 40 samples. They are given per search of the whole macro,
+16 words and both segments. The noise adds the sense inverter's input noise
+from .noise and the source's current noise integrated on the line's
+capacitance over its own rise. ngspice has no periodic noise analysis and
+its devices are silent in a transient, so both noise terms are estimates.
 
-   ===============================================================  ==================  ===========
-   Figure                                                           Transistors         Model
-   ===============================================================  ==================  ===========
-   Energy per search, mean of 8 searches (pJ)                       2.382               2.366
-   ML supply energy, all missing in ML1 over all matching           0.431               0.429
-   Search delay, worst search (ns)                                  1.959               1.923
-   done1, after the first search-line edge (ns)                     0.846               0.786
-   share (ns)                                                       1.106               1.030
-   done2 (ns)                                                       1.795               1.761
-   ===============================================================  ==================  ===========
+The model bench runs at tt, where the specification compares the model
+with the transistors, and at ss_hot and ff_hot, where the mismatch bench
+runs. The table below sets its figures beside the transistors', both from
+run C. The model's figures come from the schematic block decks, the
+transistors' from the benches with the extracted core.
 
-The model's energy is 0.64 % off the transistors', within the 15 % that
-the specification allows. Its search times are the replica's, which ends
-both windows: the line rises, computed from capacitance, source current and
-trip point, added to the logic delays read from its search deck. The
-transistors' times are the latest over the array bench's searches.
+.. table:: Model against transistors, run C
 
-Its error-rate figures at tt are given in the table below. The window
-margin is the time from the critical word's crossing to the closing edge
-of its window. The timing spread combines the source current and trip point
-spread of the critical word and of the replica.
+   ==========================================================  ===========  ===========  ===========
+   Figure                                                      tt           ss_hot       ff_hot
+   ==========================================================  ===========  ===========  ===========
+   Energy per search, array bench (pJ)                         2.251
+   Energy per search, model (pJ)                               2.251        1.877        3.020
+   Energy per search at 64 random keys, model (pJ)             2.325        1.918        2.987
+   ML supply ratio, array bench                                0.450
+   ML supply ratio, model                                      0.409        0.441        0.399
+   Search time, model and its search deck (ns)                 1.815/1.846  2.555/2.561  1.523/1.519
+   ML1 rise, model against its deck (%)                        0.67         1.65         3.88
+   ML2 rise, model against its deck (%)                        8.03         3.10         5.78
+   Window margin ML1/ML2, model, schematic word (ps)           139/184      204/295      107/159
+   Window margin ML1/ML2, mismatch bench, word 15, mean (ps)                229/206      173/185
+   Timing sigma ML1/ML2, model, 95 % bound (ps)                22.4/23.3    19.8/26.0    23.2/39.4
+   Timing sigma ML1/ML2, mismatch bench, word 15 (ps)                       23.9/42.5    17.2/31.1
+   False miss per search, log10, at the bound                  -8.43        -23.25       -3.34
+   False miss per search, log10, at the sigma                  -13.93       -38.00       -5.76
+   False match per search, log10, at the bound                 -134.3       -62.96       -169.4
+   Inverter noise ML1/ML2, estimate (uV rms)                   314/342      465/502      270/280
+   Source current noise ML1/ML2, estimate (uV rms)             1356/801     1372/830     1439/845
+   ==========================================================  ===========  ===========  ===========
 
-.. table:: Model's error rates at tt, run M
-
-   ========================================================  ===========
-   Figure                                                    Model
-   ========================================================  ===========
-   Window margin, ML1 and ML2 (ps)                           264, 291
-   Timing spread (one sigma), ML1 and ML2 (ps)               12.4, 24.8
-   Source current spread (one sigma), ML1 and ML2 (%)        2.56, 2.36
-   Trip point spread (one sigma), ML1 and ML2 (mV)           7.9, 9.9
-   Sense inverter input noise, estimate (uV rms)             315
-   False miss, margin in sigma and log10 probability         11.7, -31.4
-   False match, margin in sigma and log10 probability        38.3, -320
-   ========================================================  ===========
-
-The transistors' check of these rates is the mismatch bench: 40 samples of
-word 15 against the replica at ss_hot and at ff_hot, in which no false
-match or miss occurred and the worst window margin was 174.8 ps and
-148.3 ps (section 5). The model was not run at those corners, so the two
-are not compared corner for corner.
+The model's energy at tt is 0.02 % off the array bench's, within the 15 %
+that the specification allows. Its ML supply ratio reads 9 % low, because
+its matching-word charge comes from a probe word searched with an unmasked
+key, while the array's all-match search masks every digit, so its lines
+carry no inner node and its second segments stop below the rail once en2
+falls (design notes, section 30). The model's window margins are those of a
+schematic word, which crosses later than word 15 on the drawn core. At
+ff_hot the model's second-segment sigma is wider than the mismatch bench's
+and its false-miss rate at the bound is 10^-3.3 a search. The model counts
+the word's own first-segment crossing in its second segment's start, since
+en2 rises before a matching word's out1, and the cause of the difference
+from the mismatch bench has not been found (design notes, section 29). The
+transistors' check of these rates is the mismatch bench, in which no false
+match or miss occurred in 40 samples at ss_hot or ff_hot.
 
 8. Stability and start-up
 =========================
@@ -427,9 +468,9 @@ row and by the wrong flags after wake.
 The points below were not run, or were run with a narrower scope than the
 rows suggest.
 
-* The sleep bench never makes the drawn word 15 a matching word, so after
-  wake the drawn core is checked for false matches only. The matching
-  words there are schematic words with the extracted loads.
+* The window margin's spread over 40 mismatch samples rose with the
+  stack order (section 5), and its cause has not been found. It is listed
+  in signoff/pending.
 * The mismatch runs cover word 15 against the replica at ss_hot and ff_hot.
   No mismatch run was made on a schematic word, and ss_cold, where the
   search delay is longest, was run with 12 samples outside sign-off only.
@@ -440,7 +481,11 @@ rows suggest.
   largest errors once seen at the sign-off corners, not a functional bound.
   The sleep bench, run with the extracted core at both crossings, returned
   every flag and woke in 11.82 and 12.25 ns. The crossings were run on
-  commit 8605716 (corner crossings document, section 7).
+  commit 8605716 (corner crossings document, section 7). Three attempts to
+  mend the recovery were made and none was taken (design notes, section
+  32). After the stack order and the window's energy cut, only the word
+  bench was run again at the crossings (commit 203e2a0), and it met at
+  every one.
 * The crossings were run with the blocks' shortest benches. The array bench
   was not run there, and the slice bench there simulates the schematic
   core, not the drawn one.
@@ -448,8 +493,8 @@ rows suggest.
   corner changes no figure.
 * The noise of the clocked sense amplifiers is not simulated. The model
   estimates it from .noise (section 7).
-* The model bench was run at tt only. Its error rates were not computed at
-  ss_hot and ff_hot, where the mismatch runs were made.
+* The model's ML supply ratio does not follow the array's all-match
+  search, which masks every digit (section 7).
 * The model's block decks simulate the schematic cells, without the
   extracted loads of the drawn core.
 * The sequencer's sleep current and energy come from its routed gates with
@@ -474,17 +519,17 @@ plots are made by doc/plots.py from the output folder of a sign-off run.
    Figure 2. ML1, ML2 and MATCH[3] of word 3 in the first search of the
    array bench (an exact match of a word with no X digit) at tt, with the
    search line that rises first. Made by ``python3 doc/plots.py
-   build/signoff/topaz search`` from run R.
+   build/signoff/topaz search`` from run C.
 
 .. figure:: corners.png
 
    Figure 3. Search delay and energy per search at the five corners.
    Energy is judged at tt only; at the other corners the bar is the array
    bench's own print. Made by ``python3 doc/plots.py build/signoff/topaz
-   corners`` from run R.
+   corners`` from run C.
 
 .. figure:: window_margin.png
 
    Figure 4. Window margin of word 15 over 40 mismatch samples at ss_hot
    and ff_hot. Made by ``python3 doc/plots.py build/signoff/topaz
-   margin`` from run R.
+   margin`` from run C.
