@@ -44,15 +44,13 @@ transistors' figures.
 
 ## 2. Results
 
-Every figure below comes from one release run (`signoff run --release` on
-each configuration, in a clean clone of commit b22e7b2 with an empty HOME)
-on 2026-12-23, the run named R in the datasheet, except the model's two
-rows, which come from the model bench run after its search deck was
-corrected (`signoff sim signoff/topaz.toml model --corner tt` on the tree of
-commit abed2a5, run M in the datasheet). Both configurations ended
+Every figure below comes from one continuous-integration run (`bash
+.ci/run` in a clean clone of commit 203e2a0 with an empty HOME) on
+2026-12-24, the run named C in the datasheet. Both configurations ended
 SIGNOFF PASS: signoff/sense_core.toml (DRC clean, LVS matched,
-core_function met at every corner) in 26 s and signoff/topaz.toml in 3350 s
-on 8 cores. Every macro bench simulates the extracted sensing core
+core_function met at every corner) and signoff/topaz.toml (23 rows, the
+model's goal and 3 planted faults), and the whole run took 2940 s on 8
+cores. Every macro bench simulates the extracted sensing core
 (doc/sense_core.png), and the other words carry its extracted loads. The
 limits are the specification's. A row is judged at the corners that the
 specification names for it, and only those figures were read from the run.
@@ -60,23 +58,29 @@ specification names for it, and only those figures were read from the run.
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | Wrong match flags, 16 writes and 14 searches (errors) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Search delay, worst of every search (ns) | at most 3.0 | 1.959 | 2.760 | 2.695 | 1.630 | 2.306 |
-| Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.382 | | | | |
-| ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.431 | | | | |
-| Word-line peak outside its own writes (mV) | at most 100 | 23.9 | 20.2 | 20.2 | 25.5 | 16.4 |
+| Search delay, worst of every search (ns) | at most 3.0 | 1.888 | 2.688 | 2.620 | 1.553 | 2.225 |
+| Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.251 | | | | |
+| ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.450 | | | | |
+| Word-line peak outside its own writes (mV) | at most 100 | 23.9 | 21.0 | 17.0 | 25.5 | 16.4 |
 | Wrong flags of word 15 in the slice bench | 0 | 0 | 0 | 0 | 0 | 0 |
 | False matches and misses, 40 mismatch samples | 0, at ss_hot and ff_hot | | | 0 | 0 | |
-| Worst window margin of word 15, 40 samples (ps) | reported | | | 174.8 | 148.3 | |
+| Worst window margin of word 15, 40 samples (ps) | reported | | | 113.0 | 127.8 | |
 | Wrong flags after wake, sleep bench | 0 | 0 | 0 | 0 | 0 | 0 |
-| Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | | 13.24 | 13.29 | | |
-| Sleep current, data held (uA) | at most 3, at ff_hot | | | | 1.126 | |
-| Sleep current change between two windows (%) | at most 5, at ff_hot | | | | 0.055 | |
-| Model's ML supply ratio (model) | at most 0.5, at tt | 0.429 | | | | |
-| Model's energy against the transistors' (%) | at most 15, at tt | 0.64 | | | | |
+| Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | | 13.22 | 13.26 | | |
+| Sleep current, data held (uA) | at most 3, at ff_hot | | | | 1.140 | |
+| Sleep current change between two windows (%) | at most 5, at ff_hot | | | | 0.052 | |
+| Model's ML supply ratio (model) | at most 0.5, at tt | 0.409 | | | | |
+| Model's energy against the transistors' (%) | at most 15, at tt | 0.02 | | | | |
+| Model's ML1 and ML2 rise against its own deck (%) | at most 10, at tt, ss_hot and ff_hot | 0.67, 8.03 | | 1.65, 3.10 | 3.88, 5.78 | |
 
 The stretch rows (2 ns and 2 pJ) are missed. The energy per search and the
 sleep current are those of the array and its periphery, without the
-sequencer, which the specification's limits cover.
+sequencer, which the specification's limits cover. The model's energy at
+64 random keys is 2.325 pJ at tt. Two points stay open in signoff/pending:
+the window margin's spread over the mismatch samples rose with the
+compare stacks' new order (ML2 sigma 42.5 ps at ss_hot and 31.1 ps at
+ff_hot, against 25.7 and 18.2 ps before, with no false flag), and the bias
+block's recovery after wake misses its criterion at two corner crossings.
 
 The sequencer's rows come from its own benches. The table below lists them.
 
@@ -88,13 +92,14 @@ The sequencer's rows come from its own benches. The table below lists them.
 | Worst setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 0.370 |
 | Worst hold slack (ns) | at least 0 | 0.114 |
 | Search after every KEY bit at the routed sequencer's outputs (ns) | at least 0 | 0.038 |
-| Sleep current with CLK stopped, routed gates at transistor level, ff_hot (uA) | reported | 4.006 |
+| Sleep current with CLK stopped, routed gates at transistor level, ff_hot (uA) | reported | 4.002 |
 | Its change between two windows, ff_hot (%) | at most 5 | 0.063 |
 | Energy per search, routed gates at transistor level, tt (pJ) | reported | 3.519 |
 
-With the sequencer the macro draws 5.132 uA in sleep at ff_hot (10 uA more
-while IBIAS flows) and takes 5.900 pJ a search at tt; the datasheet gives
-the parts. The model's predictions stand beside the transistors' figures
+With the sequencer the macro draws 5.143 uA in sleep at ff_hot (10 uA more
+while IBIAS flows) and takes 5.770 pJ a search at tt, over the
+specification's 3 uA and 4 pJ; the datasheet gives the parts. The model's
+predictions at tt, ss_hot and ff_hot stand beside the transistors' figures
 in the datasheet, section 7.
 
 ## 3. Running
@@ -118,7 +123,7 @@ crossings (doc/crossings.rst) run outside CI:
     make crossings JOBS=2
 
 The model bench and the sequencer's transistor-level bench run the same
-way (`make model`, at tt, and `make sequencer CORNER=ff_hot`).
+way (`make model CORNER=ss_hot`, and `make sequencer CORNER=ff_hot`).
 
 The datasheet's plots are made from the output folder of a sign-off run:
 
