@@ -114,7 +114,8 @@ The built macro, with both configurations signed off, was read part by
 part: the model and its tests, the drawn core and its extraction, the
 sequencer and its transistor-level bench, and the energy and delay of one
 search. The table below gives the findings that the present design
-covers, with the runs that show them gone. The others (U1, U6 to U12, V1 to
+covers, with the runs that show them gone. Run C is the
+continuous-integration run of commit 203e2a0 in a clean clone. The others (U1, U6 to U12, V1 to
 V5) concern the sequencer's budgets, the drawn core's floorplan and the
 leaf tiles, and are not built yet.
 
@@ -123,18 +124,18 @@ leaf tiles, and are not built yet.
    ====  ==============================================================  ============  ================================================================  ==============================================
    Id    Failing case                                                    Severity      Fix                                                               Covered by
    ====  ==============================================================  ============  ================================================================  ==============================================
-   U2    the model's tests compared energies near 1e-13 J with an        defect        every comparison relative with abs=0; known answers for every     tests/test_model.py in CIRUN; each slip
+   U2    the model's tests compared energies near 1e-13 J with an        defect        every comparison relative with abs=0; known answers for every     tests/test_model.py in run C; each slip
          absolute tolerance of 1e-12, so no slip in the model failed                   equation, search_time and error_rates included                    planted by hand in a copy failed a test
          a test                                                                                                                                          (design notes, section 30)
-   U3    the model's search time was right by cancellation: ML1 16 %     misleads      both lines integrated through en1_n's turn-off and the pass       model bench at tt, ss_hot and ff_hot in CIRUN,
+   U3    the model's search time was right by cancellation: ML1 16 %     misleads      both lines integrated through en1_n's turn-off and the pass       model bench at tt, ss_hot and ff_hot in run C,
          short and ML2 24 % long against its own deck                                  pair, with the deck's moments                                     rows model_ml1_rise and model_ml2_rise
-   U4    error rates from a sigma on 20 samples, for one word and one    misleads      40 samples, each sigma with its 95 % chi-square bound, rates per  model bench at three corners in CIRUN, rows
+   U4    error rates from a sigma on 20 samples, for one word and one    misleads      40 samples, each sigma with its 95 % chi-square bound, rates per  model bench at three corners in run C, rows
          segment, without the hold level's spread, at tt only                          search of the macro, hold-level spread included, model at tt,     model_false_miss_rate and model_false_match_rate
                                                                                        ss_hot and ff_hot
-   U5    the noise was the sense inverter's alone; the source's current  understates   the source's current noise on the line's capacitance over its     model bench in CIRUN, noise_source1_uv and
+   U5    the noise was the sense inverter's alone; the source's current  understates   the source's current noise on the line's capacitance over its     model bench in run C, noise_source1_uv and
          noise on the line is about 2 mV rms                                           own rise as a term of its own                                     noise_source2_uv
    U13   a word storing (1,1) in every digit, searched with every        blocking      the search device on the match-line side of each stack, so a      slice bench at five corners, row slice_errors;
          digit masked, carried two inner nodes a digit against the                     line carries one inner node a digit for an unmasked key and none  array bench at five corners, word 10 stores
          replica's one and was latched as a miss at ff_hot                             for a masked one; the replica cell is two such stacks             (1,1) and is searched fully masked, row
-                                                                                                                                                         match_vector, both in CIRUN
+                                                                                                                                                         match_vector, both in run C
    ====  ==============================================================  ============  ================================================================  ==============================================
