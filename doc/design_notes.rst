@@ -849,6 +849,19 @@ section 5.1). A mend needs a unit bench that drives its loads' enables from
 a waking vddp and releases the clamps as the macro does, or a wake boost
 held through the clamp release, which costs one cycle of wake.
 
+The model's tests compare energies, charges and times relatively, with no
+absolute tolerance, and give known answers for every equation, search_time
+and error_rates included. Each slip below was planted by hand in a scratch
+copy of the model and failed at least one test (tests/test_model.py): a
+doubled slice charge, a doubled line energy, a zeroed static energy, a
+flipped charge sign, a dropped latch step, a swapped segment's sigma, a
+dropped noise term, a halved noise bandwidth (at the call and in the
+equation), en1_n's turn-off ignored, the pair current dropped, one word a
+search in place of sixteen, the hold-level spread dropped, a one-sided
+sigma bound, the step-deck gain inverted or divided by the wrong current,
+the inner-node load kept after en1_n's turn-off, the ramp of the enable
+halved, and the later of out1 and en2 taken as the earlier.
+
 30. Energy of the sense window
 ==============================
 

@@ -126,7 +126,7 @@ leaf tiles, and are not built yet.
    ====  ==============================================================  ============  ================================================================  ==============================================
    U2    the model's tests compared energies near 1e-13 J with an        defect        every comparison relative with abs=0; known answers for every     tests/test_model.py in run C; each slip
          absolute tolerance of 1e-12, so no slip in the model failed                   equation, search_time and error_rates included                    planted by hand in a copy failed a test
-         a test                                                                                                                                          (design notes, section 30)
+         a test                                                                                                                                          (design notes, section 29)
    U3    the model's search time was right by cancellation: ML1 16 %     misleads      both lines integrated through en1_n's turn-off and the pass       model bench at tt, ss_hot and ff_hot in run C,
          short and ML2 24 % long against its own deck                                  pair, with the deck's moments                                     rows model_ml1_rise and model_ml2_rise
    U4    error rates from a sigma on 20 samples, for one word and one    misleads      40 samples, each sigma with its 95 % chi-square bound, rates per  model bench at three corners in run C, rows
