@@ -957,4 +957,10 @@ cause has not been found. Each sample draws its mismatch by device order,
 so the draws differ between the two netlists, but the rise of the ML2
 sigma at 40 samples is far outside the sampling error of the estimate. The
 spread stays open in signoff/pending, against the design's aim of a sigma
-within 10 % of the earlier one.
+within 10 % of the earlier one. One candidate cause has not been tested yet.
+The search device now sits on the match line, so a search-line edge couples
+into the line through its overlap directly rather than through an inner
+node, and the window opens from a start level of 0.01 to 0.04 V that the
+search-line edges leave behind (section 29). A spread of that level from
+sample to sample, through the search-line drivers' edge times and the
+discharge device, would add to the crossing time.
