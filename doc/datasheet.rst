@@ -338,6 +338,10 @@ The macro's energy a search is the sum of such measured charges times the
 supply voltages and the number of words with each outcome, with the
 search-line drivers and the static current added (section 7).
 
+The macro with its sequencer exceeds the specification's 4 pJ. The total is
+a goal of the sign-off bounded at that limit and stands open in
+signoff/pending, as does the sleep total of section 6.
+
 Every one of the sequencer's 84 flip-flops is clocked in every cycle, so
 its clock tree and flip-flops take most of that energy (design notes,
 section 26). Clock gating of the address, data and key registers would

@@ -76,11 +76,12 @@ specification names for it, and only those figures were read from the run.
 The stretch rows (2 ns and 2 pJ) are missed. The energy per search and the
 sleep current are those of the array and its periphery, without the
 sequencer, which the specification's limits cover. The model's energy at
-64 random keys is 2.325 pJ at tt. Two points stay open in signoff/pending:
-the window margin's spread over the mismatch samples rose with the
-compare stacks' new order (ML2 sigma 42.5 ps at ss_hot and 31.1 ps at
-ff_hot, against 25.7 and 18.2 ps before, with no false flag), and the bias
-block's recovery after wake misses its criterion at two corner crossings.
+64 random keys is 2.325 pJ at tt. Two design points stay open in
+signoff/pending: the window margin's spread over the mismatch samples rose
+with the compare stacks' new order (ML2 sigma 42.5 ps at ss_hot and 31.1 ps
+at ff_hot, against 25.7 and 18.2 ps before, with no false flag), and the
+bias block's recovery after wake misses its criterion at two corner
+crossings.
 
 The sequencer's rows come from its own benches. The table below lists them.
 
@@ -98,7 +99,10 @@ The sequencer's rows come from its own benches. The table below lists them.
 
 With the sequencer the macro draws 5.143 uA in sleep at ff_hot (10 uA more
 while IBIAS flows) and takes 5.770 pJ a search at tt, over the
-specification's 3 uA and 4 pJ; the datasheet gives the parts. The model's
+specification's 3 uA and 4 pJ. Both totals are goals of
+signoff/topaz.toml bounded at those limits, and both stand in
+signoff/pending until the sequencer is brought inside them; the datasheet
+gives the parts. The model's
 predictions at tt, ss_hot and ff_hot stand beside the transistors' figures
 in the datasheet, section 7.
 
