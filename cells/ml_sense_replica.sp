@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * ml_sense_replica.sp  replica sense amplifier, first segment
 *------------------------------------------------------------------------------
-.subckt ml_sense_replica ml en_n dis lat clamp out vbp vbpc vddml vddp vss
+.subckt ml_sense_replica ml en_n dis lat clamp out crossed_n vbp vbpc vddml vddp vss
 
 * source, six units from vddml
 * The units match the reference unit in ml_bias, as many as a word's, since
@@ -38,5 +38,14 @@ xmkn1 k2  out  vss   vss   sg13_lv_nmos w=0.15u l=0.13u
 
 * sleep clamp
 xmcl out  clamp vss  vss   sg13_lv_nmos w=0.3u l=0.13u
+
+* crossing output, ahead of the latch
+* en1_n is turned off from the sense node itself, because out is slowed by
+* the load of done1. The first inverter switches high on the falling sense
+* node, so it fires early in that node's slow fall.
+xmxp crossb    s      vddp vddp sg13_lv_pmos w=0.6u l=0.13u   ; high threshold, 4x the NMOS
+xmxn crossb    s      vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+xmyp crossed_n crossb vddp vddp sg13_lv_pmos w=0.5u l=0.13u   ; rises after the window, not timed
+xmyn crossed_n crossb vss  vss  sg13_lv_nmos w=2.0u l=0.13u   ; fast fall into en1_n's pull-up gate
 
 .ends ml_sense_replica

@@ -1,13 +1,11 @@
 *------------------------------------------------------------------------------
 * sense_timing.sp  self-timed sense window control
 *------------------------------------------------------------------------------
-.subckt sense_timing sld hold done1 done2 en1_n lat1 share en2 lat2 dis vddp vss
+.subckt sense_timing sld hold done1 crossed_n done2 en1_n lat1 share en2 lat2 dis vddp vss
 
-* input inverters
+* hold inverter
 xhp  holdn  hold   vddp vddp sg13_lv_pmos w=0.6u  l=0.13u
 xhn  holdn  hold   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
-xd1p done1n done1  vddp vddp sg13_lv_pmos w=0.6u  l=0.13u  ; rises only after the window
-xd1n done1n done1  vss  vss  sg13_lv_nmos w=1.6u  l=0.13u  ; fast fall, so en1_n turns off soon after done1
 
 * start pulse on the rising edge of sld
 * The window may outlast the 2.5 ns search pulse, so only the edge may set it.
@@ -63,22 +61,19 @@ xdn  dis  run   vss  vss  sg13_lv_nmos w=1.6u l=0.13u  ; dis falls with en1_n on
 * en2 = NOT(runn OR (lat2 AND share)). en2 falls one gate after lat2 closes,
 * so every ML2 source stops once MATCH is latched. share is low at the window
 * start, so the lat2 still high from the last window cannot hold en2 off, and
-* it loads neither done2 nor the replica. The pull-down through lat2 is kept
-* narrow, so en2 falls slowly and the matching lines' sources run a little
-* past the latch. That costs 11 fJ a search at tt and brings the ML supply
-* ratio from 0.456 to 0.450 on the array bench.
+* it loads neither done2 nor the replica.
 xe2p1 ne2  runn  vddp vddp sg13_lv_pmos w=2.4u l=0.13u
 xe2p2 en2  share ne2  vddp sg13_lv_pmos w=1.0u l=0.13u
 xe2p3 en2  lat2  ne2  vddp sg13_lv_pmos w=0.6u l=0.13u
 xe2n1 en2  runn  vss  vss  sg13_lv_nmos w=0.6u l=0.13u
-xe2n2 en2  lat2  ne2n vss  sg13_lv_nmos w=0.6u l=0.13u
-xe2n3 ne2n share vss  vss  sg13_lv_nmos w=0.6u l=0.13u
+xe2n2 en2  lat2  ne2n vss  sg13_lv_nmos w=2.4u l=0.13u  ; sources stop promptly once MATCH is latched
+xe2n3 ne2n share vss  vss  sg13_lv_nmos w=1.6u l=0.13u
 
-* en1_n, sources on from start to done1
-xfp1 en1_n run    vddp vddp sg13_lv_pmos w=0.6u l=0.13u  ; en1_n is high from done1 on
-xfp2 en1_n done1n vddp vddp sg13_lv_pmos w=5.0u l=0.13u  ; ML1 sources off soon after done1
-xfn1 en1_n run    nf1  vss  sg13_lv_nmos w=3.2u l=0.13u
-xfn2 nf1   done1n vss  vss  sg13_lv_nmos w=2.4u l=0.13u
+* en1_n, sources on from start to the replica's crossing
+xfp1 en1_n run       vddp vddp sg13_lv_pmos w=0.6u l=0.13u  ; en1_n is high from the crossing on
+xfp2 en1_n crossed_n vddp vddp sg13_lv_pmos w=6.0u l=0.13u  ; ML1 sources off before done1 has risen
+xfn1 en1_n run       nf1  vss  sg13_lv_nmos w=3.2u l=0.13u
+xfn2 nf1   crossed_n vss  vss  sg13_lv_nmos w=2.4u l=0.13u
 
 * lat1, closed from done1 to the window end
 xl1p1 l1n run   vddp vddp sg13_lv_pmos w=0.5u l=0.13u  ; window end only

@@ -130,7 +130,7 @@ def search_deck(header, netlist):
               f"cwsld sld vss {DUMMY_LOAD}f", f"cwspare sld_spare vss {DUMMY_LOAD}f"]
 
     lines += ["", "* sense timing, its lines loaded by the stand-in slices"]
-    lines.append("xtiming sld hold done1 done2 en1_n lat1 share en2 lat2 dis vpt vss sense_timing")
+    lines.append("xtiming sld hold done1 crossed_n done2 en1_n lat1 share en2 lat2 dis vpt vss sense_timing")
     for line, (pmos, nmos) in SLICE_GATES.items():
         if pmos:
             lines.append(f"xp{line} vddx {line} vddx vddx sg13_lv_pmos w={STAND_IN_SLICES * pmos:.3g}u l=0.13u")
@@ -145,7 +145,7 @@ def search_deck(header, netlist):
         lines.append(f"xloadp_{outcome} vddx match_{outcome} vddx vddx sg13_lv_pmos w=1.12u l=0.13u")
         lines.append(f"cw_match_{outcome} match_{outcome} vss {MATCH_WIRE}f")
     replica = ["vmlr", "vpr", "vdd", "vss"] + [line for digit in range(DIGITS) for line in (f"sl{digit}", f"slb{digit}")]
-    replica += ["en1_n", "dis", "lat1", "share", "en2", "done1", "done2", "vbp", "vbpc"]
+    replica += ["en1_n", "dis", "lat1", "share", "en2", "done1", "crossed_n", "done2", "vbp", "vbpc"]
     lines.append("xreplica " + " ".join(replica) + " replica_word")
 
     supplies = ["i(vvmlr)", "i(vvpr)", "i(vvpt)", "i(vvps)", "i(vvmlb)"]
@@ -262,7 +262,7 @@ def cap_deck(header, netlist):
         "en1_n dis lat1 share en2 lat2", "en_n vss vss vss vss vss")
     lines.append(word.replace("xw_w ", "xw "))
     replica = ["vml", "vdd", "vdd", "vss"] + [line for digit in range(DIGITS) for line in (f"sl{digit}", f"slb{digit}")]
-    replica += ["en_n", "vss", "vss", "vss", "vss", "done1", "done2", "vbp", "vbpc"]
+    replica += ["en_n", "vss", "vss", "vss", "vss", "done1", "crossed_n", "done2", "vbp", "vbpc"]
     lines.append("xr " + " ".join(replica) + " replica_word")
     # Each probed node is held by a DC source carrying the AC drive in turn.
     # The word line stays low, so the storage nodes take their data from
@@ -494,8 +494,10 @@ def read_search(folder, vdd, trips):
     done1 = first("done1", +1)
     # The discharge device holds the line until dis is near its threshold,
     # about a quarter of the supply, some 30 ps after the mid-supply crossing.
-    moments = {"sl": start, "sld": first("sld", +1), "en1": first("en1_n", -1), "dis_off": first("dis", -1, vdd / 4),
-               "done1": done1, "en1_off": first("en1_n", +1, start=done1), "en2": first("xreplica.en2_n", -1),
+    # en1_n turns off from the replica's sense node, which may come before done1
+    en1 = first("en1_n", -1)
+    moments = {"sl": start, "sld": first("sld", +1), "en1": en1, "dis_off": first("dis", -1, vdd / 4),
+               "done1": done1, "en1_off": first("en1_n", +1, start=en1), "en2": first("xreplica.en2_n", -1),
                "en2_on": first("en2", +1), "word_out1": first("xw_match.out1", +1),
                "lat1": first("lat1", +1), "share": shared, "done2": first("done2", +1),
                "lat2": first("lat2", +1), "match": first("match_match", +1),
@@ -508,7 +510,7 @@ def read_search(folder, vdd, trips):
     high, low = 0.8 * vdd, 0.2 * vdd
     result["edges"] = {
         "en1_fall": [first("en1_n", -1, high) - start, first("en1_n", -1, low) - start],
-        "en1_rise": [first("en1_n", +1, low, done1) - start, first("en1_n", +1, high, done1) - start],
+        "en1_rise": [first("en1_n", +1, low, en1) - start, first("en1_n", +1, high, en1) - start],
         "en2_fall": [first("xreplica.en2_n", -1, high) - start, first("xreplica.en2_n", -1, low) - start],
     }
 

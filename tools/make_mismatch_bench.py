@@ -100,7 +100,7 @@ def timing():
            "* Each line is two halves joined by its wire resistance. The near half holds",
            "* the replica and eight slices, the far half seven slices and word 15. The",
            "* other slices are stood in for by their gate load.",
-           "xtiming sld hold done1 done2 en1_n lat1 share en2 lat2 dis vddp vss sense_timing"]
+           "xtiming sld hold done1 crossed_n done2 en1_n lat1 share en2 lat2 dis vddp vss sense_timing"]
     rails = {"en1_n": "vddml"}
     for line, (pmos, nmos) in slice_gates().items():
         for half, node, count in (("near", line, NEAR_SLICES), ("far", f"{line}_f", FAR_SLICES)):
@@ -247,7 +247,7 @@ def circuit(bits=None):
 
     out += ["* replica word, near end"]
     out += continued("xreplica", ["vddml", "vddp", "vdd", "vss"] + search
-                     + ["en1_n", "dis", "lat1", "share", "en2", "done1", "done2", "vbp", "vbpc", "replica_word"])
+                     + ["en1_n", "dis", "lat1", "share", "en2", "done1", "crossed_n", "done2", "vbp", "vbpc", "replica_word"])
     return out + [""]
 
 

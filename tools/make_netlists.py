@@ -119,7 +119,7 @@ def topaz_array():
     out.append("xsld  search vss sl_en clamp sld sld_spare vddp vss sl_driver")
 
     out += ["", "* sense timing"]
-    out.append("xtiming sld hold done1 done2 en1_n lat1 share en2 lat2 dis vddp vss sense_timing")
+    out.append("xtiming sld hold done1 crossed_n done2 en1_n lat1 share en2 lat2 dis vddp vss sense_timing")
 
     out += ["", "* words, the last one built on the sense core, which holds the bias"]
     search = [name for digit in range(DIGITS) for name in (f"sl{digit}", f"slb{digit}")]
@@ -130,7 +130,7 @@ def topaz_array():
                          + ["en1_n", "dis", "lat1", "share", "en2", "lat2", "clamp", f"match{word}"]
                          + (["ibias", "sleep", "wake_boost"] if core else [])
                          + ["vbp", "vbpc", "core_word" if core else "tcam_word"])
-    out += continued("xreplica", SUPPLIES + search + ["en1_n", "dis", "lat1", "share", "en2", "done1", "done2",
+    out += continued("xreplica", SUPPLIES + search + ["en1_n", "dis", "lat1", "share", "en2", "done1", "crossed_n", "done2",
                                                       "vbp", "vbpc", "replica_word"])
 
     out += ["", "* estimated wire loads"]

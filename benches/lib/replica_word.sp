@@ -3,8 +3,8 @@
 *------------------------------------------------------------------------------
 .subckt replica_word vddml vddp vdd vss sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4
 + slb4 sl5 slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12
-+ slb12 sl13 slb13 sl14 slb14 sl15 slb15 en1_n dis lat1 share en2 done1 done2
-+ vbp vbpc
++ slb12 sl13 slb13 sl14 slb14 sl15 slb15 en1_n dis lat1 share en2 done1 crossed_n
++ done2 vbp vbpc
 
 * first segment, digits 0 to 3
 xdigit0  sl0 slb0 ml1 vdd vss tcam_cell_replica
@@ -28,7 +28,7 @@ xdigit15 sl15 slb15 ml2 vdd vss tcam_cell_replica
 
 * sensing
 * The second-segment latch stays transparent, so done2 follows the line.
-xsense1 ml1 en1_n dis lat1 vss done1 vbp vbpc vddml vddp vss ml_sense_replica
+xsense1 ml1 en1_n dis lat1 vss done1 crossed_n vbp vbpc vddml vddp vss ml_sense_replica
 xshare  ml1 ml2 done1 share en2 en2_n vddp vss cs_pair
 xsense2 ml2 en2_n dis vss vss done2 vbp vbpc vddml vddp vss ml_sense2_replica
 

@@ -58,7 +58,7 @@ xs1_14 ml1_14 vddml dis 0 0 o1_14 vbp vbpc vddml vdd 0 ml_sense
 xs2_14 ml2_14 vddml dis 0 0 o2_14 vbp vbpc vddml vdd 0 ml_sense2
 xs1_15 ml1_15 vddml dis 0 0 o1_15 vbp vbpc vddml vdd 0 ml_sense
 xs2_15 ml2_15 vddml dis 0 0 o2_15 vbp vbpc vddml vdd 0 ml_sense2
-xr1 mlr1 vddml dis 0 0 or1 vbp vbpc vddml vdd 0 ml_sense_replica
+xr1 mlr1 vddml dis 0 0 or1 orx1 vbp vbpc vddml vdd 0 ml_sense_replica
 xr2 mlr2 vddml dis 0 0 or2 vbp vbpc vddml vdd 0 ml_sense2_replica
 
 * run

@@ -176,7 +176,7 @@ ckslb15  slb15 0 10f
 *------------------------------------------------------------------------------
 * Each line is two halves joined by its wire resistance. The near half holds
 * the replica and eight slices, the far half seven slices and the word.
-xtiming sld hold done1 done2 en1_n lat1 share en2 lat2 dis vddp 0 sense_timing
+xtiming sld hold done1 crossed_n done2 en1_n lat1 share en2 lat2 dis vddp 0 sense_timing
 xpen1_n_near vddml en1_n vddml vddml sg13_lv_pmos w=8.0u l=0.13u
 cen1_n_near  en1_n 0 15f
 xpen1_n_far  vddml en1_n_f vddml vddml sg13_lv_pmos w=7.0u l=0.13u
@@ -228,7 +228,7 @@ xword vddmlw vddp vddarray 0 vddarray 0 0 vddarray 0 vddarray vddarray 0
 + slb15 en1_n_f dis_f lat1_f share_f en2_f lat2_f 0 match vbp vbpc tcam_word
 xreplica vddml vddp vddarray 0 sl0 slb0 sl1 slb1 sl2 slb2 sl3 slb3 sl4 slb4 sl5
 + slb5 sl6 slb6 sl7 slb7 sl8 slb8 sl9 slb9 sl10 slb10 sl11 slb11 sl12 slb12
-+ sl13 slb13 sl14 slb14 sl15 slb15 en1_n dis lat1 share en2 done1 done2 vbp
++ sl13 slb13 sl14 slb14 sl15 slb15 en1_n dis lat1 share en2 done1 crossed_n done2 vbp
 + vbpc replica_word
 cmatch match 0 5f
 
