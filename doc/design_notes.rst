@@ -797,58 +797,6 @@ input noise (0.31 and 0.34 mV). The noise is an estimate from .noise. The
 source-noise deck holds vbp and vbpc on 1 nF, because bias noise is common
 to the word and the replica.
 
-31. Sleep case with the drawn word matching
-===========================================
-
-The sleep bench's case never made word 15, the word on the drawn core, a
-matching word, so after wake the drawn word was only checked for false
-matches. The sleep case now sets word 15's X digits alternately to 0 and 1.
-Its data are the key of the search before sleep and of the first search
-taken after wake, and the next search misses it on digit 15 alone. The
-keys of words 3, 14, 1 and 13 follow as before. On the extracted core
-(signoff sim of the sleep bench on commit 7bd9d3a) every flag was correct,
-with a wake of 12.31 ns at tt and 13.26 ns at ss_cold.
-
-32. Wide boost copies in ml_bias
-================================
-
-The ml_bias bench missed its bias-recovery criteria at two crossings: vbpc
-131.7 mV low 10 ns after wake at ff_cold (at most 85.2 mV) and vbp 21.85 mV
-low at ss_cold_1v32 (at most 17.4 mV). Each wake-boost copy is one wide
-finger, while its leg is built of narrow devices, and in this kit a wide
-single finger does not scale from a narrow one by width. While wake_boost
-was high, vbpc at ff_cold therefore ended at 195.5 mV against 459.7 mV.
-
-Three attempts were made, each judged first on the ml_bias bench through
-tools/handrun.py on commit 7bd9d3a. The table below gives the errors 10 ns
-after the end of sleep.
-
-.. table:: Bias error after wake, ml_bias bench (mV)
-
-   ==================================================  ===============  ==================
-   Change                                              vbpc, ff_cold    vbp, ss_cold_1v32
-   ==================================================  ===============  ==================
-   none                                                -131.7           -21.85
-   1: cascode-bias copy of 16 fingers of its leg       -18.86           -22.10
-   2: reference copy of 8 fingers of its leg           -132.3           -0.01
-   3: both                                             -23.43           +3.26
-   ==================================================  ===============  ==================
-
-Attempt 3 met at every crossing and sign-off corner (at most 15.23 mV of
-vbp and 36.09 mV of vbpc, tools/crossings.py on commit f5753a9). Its drawn
-core passed DRC, LVS and the core bench, at 1906 um2 against 1678 um2. The
-sleep bench on it (signoff sim at ss_cold and ff_hot) returned every flag,
-but at the first search after wake it left vbpc 119.9 mV high at ff_hot,
-against 23.5 mV low with the committed copies, and vbp 44.1 mV high at
-ss_cold, against 7.7 mV. The unit bench holds every source disabled. In the
-macro the sources are disabled only as vddp returns, and the clamps release
-as the boost ends, so vbpc rises after the boost, and the mismatched copies
-happened to offset part of that rise. Attempt 3 was reverted (commit
-272d248), and the two crossings stay listed misses (doc/crossings.rst,
-section 5.1). A mend needs a unit bench that drives its loads' enables from
-a waking vddp and releases the clamps as the macro does, or a wake boost
-held through the clamp release, which costs one cycle of wake.
-
 The model's tests compare energies, charges and times relatively, with no
 absolute tolerance, and give known answers for every equation, search_time
 and error_rates included. Each slip below was planted by hand in a scratch
@@ -928,6 +876,58 @@ sits at 0.4498, with no margin to 0.45. A larger cut of the all-miss energy
 needs en1_n to turn off from the replica's sense node rather than from
 done1, two gates earlier, which changes the replica's ports and was not
 made. The slice bench met at the five corners with the narrow pull-down.
+
+31. Sleep case with the drawn word matching
+===========================================
+
+The sleep bench's case never made word 15, the word on the drawn core, a
+matching word, so after wake the drawn word was only checked for false
+matches. The sleep case now sets word 15's X digits alternately to 0 and 1.
+Its data are the key of the search before sleep and of the first search
+taken after wake, and the next search misses it on digit 15 alone. The
+keys of words 3, 14, 1 and 13 follow as before. On the extracted core
+(signoff sim of the sleep bench on commit 7bd9d3a) every flag was correct,
+with a wake of 12.31 ns at tt and 13.26 ns at ss_cold.
+
+32. Wide boost copies in ml_bias
+================================
+
+The ml_bias bench missed its bias-recovery criteria at two crossings: vbpc
+131.7 mV low 10 ns after wake at ff_cold (at most 85.2 mV) and vbp 21.85 mV
+low at ss_cold_1v32 (at most 17.4 mV). Each wake-boost copy is one wide
+finger, while its leg is built of narrow devices, and in this kit a wide
+single finger does not scale from a narrow one by width. While wake_boost
+was high, vbpc at ff_cold therefore ended at 195.5 mV against 459.7 mV.
+
+Three attempts were made, each judged first on the ml_bias bench through
+tools/handrun.py on commit 7bd9d3a. The table below gives the errors 10 ns
+after the end of sleep.
+
+.. table:: Bias error after wake, ml_bias bench (mV)
+
+   ==================================================  ===============  ==================
+   Change                                              vbpc, ff_cold    vbp, ss_cold_1v32
+   ==================================================  ===============  ==================
+   none                                                -131.7           -21.85
+   1: cascode-bias copy of 16 fingers of its leg       -18.86           -22.10
+   2: reference copy of 8 fingers of its leg           -132.3           -0.01
+   3: both                                             -23.43           +3.26
+   ==================================================  ===============  ==================
+
+Attempt 3 met at every crossing and sign-off corner (at most 15.23 mV of
+vbp and 36.09 mV of vbpc, tools/crossings.py on commit f5753a9). Its drawn
+core passed DRC, LVS and the core bench, at 1906 um2 against 1678 um2. The
+sleep bench on it (signoff sim at ss_cold and ff_hot) returned every flag,
+but at the first search after wake it left vbpc 119.9 mV high at ff_hot,
+against 23.5 mV low with the committed copies, and vbp 44.1 mV high at
+ss_cold, against 7.7 mV. The unit bench holds every source disabled. In the
+macro the sources are disabled only as vddp returns, and the clamps release
+as the boost ends, so vbpc rises after the boost, and the mismatched copies
+happened to offset part of that rise. Attempt 3 was reverted (commit
+272d248), and the two crossings stay listed misses (doc/crossings.rst,
+section 5.1). A mend needs a unit bench that drives its loads' enables from
+a waking vddp and releases the clamps as the macro does, or a wake boost
+held through the clamp release, which costs one cycle of wake.
 
 33. Window margin spread after the stack order
 ==============================================
