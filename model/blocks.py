@@ -221,6 +221,11 @@ def static_deck(header, netlist):
 DC_SOURCES = {"src1": "ml_sense", "src2": "ml_sense2", "rep1": "ml_sense_replica", "rep2": "ml_sense2_replica"}
 
 
+def outputs(label, cell):
+    """Output nodes of a sense amplifier; the replica's first has its crossing output too."""
+    return f"out_{label} cross_{label}" if cell == "ml_sense_replica" else f"out_{label}"
+
+
 def dc_deck(header, netlist, name="dc"):
     """Source current and sense-inverter output against line voltage, and one missing digit's current."""
     lines = preamble("topaz-match model block: source, trip point and miss current", header, netlist)
@@ -229,7 +234,7 @@ def dc_deck(header, netlist, name="dc"):
               "iibias vdd ibias 10u", "xbias ibias vss vss vbp vbpc vml vss ml_bias", ""]
     for label, cell in DC_SOURCES.items():
         lines.append(f"va_{label} line l_{label} 0")
-        lines.append(f"x{label} l_{label} vss vss vss vss out_{label} vbp vbpc vml vdd vss {cell}")
+        lines.append(f"x{label} l_{label} vss vss vss vss {outputs(label, cell)} vbp vbpc vml vdd vss {cell}")
     lines += ["", "* one digit storing 1 against key 0", "va_miss line l_miss 0",
               "xmiss vdd vss vss vdd wlm vss vdd l_miss vdd vss tcam_cell", "vwlm wlm 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)"]
     # A .dc would leave the cell's bits undecided, so the word-line pulse
@@ -365,7 +370,7 @@ def step_deck(header, netlist, edges, level, span):
     lines += ["", "* the replica's sources and the matching word's, each on its own ammeter"]
     for label, (cell, enable, wire) in STEP_SOURCES.items():
         lines.append(f"va_{label} line l_{label} 0")
-        lines.append(f"x{label} l_{label} {enable} vss vss vss out_{label} vbp vbpc vml vdd vss {cell}")
+        lines.append(f"x{label} l_{label} {enable} vss vss vss {outputs(label, cell)} vbp vbpc vml vdd vss {cell}")
         lines.append(f"cwire_{label} x{label}.sa vss {{{wire}}}")
     lines += ["", "* the other probe words' sources"]
     for outcome in OUTCOMES:
