@@ -41,11 +41,15 @@ xmcl out  clamp vss  vss   sg13_lv_nmos w=0.3u l=0.13u
 
 * crossing output, ahead of the latch
 * en1_n is turned off from the sense node itself, because out is slowed by
-* the load of done1. The first inverter switches high on the falling sense
-* node, so it fires early in that node's slow fall.
-xmxp crossb    s      vddp vddp sg13_lv_pmos w=0.6u l=0.13u   ; high threshold, 4x the NMOS
-xmxn crossb    s      vss  vss  sg13_lv_nmos w=0.15u l=0.13u
-xmyp crossed_n crossb vddp vddp sg13_lv_pmos w=0.5u l=0.13u   ; rises after the window, not timed
-xmyn crossed_n crossb vss  vss  sg13_lv_nmos w=2.0u l=0.13u   ; fast fall into en1_n's pull-up gate
+* the load of done1. The first gate switches high on the falling sense node,
+* so it fires early in that node's slow fall. It is held high once lat has
+* closed, because share later pulls this ML1 back under the trip point and
+* would turn every first-segment source on again.
+xmxp  crossb    s      vddp vddp sg13_lv_pmos w=0.6u l=0.13u   ; high threshold, 4x the NMOS pair
+xmxh  crossb    latn   vddp vddp sg13_lv_pmos w=0.3u l=0.13u
+xmxn  crossb    s      nx   vss  sg13_lv_nmos w=0.3u l=0.13u
+xmxl  nx        latn   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xmyp  crossed_n crossb vddp vddp sg13_lv_pmos w=0.5u l=0.13u   ; rises after the window, not timed
+xmyn  crossed_n crossb vss  vss  sg13_lv_nmos w=2.0u l=0.13u   ; fast fall into en1_n's pull-up gate
 
 .ends ml_sense_replica
