@@ -551,6 +551,32 @@ the crossings.
    ss_cold_1v32  0                    132.1               1.821             met
    ============  ===================  ==================  ================  =======
 
+5.8 Word and bias benches after the crossing output
+--------------------------------------------------
+
+en1_n is now turned off from the replica's crossing output, and en2 falls
+promptly after lat2 (design notes, section 35). The word and ml_bias benches,
+whose decks hold the changed cells, were run again at the six crossings in a
+clone of commit ee99345 (``tools/crossings.py --bench word,ml_bias -j 4``,
+12 runs, 271 CPU seconds). The word bench met at every crossing, as the table
+below gives. Its smallest window margin is 102.2 ps at ff_cold and its
+longest match delay 2.423 ns at ss_cold_bcs. The ml_bias bench gave the same
+figures as before to the printed digits, with the same two misses (section
+5.1). The other benches were not run again.
+
+.. table:: word (benches/unit/word.sp), commit ee99345
+
+   ============  ===================  ==================  ================  =======
+   Crossing      wrong_flags (flags)  window_margin (ps)  match_delay (ns)  Verdict
+   ============  ===================  ==================  ================  =======
+   ss_cold_bcs   0                    209.5               2.423             met
+   ff_hot_1v08   0                    138.9               1.685             met
+   ff_cold       0                    102.2               1.516             met
+   sf_hot        0                    165.9               1.993             met
+   fs_hot        0                    179.5               1.964             met
+   ss_cold_1v32  0                    142.7               1.825             met
+   ============  ===================  ==================  ================  =======
+
 6. Sign-off corners
 ===================
 

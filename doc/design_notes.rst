@@ -964,3 +964,172 @@ node, and the window opens from a start level of 0.01 to 0.04 V that the
 search-line edges leave behind (section 29). A spread of that level from
 sample to sample, through the search-line drivers' edge times and the
 discharge device, would add to the crossing time.
+
+Section 34 shows that neither the stack order nor that start level widened
+the spread. The rise in these runs came from the draws.
+
+34. Window margin spread by device group
+========================================
+
+tools/mismatch_groups.py runs the mismatch deck, as signoff writes it with
+the extracted core, with the kit's draws scaled device by device. A device
+left out keeps its draw at zero while every other device draws exactly what
+it draws in the full run, so the group runs of one seed add up to its full
+run (seed 2 at ff_hot: 172.77 / 127.79 ps in full against 171.13 / 177.23
+ps at nominal, as signoff gave it). The groups are word 15's compare stacks,
+its storage cells, its sense slice and cs_pair, the replica word with its
+amplifiers and pair, ml_bias, sense_timing, the search-line drivers and the
+deck's stand-in gate loads. The first runs were made with a draft of the
+script in which ml_bias and sense_timing formed one group. The table below
+gives the sigma of word 15's margins (ML1 / ML2, ps) over seeds 1 to 20 on
+commit 4f0e1fa.
+
+.. table:: Window margin sigma by device group, seeds 1 to 20, commit 4f0e1fa (ps)
+
+   ==========================  ==============  ==============
+   Mismatch in                 ss_hot          ff_hot
+   ==========================  ==============  ==============
+   every device                24.97 / 42.06   18.06 / 29.69
+   compare stacks              1.11 / 1.84     0.83 / 1.00
+   storage cells               0.06 / 0.02     0.00 / 0.00
+   sense slice and cs_pair     9.96 / 25.10    7.12 / 13.85
+   replica word                18.85 / 26.87   12.57 / 16.17
+   ml_bias and sense_timing    4.61 / 5.58     6.09 / 15.37
+   search-line drivers         0.07 / 0.05     0.04 / 0.02
+   stand-in gate loads         0.03 / 0.12     0.02 / 0.13
+   ==========================  ==============  ==============
+
+The sum of the group runs of each seed followed the full run within a few
+picoseconds (ML2 sigma of the sums 29.23 ps against 29.69 ps at ff_hot), so
+the margin is linear in the draws. The compare stacks, whose order changed,
+move the margins by 1 to 2 ps. The same runs on commit 8d8951e, before the
+stack order, gave 13.05 / 22.19 ps in full at ff_hot, with 0.67 / 0.62 ps
+from the stacks, 8.75 / 15.88 ps from the slice, 10.70 / 14.00 ps from the
+replica and 6.41 / 13.45 ps from ml_bias and sense_timing. No group's share
+moved by more than the sampling error of 20 samples.
+
+The threshold of each device was then shifted alone by its own sigma on
+nominal devices (sensitivity mode of the same draft). On commit 8d8951e the
+shifts summed in quadrature to 14.96 / 22.89 ps at ff_hot, on commit
+4f0e1fa to 14.82 / 24.77 ps, so the stack order and the energy cut of
+section 30 together raised the ML2 sensitivity by 8 % and left ML1 as it
+was. The largest terms at ff_hot on commit 4f0e1fa were the NMOS of the
+replica's second sense inverter (12.4 ps of ML2), the NMOS of word 15's
+second sense inverter (10.2 ps), ml_bias's reference sink xmna (9.9 ps) and
+its reference source unit xmra (9.3 ps), and the NMOS of word 15's first
+sense inverter (6.9 ps of ML1). Every 0.5 by 0.13 um sense NMOS carries a
+threshold sigma of 15 mV.
+
+Each netlist change renumbers the devices, so seeds 1 to 40 draw anew for
+every commit. The spread was therefore sampled again on seeds that no
+earlier run had used. The table below gives the sigma of word 15's margins
+(ML1 / ML2, ps). The runs of seeds 1 to 100 were made with signoff sim
+(--samples 100), those of seeds 101 to 300 with the samples mode of
+tools/mismatch_groups.py (its draft for the ff_hot runs of commits 8d8951e
+and 4f0e1fa).
+
+.. table:: Window margin sigma over fresh seeds (ps)
+
+   ======================================  ==============  ==============
+   Commit and seeds                        ss_hot          ff_hot
+   ======================================  ==============  ==============
+   8d8951e, seeds 1 to 100                 -               14.4 / 21.2
+   4f0e1fa, seeds 1 to 100                 -               16.5 / 29.8
+   8d8951e, seeds 101 to 300               23.38 / 36.39   16.90 / 26.30
+   4f0e1fa, seeds 101 to 300               23.67 / 34.46   16.27 / 24.66
+   ee99345, seeds 101 to 300               23.67 / 35.97   16.69 / 28.22
+   ======================================  ==============  ==============
+
+Over 200 fresh seeds the spread after the stack order equals the spread
+before it at both corners, within the 5 % sampling error of such a sigma.
+Seeds 1 to 100 split the two commits by more than that error, and seeds 1
+to 40, which CI uses, by more still. The 40-sample sigmas that section 33
+compares are such draws, and the wider spread is not a property of the
+design. The design's aim, a sigma within 10 % of the earlier one, is judged
+on the 200 fresh seeds and met at both corners by every commit in the table.
+On commit ee99345, which holds the crossing output of section 35, the ML2
+sigma at ff_hot is 7 % above that of commit 8d8951e, with the mean margin
+12 % higher (193.7 against 172.2 ps), and every other sigma is below it or
+within 2 %.
+The margin itself still stands at 5 to 7 sigma on ML2, which the sense
+inverters and the bias reference above set.
+
+35. en1_n turned off from the replica's crossing
+================================================
+
+en1_n turned off 128 ps after done1 at tt and 205 ps at ss_cold, against the
+design's aim of 0.1 ns. done1 is the output of the replica's latch, a
+0.8 um inverter that drives done1's whole load (lat1's gate, the replica's
+pair and en1_n's inverter), so it rises slowly (169 ps from 10 to 90 % at
+tt) and en1_n's gates wait for its late part. Five changes were simulated on
+the mismatch deck at nominal devices (hand runs with the cells of commit
+4f0e1fa changed). The table below gives en1_n's turn-off after done1, and
+en1_n and done2 after the search edge, at tt and ss_cold (ps).
+
+.. table:: en1_n's turn-off against done1
+
+   ========================================================  ===========  ===========  ===========
+   Change                                                    after done1  en1_n        done2
+   ========================================================  ===========  ===========  ===========
+   none                                                      128 / 205    1187 / 1635  1948 / 2720
+   1: en1_n pull-up 8 um, done1n inverter 3.0 / 0.3 um       102 / 170    1173 / 1620  1968 / 2754
+   2: replica latch output 2.4 / 1.2 um                      112 / 174    1201 / 1650  1965 / 2739
+   3: crossing output from the latch node                    59 / 98      1143 / 1569  1970 / 2745
+   4: crossing output from the sense node, first form       51 / 81      1117 / 1523  1951 / 2713
+   5: as 4, held once lat1 has closed (taken)               57 / 91      1127 / 1537  1954 / 2717
+   ========================================================  ===========  ===========  ===========
+
+Changes 1 and 2 only move done1, so the sources run as long as before. The
+replica's first amplifier now has a crossing output of its own: a
+high-threshold gate on its sense node and a strong inverter that drives
+en1_n's NAND in sense_timing in place of done1n. done1 keeps its latch and
+still closes lat1 and starts the replica's second source. Change 3 loaded
+the latch node, which delayed done1 by 26 ps and done2 by 21 ps at tt. The
+sense node is driven by the sense inverter itself, so change 4 costs 7 ps of
+done1 and 2 ps of done2 at tt and gains 10 ps of done2 at ss_cold.
+
+The first form of change 4 took the crossing from the sense node alone. The
+model bench at ff_hot then gave 3.297 pJ a search against 3.020 pJ before,
+with the first-segment charge of a missing word up from 22.4 to 29.5 fC and
+sense_timing's from 809 to 894 fC. share pulls the replica's ML1 back under
+its trip point, so the sense node rose again, the crossing output released
+en1_n and every first-segment source ran again until the window's end. The
+mismatch deck at nominal showed en1_n falling a second time 1.51 ns after
+the search edge at ff_hot, and not at tt, where the array bench had been
+run. The first gate of the crossing output is now a NAND of the sense node
+and the latch's latn, so it stays high once lat1 has closed. Holding en1_n
+in sense_timing with lat1's l1n as a third input of its NAND instead cost
+20 to 38 ps of done2 at tt, because en1_n's fall at the window's start went
+through three devices. Change 5 in the table is the form taken.
+
+The table below gives en1_n's turn-off after done1 in the model bench's
+search deck, and the supply charge of the blocks in one search at tt from
+its block decks, on commit ee99345 (signoff sim of the model bench at each
+corner) and before the change (run C, and for ff_hot signoff sim on commit
+4f0e1fa).
+
+.. table:: en1_n after done1 and block charges
+
+   ====================================================  ===========  ===========
+   Figure                                                4f0e1fa      ee99345
+   ====================================================  ===========  ===========
+   en1_n after done1, tt / ss_hot / ff_hot (ps)          - / - / 84   55 / 87 / 35
+   sense_timing and dummy-line driver, VDDP (fC)         706.8        700.1
+   slice, miss in ML1, VDDML (fC)                        22.1         20.7
+   slice, miss in ML2, VDDML (fC)                        74.4         67.8
+   slice, match, VDDML (fC)                              61.8         59.6
+   replica, VDDML (fC)                                   59.8         57.3
+   replica, VDDP (fC)                                    62.5         95.2
+   model energy at ff_hot (pJ)                           3.020        3.017
+   ====================================================  ===========  ===========
+
+The replica's VDDP now carries the crossing output and en1_n's pull-up gate,
+which done1n's inverter in sense_timing carried before.
+
+With the earlier turn-off the ML supply ratio comes down from the missing
+words, so en2's pull-down through lat2 went back to 2.4 and 1.6 um, and the
+matching words' second sources stop promptly after lat2 instead of running
+past it to lower the ratio. The array bench on commit ee99345 (signoff sim)
+gave 2.2288 pJ a search at tt (2.2511 pJ before), a ratio of 0.4348
+(0.4498), a search delay of 1.900 ns at tt (1.888 ns) and 2.694 ns at
+ss_cold (2.688 ns), with no wrong flag. The 2.2 pJ aim is missed by 29 fJ.
