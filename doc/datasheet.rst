@@ -149,7 +149,7 @@ A search is taken on the rising edge at which OP is 10. KEY is registered
 on that edge and the search lines switch. The sense steps that follow are
 timed by the replica word. The table below lists them, with the time of
 each after the first search-line edge at tt, the latest over the searches
-of the array bench in run C (section 5).
+of the array bench in run D (section 5).
 
 .. table:: Sense steps of a search
 
@@ -158,18 +158,21 @@ of the array bench in run C (section 5).
    ======  ======================================================================  ===========
    sld     dummy search line, switched with the key, releases the match-line       0.005
            discharge and starts every ML1 source
-   done1   the replica's ML1 crosses its threshold, after every matching ML1       0.829
-   lat1    every word's ML1 result is latched                                      0.963
+   done1   the replica's ML1 crosses its threshold, after every matching ML1       0.837
+   lat1    every word's ML1 result is latched                                      0.961
    share   each word that matched in ML1 shares its ML1 charge with ML2 and        1.080
            starts its ML2 source
-   done2   the replica's ML2 crosses its threshold, after every matching ML2       1.744
+   done2   the replica's ML2 crosses its threshold, after every matching ML2       1.754
    ======  ======================================================================  ===========
 
 done2 then closes the MATCH latches (lat2), en2 falls after lat2 and stops
 every second-segment source, and the match lines are discharged again.
-The first-segment sources stop soon after done1. Search delay runs from the first rising search-line edge
-of a search to the later of lat2 and its last rising MATCH flag, and is at
-most 3 ns at every corner (section 5). The flags of a search are read at
+The first-segment sources are stopped by en1_n, which the replica's first
+amplifier turns off from its own crossing output rather than from done1's
+latch; en1_n turns off 55 ps after done1 at tt in the model bench's search
+deck (design notes, section 35). Search delay runs from the first rising
+search-line edge of a search to the later of lat2 and its last rising
+MATCH flag, and is at most 3 ns at every corner (section 5). The flags of a search are read at
 the next rising CLK edge and stay valid until the next search clears them.
 A search can be taken on every edge.
 
@@ -210,17 +213,21 @@ given in section 5.
 5. Results
 ==========
 
-The figures of this datasheet come from run C, the continuous-integration
-run (``bash .ci/run``) of commit 203e2a0 in a clean clone with an empty
-HOME, on 2026-12-24. It built everything, ran the tests and then
-``signoff run`` on each configuration in signoff/. The drawn core's
+The figures of this datasheet come from run D, the continuous-integration
+run (``bash .ci/run``) of commit 3f49b59 in a clean clone with an empty
+HOME, on 2026-12-24. It built everything, ran the tests (216 passed) and
+then ``signoff run`` on each configuration in signoff/. The drawn core's
 configuration (signoff/sense_core.toml) ended SIGNOFF PASS, with DRC clean,
 LVS matched and its function row met at every corner. The macro's
-configuration (signoff/topaz.toml) ended SIGNOFF PASS with its 23 rows, its
-goal and its 3 planted faults passed. The run took 2940 s on 8 cores. The
-commits after 203e2a0 change only the documents and the plots.
+configuration (signoff/topaz.toml) ended SIGNOFF OPEN: its 23 rows and its
+3 planted faults passed, and of its 3 goals the two that add the
+sequencer to the macro's energy and sleep current are open, as
+signoff/pending lists them (below and section 6). The run took 3748 s on
+8 cores shared with other work, and 415 CPU minutes (user and system time
+of the whole run). The commits after 3f49b59 change only the documents and
+the plots.
 
-In run C every macro bench simulates the extracted sensing core of word 15
+In run D every macro bench simulates the extracted sensing core of word 15
 (its cells.spice holds the netlist extracted by Magic), and the other words
 and the replica carry the wiring loads extracted from it. This source is
 named "extracted" below, although the run's values.csv names these rows
@@ -230,41 +237,42 @@ only at the corners that the specification names for it. A blank cell is a
 corner at which the row is not judged. The table below gives the figures of
 the macro.
 
-.. table:: Results of the macro, run C, extracted
+.. table:: Results of the macro, run D, extracted
 
    ======================================================  =================  =====  =======  ======  ======  =======
    Row                                                     Limit              tt     ss_cold  ss_hot  ff_hot  sf_cold
    ======================================================  =================  =====  =======  ======  ======  =======
    Wrong match flags, 16 writes and 14 searches            0                  0      0        0       0       0
-   Search delay, worst search (ns)                         at most 3.0        1.888  2.688    2.620   1.553   2.225
-   Energy per search, mean of 8 searches (pJ)              at most 4.0 at tt  2.251
-   ML supply energy, all missing in ML1 over all matching  at most 0.5 at tt  0.450
-   Word-line peak outside its own writes (mV)              at most 100        23.9   21.0     17.0    25.5    16.4
+   Search delay, worst search (ns)                         at most 3.0        1.900  2.694    2.629   1.585   2.239
+   Energy per search, mean of 8 searches (pJ)              at most 4.0 at tt  2.229
+   ML supply energy, all missing in ML1 over all matching  at most 0.5 at tt  0.435
+   Word-line peak outside its own writes (mV)              at most 100        23.9   20.2     17.0    25.5    16.4
    Wrong flags of word 15, slice bench                     0                  0      0        0       0       0
    False matches and misses of word 15, 40 samples         0                                  0       0
-   Worst window margin of word 15, 40 samples (ps)         reported                           113.0   127.8
+   Worst window margin of word 15, 40 samples (ps)         reported                           111.6   122.4
    Wrong flags after wake, sleep bench                     0                  0      0        0       0       0
-   Wake, wake edge to first correct match vector (ns)      at most 20                13.22    13.26
+   Wake, wake edge to first correct match vector (ns)      at most 20                13.23    13.27
    Sleep current, data held (uA)                           at most 3                                  1.140
    Sleep current change between two windows (%)            at most 5                                  0.052
-   Model's ML supply ratio, all missing over all matching  at most 0.5 at tt  0.409
-   Model's energy against the transistors' (%)             at most 15 at tt   0.02
+   Model's ML supply ratio, all missing over all matching  at most 0.5 at tt  0.399
+   Model's energy against the transistors' (%)             at most 15 at tt   0.31
    ======================================================  =================  =====  =======  ======  ======  =======
 
 The array case holds word 10 with (1,1) in every digit, searched with every
 digit masked (a match), and the slice bench writes word 15 with (1,1) in
 every digit and searches it fully masked and then with one digit unmasked.
-The ML supply ratio is 0.4498, inside the 0.45 that the design keeps below
-the specification's limit (design notes, section 30). The window margin's
-spread over the 40 samples is wider than before the stack order changed:
-ML1 and ML2 sigma of 23.9 and 42.5 ps at ss_hot and 17.2 and 31.1 ps at
-ff_hot, against 17.9, 25.7, 13.9 and 18.2 ps (design notes, section 33).
-No sample gave a false flag.
+The ML supply ratio is 0.4348, inside the 0.45 that the design keeps below
+the specification's limit (design notes, sections 30 and 35). The window
+margin's sigma over the 40 samples is 18.1 and 34.3 ps (ML1 and ML2) at
+ss_hot and 11.6 and 30.5 ps at ff_hot. The 40 samples of each commit draw
+anew, and over 200 fresh seeds the spread equals that of the design before
+the compare stacks' order changed, within the sampling error (design
+notes, section 34). No sample gave a false flag.
 
 The last two rows are the model's, from its bench in the same run (section
 7). The stretch rows, 2 ns of search delay and 2 pJ a search, are not met:
 the search delay is above 2 ns at ss_cold, ss_hot and sf_cold, and the
-energy is 2.251 pJ at tt.
+energy is 2.229 pJ at tt.
 
 The energy per search is that of VDD, VDDML and VDDP. The sequencer and the
 kit buffers that stand in for the wiring from its outputs run on bench
@@ -272,9 +280,9 @@ supplies of their own. The array bench measures those buffers apart: 0.096
 pJ a search at tt. The sequencer's own energy is given below.
 
 The sequencer is judged in its own benches. The table below gives its
-figures from run C.
+figures from run D.
 
-.. table:: Results of the sequencer, run C
+.. table:: Results of the sequencer, run D
 
    ==============================================================  ===========  ======  =========================
    Row                                                             Limit        Value   Source
@@ -297,50 +305,57 @@ loaded by its extracted capacitance and each output by a kit buffer. An
 earlier run of the bench (design notes, section 26) also gave 0.076 uA in
 sleep at tt and 4.650 pJ a search at ff_hot.
 
-The specification's energy limit covers the macro's array and periphery,
-and the sequencer was not budgeted in it. The table below gives the energy
-per search at tt with and without the sequencer.
+The specification's sleep and energy limits hold for the macro with its
+sequencer. The macro's benches run the sequencer as RTL, so their rows give
+the array and periphery alone, and the totals with the sequencer are goals
+of the sign-off, bounded at the specification's limits. The table below
+gives the energy per search at tt with and without the sequencer.
 
-.. table:: Energy per search at tt, run C
+.. table:: Energy per search at tt, run D
 
    =====================================================  ==========  =====================
    Part                                                   pJ          Source
    =====================================================  ==========  =====================
-   Macro without the sequencer (VDD, VDDML, VDDP)         2.251       extracted
+   Macro without the sequencer (VDD, VDDML, VDDP)         2.229       extracted
    Sequencer, routed gates                                3.519       transistors
-   Macro with the sequencer                               5.770       sum
+   Macro with the sequencer                               5.747       sum
    Buffers standing in for the outputs' wiring (bench)    0.096       array bench
    =====================================================  ==========  =====================
 
-The macro's own energy fell from 2.382 pJ (commit 4dff343) with the sense
-window's energy cut (design notes, section 30). The table below gives the
-supply charge of each block and outcome at tt, from the model's block decks
-on commit a5282d3 (before the cut, with the present model code) and in run
-C.
+The macro's own energy fell from 2.382 pJ (commit 4dff343) to 2.251 pJ
+(run C) with the sense window's energy cut (design notes, section 30) and
+to 2.229 pJ (run D) with en1_n turned off from the replica's crossing
+(section 35). The table below gives the supply charge of each block and
+outcome at tt, from the model's block decks on commit a5282d3 (before the
+cut, with the present model code) and in runs C and D.
 
 .. table:: Supply charge of the blocks in one search at tt (fC)
 
-   ===============================================  ==========  ======
-   Block and supply                                 Before      Run C
-   ===============================================  ==========  ======
-   sense_timing and dummy-line driver, VDDP         743.6       706.8
-   slice, miss in ML1, VDDML                        24.3        22.1
-   slice, miss in ML1, VDDP                         2.6         2.7
-   slice, miss in ML2, VDDML                        79.3        74.4
-   slice, miss in ML2, VDDP                         23.7        23.7
-   slice, both segments match, VDDML                63.9        61.8
-   slice, both segments match, VDDP                 52.3        53.4
-   replica word, VDDML                              62.0        59.8
-   replica word, VDDP                               58.3        62.5
-   ===============================================  ==========  ======
+   ===============================================  ==========  ======  ======
+   Block and supply                                 Before      Run C   Run D
+   ===============================================  ==========  ======  ======
+   sense_timing and dummy-line driver, VDDP         743.6       706.8   700.1
+   slice, miss in ML1, VDDML                        24.3        22.1    20.7
+   slice, miss in ML1, VDDP                         2.6         2.7     2.7
+   slice, miss in ML2, VDDML                        79.3        74.4    67.8
+   slice, miss in ML2, VDDP                         23.7        23.7    23.5
+   slice, both segments match, VDDML                63.9        61.8    59.6
+   slice, both segments match, VDDP                 52.3        53.4    55.7
+   replica word, VDDML                              62.0        59.8    57.3
+   replica word, VDDP                               58.3        62.5    95.2
+   ===============================================  ==========  ======  ======
 
 The macro's energy a search is the sum of such measured charges times the
 supply voltages and the number of words with each outcome, with the
 search-line drivers and the static current added (section 7).
 
-The macro with its sequencer exceeds the specification's 4 pJ. The total is
-a goal of the sign-off bounded at that limit and stands open in
-signoff/pending, as does the sleep total of section 6.
+The replica's VDDP rose because it now carries the crossing output and
+en1_n's pull-up gate, which sense_timing carried before.
+
+The macro with its sequencer exceeds the specification's 4 pJ, so the
+energy limit is not met by the macro as delivered. The total is a goal of
+the sign-off bounded at that limit and stands open in signoff/pending, as
+does the sleep total of section 6.
 
 Every one of the sequencer's 84 flip-flops is clocked in every cycle, so
 its clock tree and flip-flops take most of that energy (design notes,
@@ -360,11 +375,11 @@ array and its periphery. The table below gives the parts at ff_hot.
    ====================================================  ==========  =================  ===
    Part                                                  Current     Source             Run
    ====================================================  ==========  =================  ===
-   Macro without the sequencer, from VDD and VDDML       1.140 uA    extracted          C
-   Sequencer, CLK stopped                                4.002 uA    transistors        C
-   Macro with the sequencer                              5.143 uA    sum                C
+   Macro without the sequencer, from VDD and VDDML       1.140 uA    extracted          D
+   Sequencer, CLK stopped                                4.002 uA    transistors        D
+   Macro with the sequencer                              5.143 uA    sum                D
    IBIAS, still flowing from the bias source into VSS    10 uA       set by the bench   -
-   Macro with the sequencer and IBIAS                    15.14 uA    sum                C
+   Macro with the sequencer and IBIAS                    15.14 uA    sum                D
    ====================================================  ==========  =================  ===
 
 The sequencer's figure comes from the sequencer bench, which simulates its
@@ -374,7 +389,7 @@ transient is the only figure of its leakage here. IBIAS keeps flowing in
 sleep, because the wake time relies on a biased input diode. The sequencer
 alone draws more than the macro's 3 uA limit at ff_hot; its flip-flops
 draw 1.89 uA of it (design notes, section 26, from a run with a supply for
-each group of cells, not run C).
+each group of cells, not run D).
 
 7. Model
 ========
@@ -416,42 +431,42 @@ its devices are silent in a transient, so both noise terms are estimates.
 The model bench runs at tt, where the specification compares the model
 with the transistors, and at ss_hot and ff_hot, where the mismatch bench
 runs. The table below sets its figures beside the transistors', both from
-run C. The model's figures come from the schematic block decks, the
+run D. The model's figures come from the schematic block decks, the
 transistors' from the benches with the extracted core.
 
-.. table:: Model against transistors, run C
+.. table:: Model against transistors, run D
 
    ==========================================================  ===========  ===========  ===========
    Figure                                                      tt           ss_hot       ff_hot
    ==========================================================  ===========  ===========  ===========
-   Energy per search, array bench (pJ)                         2.251
-   Energy per search, model (pJ)                               2.251        1.877        3.020
-   Energy per search at 64 random keys, model (pJ)             2.325        1.918        2.987
-   ML supply ratio, array bench                                0.450
-   ML supply ratio, model                                      0.409        0.441        0.399
-   Search time, model and its search deck (ns)                 1.815/1.846  2.555/2.561  1.523/1.519
-   ML1 rise, model against its deck (%)                        0.67         1.65         3.88
-   ML2 rise, model against its deck (%)                        8.03         3.10         5.78
-   Window margin ML1/ML2, model, schematic word (ps)           139/184      204/295      107/159
-   Window margin ML1/ML2, mismatch bench, word 15, mean (ps)                229/206      173/185
-   Timing sigma ML1/ML2, model, 95 % bound (ps)                22.4/23.3    19.8/26.0    23.2/39.4
-   Timing sigma ML1/ML2, mismatch bench, word 15 (ps)                       23.9/42.5    17.2/31.1
-   False miss per search, log10, at the bound                  -8.43        -23.25       -3.34
-   False miss per search, log10, at the sigma                  -13.93       -38.00       -5.76
-   False match per search, log10, at the bound                 -134.3       -62.96       -169.4
-   Inverter noise ML1/ML2, estimate (uV rms)                   314/342      465/502      270/280
-   Source current noise ML1/ML2, estimate (uV rms)             1356/801     1372/830     1439/845
+   Energy per search, array bench (pJ)                         2.229
+   Energy per search, model (pJ)                               2.236        1.840        3.017
+   Energy per search at 64 random keys, model (pJ)             2.317        1.893        2.988
+   ML supply ratio, array bench                                0.435
+   ML supply ratio, model                                      0.399        0.419        0.395
+   Search time, model and its search deck (ns)                 1.827/1.855  2.563/2.567  1.554/1.542
+   ML1 rise, model against its deck (%)                        0.33         1.87         3.50
+   ML2 rise, model against its deck (%)                        7.25         3.12         7.35
+   Window margin ML1/ML2, model, schematic word (ps)           144/174      215/289      111/168
+   Window margin ML1/ML2, mismatch bench, word 15, mean (ps)                243/183      175/188
+   Timing sigma ML1/ML2, model, 95 % bound (ps)                22.5/27.8    19.9/27.8    23.3/43.5
+   Timing sigma ML1/ML2, mismatch bench, word 15 (ps)                       18.1/34.3    11.6/30.5
+   False miss per search, log10, at the bound                  -8.35        -23.60       -3.04
+   False miss per search, log10, at the sigma                  -13.96       -38.71       -5.25
+   False match per search, log10, at the bound                 -133.6       -70.13       -168.9
+   Inverter noise ML1/ML2, estimate (uV rms)                   313/339      463/498      270/272
+   Source current noise ML1/ML2, estimate (uV rms)             1361/804     1380/829     1443/865
    ==========================================================  ===========  ===========  ===========
 
-The model's energy at tt is 0.02 % off the array bench's, within the 15 %
-that the specification allows. Its ML supply ratio reads 9 % low, because
+The model's energy at tt is 0.31 % off the array bench's, within the 15 %
+that the specification allows. Its ML supply ratio reads 8 % low, because
 its matching-word charge comes from a probe word searched with an unmasked
 key, while the array's all-match search masks every digit, so its lines
 carry no inner node and its second segments stop below the rail once en2
 falls (design notes, section 30). The model's window margins are those of a
 schematic word, which crosses later than word 15 on the drawn core. At
 ff_hot the model's second-segment sigma is wider than the mismatch bench's
-and its false-miss rate at the bound is 10^-3.3 a search. The model counts
+and its false-miss rate at the bound is 10^-3.0 a search. The model counts
 the word's own first-segment crossing in its second segment's start, since
 en2 rises before a matching word's out1, and the cause of the difference
 from the mismatch bench has not been found (design notes, section 29). The
@@ -472,9 +487,10 @@ row and by the wrong flags after wake.
 The points below were not run, or were run with a narrower scope than the
 rows suggest.
 
-* The window margin's spread over 40 mismatch samples rose with the
-  stack order (section 5), and its cause has not been found. It is listed
-  in signoff/pending.
+* The window margin's sigma is judged against the earlier design's on
+  200 fresh seeds run outside sign-off at ss_hot and ff_hot (design notes,
+  section 34). CI runs 40 samples a corner, whose sigma moves from commit
+  to commit by more than the design does.
 * The mismatch runs cover word 15 against the replica at ss_hot and ff_hot.
   No mismatch run was made on a schematic word, and ss_cold, where the
   search delay is longest, was run with 12 samples outside sign-off only.
@@ -487,9 +503,11 @@ rows suggest.
   every flag and woke in 11.82 and 12.25 ns. The crossings were run on
   commit 8605716 (corner crossings document, section 7). Three attempts to
   mend the recovery were made and none was taken (design notes, section
-  32). After the stack order and the window's energy cut, only the word
-  bench was run again at the crossings (commit 203e2a0), and it met at
-  every one.
+  32). After the stack order, the window's energy cut and en1_n's turn-off
+  from the replica's crossing, only the word and bias benches were run
+  again at the crossings (commit ee99345): the word bench met at every
+  one, and the bias bench kept the same two misses (corner crossings
+  document, section 5.8).
 * The crossings were run with the blocks' shortest benches. The array bench
   was not run there, and the slice bench there simulates the schematic
   core, not the drawn one.
@@ -523,17 +541,17 @@ plots are made by doc/plots.py from the output folder of a sign-off run.
    Figure 2. ML1, ML2 and MATCH[3] of word 3 in the first search of the
    array bench (an exact match of a word with no X digit) at tt, with the
    search line that rises first. Made by ``python3 doc/plots.py
-   build/signoff/topaz search`` from run C.
+   build/signoff/topaz search`` from run D.
 
 .. figure:: corners.png
 
    Figure 3. Search delay and energy per search at the five corners.
    Energy is judged at tt only; at the other corners the bar is the array
    bench's own print. Made by ``python3 doc/plots.py build/signoff/topaz
-   corners`` from run C.
+   corners`` from run D.
 
 .. figure:: window_margin.png
 
    Figure 4. Window margin of word 15 over 40 mismatch samples at ss_hot
    and ff_hot. Made by ``python3 doc/plots.py build/signoff/topaz
-   margin`` from run C.
+   margin`` from run D.

@@ -1054,6 +1054,11 @@ within 2 %.
 The margin itself still stands at 5 to 7 sigma on ML2, which the sense
 inverters and the bias reference above set.
 
+The CI run of commit 3f49b59 (the design of ee99345, seeds 1 to 40) gave
+word 15 a sigma of 18.1 / 34.3 ps at ss_hot and 11.6 / 30.5 ps at ff_hot,
+with worst margins of 111.6 ps (ML2, ss_hot) and 122.4 ps (ML2, ff_hot)
+and no false flag.
+
 35. en1_n turned off from the replica's crossing
 ================================================
 
@@ -1133,3 +1138,6 @@ past it to lower the ratio. The array bench on commit ee99345 (signoff sim)
 gave 2.2288 pJ a search at tt (2.2511 pJ before), a ratio of 0.4348
 (0.4498), a search delay of 1.900 ns at tt (1.888 ns) and 2.694 ns at
 ss_cold (2.688 ns), with no wrong flag. The 2.2 pJ aim is missed by 29 fJ.
+The CI run of commit 3f49b59, which holds this design, gave the same
+figures at tt, 2.694 ns at ss_cold (0.306 ns inside the 3 ns limit), and no
+wrong flag at any corner.

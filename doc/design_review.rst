@@ -115,8 +115,9 @@ part: the model and its tests, the drawn core and its extraction, the
 sequencer and its transistor-level bench, and the energy and delay of one
 search. The table below gives the findings that the present design
 covers, with the runs that show them gone. Run C is the
-continuous-integration run of commit 203e2a0 in a clean clone. The others (U1, U6 to U12, V1 to
-V5) concern the sequencer's budgets, the drawn core's floorplan and the
+continuous-integration run of commit 203e2a0 and run D that of commit
+3f49b59, each in a clean clone; every row below held in both. The
+others (U1, U6 to U12, V1 to V5) concern the sequencer's budgets, the drawn core's floorplan and the
 leaf tiles, and are not built yet.
 
 .. table:: Findings on the built macro
@@ -124,18 +125,46 @@ leaf tiles, and are not built yet.
    ====  ==============================================================  ============  ================================================================  ==============================================
    Id    Failing case                                                    Severity      Fix                                                               Covered by
    ====  ==============================================================  ============  ================================================================  ==============================================
-   U2    the model's tests compared energies near 1e-13 J with an        defect        every comparison relative with abs=0; known answers for every     tests/test_model.py in run C; each slip
-         absolute tolerance of 1e-12, so no slip in the model failed                   equation, search_time and error_rates included                    planted by hand in a copy failed a test
+   U2    the model's tests compared energies near 1e-13 J with an        defect        every comparison relative with abs=0; known answers for every     tests/test_model.py in runs C and D; each
+         absolute tolerance of 1e-12, so no slip in the model failed                   equation, search_time and error_rates included                    slip planted by hand in a copy failed a test
          a test                                                                                                                                          (design notes, section 29)
-   U3    the model's search time was right by cancellation: ML1 16 %     misleads      both lines integrated through en1_n's turn-off and the pass       model bench at tt, ss_hot and ff_hot in run C,
-         short and ML2 24 % long against its own deck                                  pair, with the deck's moments                                     rows model_ml1_rise and model_ml2_rise
-   U4    error rates from a sigma on 20 samples, for one word and one    misleads      40 samples, each sigma with its 95 % chi-square bound, rates per  model bench at three corners in run C, rows
-         segment, without the hold level's spread, at tt only                          search of the macro, hold-level spread included, model at tt,     model_false_miss_rate and model_false_match_rate
-                                                                                       ss_hot and ff_hot
-   U5    the noise was the sense inverter's alone; the source's current  understates   the source's current noise on the line's capacitance over its     model bench in run C, noise_source1_uv and
-         noise on the line is about 2 mV rms                                           own rise as a term of its own                                     noise_source2_uv
+   U3    the model's search time was right by cancellation: ML1 16 %     misleads      both lines integrated through en1_n's turn-off and the pass       model bench at tt, ss_hot and ff_hot in runs C
+         short and ML2 24 % long against its own deck                                  pair, with the deck's moments                                     and D, rows model_ml1_rise and model_ml2_rise
+   U4    error rates from a sigma on 20 samples, for one word and one    misleads      40 samples, each sigma with its 95 % chi-square bound, rates per  model bench at three corners in runs C and D,
+         segment, without the hold level's spread, at tt only                          search of the macro, hold-level spread included, model at tt,     rows model_false_miss_rate and
+                                                                                       ss_hot and ff_hot                                                 model_false_match_rate
+   U5    the noise was the sense inverter's alone; the source's current  understates   the source's current noise on the line's capacitance over its     model bench in runs C and D, noise_source1_uv
+         noise on the line is about 2 mV rms                                           own rise as a term of its own                                     and noise_source2_uv
    U13   a word storing (1,1) in every digit, searched with every        blocking      the search device on the match-line side of each stack, so a      slice bench at five corners, row slice_errors;
          digit masked, carried two inner nodes a digit against the                     line carries one inner node a digit for an unmasked key and none  array bench at five corners, word 10 stores
          replica's one and was latched as a miss at ff_hot                             for a masked one; the replica cell is two such stacks             (1,1) and is searched fully masked, row
-                                                                                                                                                         match_vector, both in run C
+                                                                                                                                                         match_vector, both in runs C and D
+   ====  ==============================================================  ============  ================================================================  ==============================================
+
+5. Findings on the line load fix and the sense window
+=====================================================
+
+The macro after the compare stacks' new order was reviewed for its
+regression time, its sense window and its energy. The table below gives the
+findings that the present design covers. Run D is the continuous-integration
+run of commit 3f49b59 in a clean clone. The others (W1, W2, W6, X1 to X5)
+concern CI time, the data latches of the periphery and the sense window at
+eight sigma, and are not built yet. W3 is covered only in its first step, the
+spread divided by device group; the margin still stands at 5 to 7 sigma on
+ML2.
+
+.. table:: Findings on the line load fix and the sense window
+
+   ====  ==============================================================  ============  ================================================================  ==============================================
+   Id    Failing case                                                    Severity      Fix                                                               Covered by
+   ====  ==============================================================  ============  ================================================================  ==============================================
+   W3    word 15's ML2 margin sigma over 40 samples rose from 18.2 to    yield         none yet; the spread divided by group shows the compare stacks    tools/mismatch_groups.py, 20 seeds by group
+         31.1 ps at ff_hot and from 25.7 to 42.5 ps at ss_hot with the                 at 1 to 2 ps and equal spreads before and after the stack order   and 200 fresh seeds at ss_hot and ff_hot
+         stack order                                                                   on 200 fresh seeds; the 40-sample rise came from the draws        (design notes, section 34)
+   W4    en2's pull-down was narrowed so that matching words' ML2        waste         en2 falls promptly after lat2; the ratio's margin comes from      array bench at tt in run D, rows search_energy
+         sources ran past the latch, raising the all-match energy to                   the missing words, whose ML1 sources stop at the replica's        and ml_energy_ratio
+         bring the ML supply ratio from 0.456 to 0.450                                 crossing ahead of done1 (design notes, section 35)
+   W5    the search-line edges kick both lines through the search        candidate     none needed: the mismatch of the compare stacks and the search-   tools/mismatch_groups.py, group table
+         devices as the window opens, a candidate cause of W3                          line drivers, through which a kick's size would spread, moves     (design notes, section 34)
+                                                                                       the margins by at most 2 ps
    ====  ==============================================================  ============  ================================================================  ==============================================

@@ -45,43 +45,47 @@ transistors' figures.
 ## 2. Results
 
 Every figure below comes from one continuous-integration run (`bash
-.ci/run` in a clean clone of commit 203e2a0 with an empty HOME) on
-2026-12-24, the run named C in the datasheet. Both configurations ended
-SIGNOFF PASS: signoff/sense_core.toml (DRC clean, LVS matched,
-core_function met at every corner) and signoff/topaz.toml (23 rows, the
-model's goal and 3 planted faults), and the whole run took 2940 s on 8
-cores. Every macro bench simulates the extracted sensing core
-(doc/sense_core.png), and the other words carry its extracted loads. The
-limits are the specification's. A row is judged at the corners that the
-specification names for it, and only those figures were read from the run.
+.ci/run` in a clean clone of commit 3f49b59 with an empty HOME) on
+2026-12-24, the run named D in the datasheet. signoff/sense_core.toml ended
+SIGNOFF PASS (DRC clean, LVS matched, core_function met at every corner).
+signoff/topaz.toml ended SIGNOFF OPEN: its 23 rows, the model's goal and
+its 3 planted faults passed, and the two goals that add the sequencer to
+the macro's energy and sleep current are open (below). The whole run took
+3748 s on 8 cores shared with other work, and 415 CPU minutes. Every macro
+bench simulates the extracted sensing core (doc/sense_core.png), and the
+other words carry its extracted loads. The limits are the specification's.
+A row is judged at the corners that the specification names for it, and
+only those figures were read from the run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | Wrong match flags, 16 writes and 14 searches (errors) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Search delay, worst of every search (ns) | at most 3.0 | 1.888 | 2.688 | 2.620 | 1.553 | 2.225 |
-| Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.251 | | | | |
-| ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.450 | | | | |
-| Word-line peak outside its own writes (mV) | at most 100 | 23.9 | 21.0 | 17.0 | 25.5 | 16.4 |
+| Search delay, worst of every search (ns) | at most 3.0 | 1.900 | 2.694 | 2.629 | 1.585 | 2.239 |
+| Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.229 | | | | |
+| ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.435 | | | | |
+| Word-line peak outside its own writes (mV) | at most 100 | 23.9 | 20.2 | 17.0 | 25.5 | 16.4 |
 | Wrong flags of word 15 in the slice bench | 0 | 0 | 0 | 0 | 0 | 0 |
 | False matches and misses, 40 mismatch samples | 0, at ss_hot and ff_hot | | | 0 | 0 | |
-| Worst window margin of word 15, 40 samples (ps) | reported | | | 113.0 | 127.8 | |
+| Worst window margin of word 15, 40 samples (ps) | reported | | | 111.6 | 122.4 | |
 | Wrong flags after wake, sleep bench | 0 | 0 | 0 | 0 | 0 | 0 |
-| Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | | 13.22 | 13.26 | | |
+| Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | | 13.23 | 13.27 | | |
 | Sleep current, data held (uA) | at most 3, at ff_hot | | | | 1.140 | |
 | Sleep current change between two windows (%) | at most 5, at ff_hot | | | | 0.052 | |
-| Model's ML supply ratio (model) | at most 0.5, at tt | 0.409 | | | | |
-| Model's energy against the transistors' (%) | at most 15, at tt | 0.02 | | | | |
-| Model's ML1 and ML2 rise against its own deck (%) | at most 10, at tt, ss_hot and ff_hot | 0.67, 8.03 | | 1.65, 3.10 | 3.88, 5.78 | |
+| Model's ML supply ratio (model) | at most 0.5, at tt | 0.399 | | | | |
+| Model's energy against the transistors' (%) | at most 15, at tt | 0.31 | | | | |
+| Model's ML1 and ML2 rise against its own deck (%) | at most 10, at tt, ss_hot and ff_hot | 0.33, 7.25 | | 1.87, 3.12 | 3.50, 7.35 | |
 
-The stretch rows (2 ns and 2 pJ) are missed. The energy per search and the
-sleep current are those of the array and its periphery, without the
-sequencer, which the specification's limits cover. The model's energy at
-64 random keys is 2.325 pJ at tt. Two design points stay open in
-signoff/pending: the window margin's spread over the mismatch samples rose
-with the compare stacks' new order (ML2 sigma 42.5 ps at ss_hot and 31.1 ps
-at ff_hot, against 25.7 and 18.2 ps before, with no false flag), and the
-bias block's recovery after wake misses its criterion at two corner
-crossings.
+The stretch rows (2 ns and 2 pJ) are missed. The rows above give the array
+and its periphery, whose benches run the sequencer as RTL; the
+specification's sleep and energy limits hold for the macro with its
+sequencer, whose totals are given below. The model's energy at 64 random
+keys is 2.317 pJ at tt. The window margin's sigma over the 40 samples is
+18.1 and 34.3 ps (ML1 and ML2) at ss_hot and 11.6 and 30.5 ps at ff_hot;
+each commit draws its 40 samples anew, and over 200 fresh seeds run
+outside sign-off the spread equals that of the design before the compare
+stacks' order changed (design notes, section 34). One design point stays
+open in signoff/pending besides the two totals: the bias block's recovery
+after wake misses its criterion at two corner crossings.
 
 The sequencer's rows come from its own benches. The table below lists them.
 
@@ -98,7 +102,7 @@ The sequencer's rows come from its own benches. The table below lists them.
 | Energy per search, routed gates at transistor level, tt (pJ) | reported | 3.519 |
 
 With the sequencer the macro draws 5.143 uA in sleep at ff_hot (10 uA more
-while IBIAS flows) and takes 5.770 pJ a search at tt, over the
+while IBIAS flows) and takes 5.747 pJ a search at tt, over the
 specification's 3 uA and 4 pJ. Both totals are goals of
 signoff/topaz.toml bounded at those limits, and both stand in
 signoff/pending until the sequencer is brought inside them; the datasheet
