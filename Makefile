@@ -1,21 +1,35 @@
 # ------------------------------------------------------------------------------
 # Makefile  builds, tests and signs off topaz-match
 # ------------------------------------------------------------------------------
-PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: all netlists cases layout loads wire-loads test signoff array sleep mismatch slice sequencer model crossings plots clean
+# The project's Python environment, built from the pinned requirements on first
+# use. Every target that runs Python depends on it, and its bin folder leads
+# PATH, so that the benches' post scripts and commands that signoff starts as
+# python3 run in it too.
+VENV    := build/venv
+PYTHON  ?= $(abspath $(VENV))/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv netlists cases layout loads wire-loads test signoff array sleep mismatch slice sequencer model crossings plots clean
 
 all: netlists cases cosim layout
 
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
 # generated sources
-netlists:
+netlists: venv
 	$(PYTHON) tools/make_netlists.py
 	$(PYTHON) tools/make_mismatch_bench.py
 	$(PYTHON) tools/make_core_bench.py
 
-cases:
+cases: venv
 	$(PYTHON) tools/make_array_case.py
 	$(PYTHON) tools/make_sleep_case.py
 
@@ -26,11 +40,11 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/sense_core.py
 	$(PYTHON_EXE) layout/plot_core.py
 
-loads: layout
+loads: layout venv
 	$(SIGNOFF) extract signoff/sense_core.toml sense_core
 	$(PYTHON) tools/extracted_loads.py --check
 
-wire-loads: layout
+wire-loads: layout venv
 	$(SIGNOFF) extract signoff/sense_core.toml sense_core
 	$(PYTHON) tools/extracted_loads.py
 
@@ -48,12 +62,12 @@ array sleep mismatch slice sequencer model: all
 
 # datasheet plots from a sign-off run's folder
 RUN ?= build/signoff/topaz
-plots:
+plots: venv
 	$(PYTHON) doc/plots.py $(RUN)
 
 # corner crossings, run by hand outside CI
 JOBS ?= 2
-crossings: netlists
+crossings: netlists venv
 	$(PYTHON) tools/crossings.py -j $(JOBS)
 
 clean:

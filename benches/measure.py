@@ -75,7 +75,10 @@ def integral(time, values, start, stop):
 
 
 def cpu_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) = *([0-9.eE+-]+)", log)
+    """The run's CPU as the kernel counted it, from the line that tools/kernel_cpu.py
+    printed at the end of the deck's control block (ngspice's own analysis time is a
+    wall clock in the build used here)."""
+    found = re.findall(r"^kernel_cpu_s = *([0-9.eE+-]+)$", log, re.MULTILINE)
     if not found:
-        raise Unreadable("run.log holds no analysis time")
+        raise Unreadable("run.log holds no kernel CPU time")
     return float(found[-1])

@@ -100,3 +100,6 @@ done
 
 echo "violations = $violations"
 grep -E '^(setup_slack_ns|hold_slack_ns|key_search_skew_ns) = ' "$work/measure.log"
+
+# CPU of this script and of every tool that it ran, read from the kernel
+python3 "$root/tools/kernel_cpu.py" --pid $$ || exit 1

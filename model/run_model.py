@@ -111,6 +111,9 @@ def main():
         sys.exit(1)
     for name, value in figures(prediction, results).items():
         print(f"{name} = {value:.6g}")
+    # CPU of this process and of every block deck that it waited for
+    used = os.times()
+    print(f"kernel_cpu_s = {used.user + used.system + used.children_user + used.children_system:.2f}")
 
 
 if __name__ == "__main__":

@@ -178,10 +178,10 @@ def test_ragged_waveform_file_fails(tmp_path):
         post.read_waves(tmp_path / "array.dat")
 
 
-def test_missing_analysis_time_fails():
+def test_cpu_is_the_kernel_figure_and_never_the_analysis_clock():
     with pytest.raises(post.Unreadable):
-        post.cpu_seconds("no time here")
-    assert post.cpu_seconds("Total analysis time (seconds) = 12.5\n") == 12.5
+        post.cpu_seconds("Total analysis time (seconds) = 12.5\n")
+    assert post.cpu_seconds("Total analysis time (seconds) = 99\nkernel_cpu_s = 12.50\n") == 12.5
 
 
 def test_main_exits_nonzero_without_a_waveform_file(tmp_path):

@@ -7,7 +7,7 @@ import pytest
 from bench_modules import NS, VDD, load
 
 post = load("sleep_post")
-LOG = "Total analysis time (seconds) = 42.0\n"
+LOG = "kernel_cpu_s = 42.00\n"
 
 
 def ramp(time, start, width=0.1 * NS):

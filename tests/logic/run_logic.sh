@@ -44,3 +44,6 @@ failures=$(figure failures "$build/tb_topaz_seq.log") || exit 1
 unknowns=$(figure unknowns "$build/tb_reset.log") || exit 1
 echo "$failures"
 echo "$unknowns"
+
+# CPU of this script and of every tool that it ran, read from the kernel
+python3 "$root/tools/kernel_cpu.py" --pid $$ || exit 1

@@ -112,20 +112,24 @@ in the datasheet, section 7.
 
 ## 3. Running
 
-The main job is the array bench at the typical corner, through the sign-off
-command:
+On a fresh clone, these two commands set everything up and run the main
+job and the tests:
 
-    make array CORNER=tt
-
-The tests (measurement code and the sequencer's Icarus benches) are run by
-
+    make array
     make test
 
-which is the command that CI runs before `signoff run` on every
-configuration in signoff/. It draws the sensing core (`make layout`, which
-writes build/gds/sense_core.gds and doc/sense_core.png), extracts it, and
-checks that benches/lib/wire_loads.sp holds its extracted loads; after a
-change to the layout, `make wire-loads` writes them again. The corner
+`make array` runs the array bench at the typical corner through the
+sign-off command (`make array CORNER=ss_cold` at another corner). `make
+test` runs the tests (measurement code, model, tools and the sequencer's
+Icarus benches), and is the command that CI (`bash .ci/run`) runs before
+`signoff run` on every configuration in signoff/. Each target that runs
+Python first builds the project's environment in build/venv from
+requirements.txt, whose packages are pinned to the versions tested, so
+neither command needs a package installed by hand or anything in HOME.
+`make test` draws the sensing core (`make layout`, which writes
+build/gds/sense_core.gds and doc/sense_core.png), extracts it, and checks
+that benches/lib/wire_loads.sp holds its extracted loads; after a change to
+the layout, `make wire-loads` writes them again. The corner
 crossings (doc/crossings.rst) run outside CI:
 
     make crossings JOBS=2
@@ -136,6 +140,10 @@ way (`make model CORNER=ss_hot`, and `make sequencer CORNER=ff_hot`).
 The datasheet's plots are made from the output folder of a sign-off run:
 
     make plots RUN=build/signoff/topaz
+
+Each bench run ends by printing the CPU time that the kernel counted for
+it (kernel_cpu_s, from tools/kernel_cpu.py), and CI prints them summed a
+bench at a time, with the whole run's, at its end.
 
 The project needs `signoff`, the sign-off command installed on this
 machine, with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys,
