@@ -22,6 +22,7 @@ PERIOD_NS   = 5.0
 FIRST_NS    = 5.0                               # first search edge
 SAMPLE_NS   = 4.8                               # flag sampled this long after each search edge
 EDGE_PS     = 50
+STOP_AFTER_NS = 0.05                            # a deck runs this long after its last flag
 OTHER_WORDS = 15
 GATE_W_UM   = 0.5                               # compare search gate of tcam_cell
 SL_WIRE_FF  = 18
@@ -115,9 +116,12 @@ def timing():
 MISMATCH_TAIL = """\
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* reltol 1e-3 and a 20 ps step bound: same flags in every sample at ss_hot and
+* ff_hot as 1e-4 and 10 ps, window margins within a few ps, about half the CPU
+* (design notes, section 36). The run stops just after the last flag is read.
+option method=gear reltol=1e-3
 save v(vddp) v(match) v(done1) v(done2) v({sense1}) v({sense2})
-tran 10p {stop:g}n 0 10p
+tran 10p {stop:g}n 0 20p
 
 * figures
 * The window margin is how far word 15's sense node crosses ahead of the replica's
@@ -262,7 +266,7 @@ def mismatch_deck(config=CONFIG):
     out.append(MISMATCH_TAIL.format(sense1=core_node(CORE, "xsense1.s", config),
                                     sense2=core_node(CORE, "xsense2.s", config),
                                     edge=first, match=first + SAMPLE_NS, miss=second + SAMPLE_NS,
-                                    stop=second + PERIOD_NS))
+                                    stop=second + SAMPLE_NS + STOP_AFTER_NS))
     return "\n".join(out)
 
 
