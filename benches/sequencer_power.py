@@ -5,11 +5,13 @@
 """Usage: sequencer_power.py
 
 Runs from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_VDD
-set, as signoff runs a command bench. Routes the sequencer into
-$SIGNOFF_DIR/flow, simulates the routed gates at transistor level in two
-transients (the sleep case and the array case) and prints the figures as
-'name = value'."""
+set, as signoff runs a command bench. Routes the sequencer once for all
+corners, into a folder beside $SIGNOFF_DIR, simulates the routed gates at
+transistor level in two transients (the sleep case and the array case) and
+prints the figures as 'name = value'."""
 
+import fcntl
+import hashlib
 import json
 import os
 import pathlib
@@ -40,12 +42,23 @@ OP_WRITE, OP_SEARCH = 1, 2
 # its last counted search. The energy run takes reltol 1e-3, which halves its
 # time: against 1e-4 the energy of each cycle moved by at most 1.2% (tt, the
 # first 50 ns of the array case).
+# The sleep run takes reltol 1e-3 and a 5 ns step bound: its clock stops for
+# 600 ns, where a 0.5 ns bound set half of its time points. Against 1e-4 and
+# 0.5 ns, the sleep current at ff_hot moved by 0.0002 % and the window change
+# from 0.063 % to 0.062 %, in 38 % of the CPU. The energy run takes a 1 ns step
+# bound, as its error control sets the steps at every edge and a 100 ps bound
+# only those of the quiet stretches: the energy per search at tt moved by
+# 0.07 %, in 84 % of the CPU. Both cases' outputs still matched at tt and at
+# ff_hot (design notes, section 36).
 CASES = {
-    "sleep":  {"commands": "tests/cases/sleep.vec", "plan": "tests/cases/sleep_plan.json", "step": "0.5n",
-               "reltol": "1e-4"},
-    "energy": {"commands": "tests/cases/array.vec", "plan": "tests/cases/array_plan.json", "step": "100p",
+    "sleep":  {"commands": "tests/cases/sleep.vec", "plan": "tests/cases/sleep_plan.json", "step": "5n",
+               "reltol": "1e-3"},
+    "energy": {"commands": "tests/cases/array.vec", "plan": "tests/cases/array_plan.json", "step": "1n",
                "reltol": "1e-3"},
 }
+
+# files that the flow and gate_spice.py read from the project
+ROUTED_FROM = ["rtl/topaz_seq.sv", "flow/config.mk", "flow/constraint.sdc", "flow/run_flow.sh", "flow/gate_spice.py"]
 
 
 def stop_ns(name, plan):
@@ -69,11 +82,37 @@ def run(command, log, folder=ROOT):
         raise Failed(f"{command[0]} {command[1]} failed, see {log}")
 
 
+def routed_key():
+    """A digest of the flow's inputs, so that a shared routing is never taken from other sources."""
+    digest = hashlib.sha256()
+    for name in ROUTED_FROM:
+        digest.update(name.encode() + b"\0" + (ROOT / name).read_bytes() + b"\0")
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        digest.update(f"{name}={os.environ.get(name, '')}\0".encode())
+    return digest.hexdigest()[:16]
+
+
 def routed_netlist(folder):
-    run(["bash", "flow/run_flow.sh", str(folder / "flow")], folder / "flow.log")
-    netlist = folder / "netlist" / "topaz_seq.sp"
-    netlist.parent.mkdir(exist_ok=True)
-    run([sys.executable, "flow/gate_spice.py", str(folder / "flow"), str(netlist)], folder / "gate_spice.log")
+    """The routed sequencer's netlist, routed once for every corner of a run.
+
+    The flow times its own library corners, so its routing is the same at
+    every analog corner. The first corner's run routes into a folder beside
+    the corner folders, named by the digest of the flow's inputs, and the
+    others wait for it on a lock and take its netlist. A routing that failed
+    leaves no netlist behind, so the next corner routes again.
+    """
+    shared = folder.parent / f"routed-{routed_key()}"
+    shared.mkdir(exist_ok=True)
+    netlist = shared / "netlist" / "topaz_seq.sp"
+    done = shared / "routed.done"
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not done.exists():
+            run(["bash", "flow/run_flow.sh", str(shared / "flow")], shared / "flow.log")
+            netlist.parent.mkdir(exist_ok=True)
+            run([sys.executable, "flow/gate_spice.py", str(shared / "flow"), str(netlist)], shared / "gate_spice.log")
+            done.write_text(f"routed for {folder.name}\n")
+    (folder / "routed.txt").write_text(f"routed netlist: {netlist}\n{done.read_text()}")
     return netlist
 
 

@@ -128,6 +128,57 @@ def test_runs_end_just_after_the_last_window_and_the_last_counted_search():
 
 
 # ------------------------------------------------------------------------------
+# one routing for every corner
+# ------------------------------------------------------------------------------
+
+def fake_flow(monkeypatch, fail=False):
+    """Stands in for the flow and gate_spice.py; returns the list of routings made."""
+    made = []
+
+    def run(command, log, folder=ROOT):
+        if fail:
+            raise bench.Failed(f"{command[0]} {command[1]} failed, see {log}")
+        if command[1].endswith("gate_spice.py"):
+            pathlib.Path(command[3]).write_text("* routed\n")
+            made.append(command[3])
+    monkeypatch.setattr(bench, "run", run)
+    return made
+
+
+def test_corners_of_one_run_share_one_routing(tmp_path, monkeypatch):
+    made = fake_flow(monkeypatch)
+    for corner in ("tt", "ff_hot"):
+        (tmp_path / corner).mkdir()
+    first = bench.routed_netlist(tmp_path / "tt")
+    second = bench.routed_netlist(tmp_path / "ff_hot")
+    assert first == second and first.read_text() == "* routed\n"
+    assert len(made) == 1
+    assert first.parent.parent.name == f"routed-{bench.routed_key()}"
+
+
+def test_a_failed_routing_is_not_taken_by_the_next_corner(tmp_path, monkeypatch):
+    fake_flow(monkeypatch, fail=True)
+    for corner in ("tt", "ff_hot"):
+        (tmp_path / corner).mkdir()
+    with pytest.raises(bench.Failed):
+        bench.routed_netlist(tmp_path / "tt")
+    made = fake_flow(monkeypatch)
+    bench.routed_netlist(tmp_path / "ff_hot")
+    assert len(made) == 1
+
+
+def test_the_routing_is_named_by_the_flow_inputs(tmp_path, monkeypatch):
+    key = bench.routed_key()
+    for name in bench.ROUTED_FROM:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_bytes((ROOT / name).read_bytes())
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    assert bench.routed_key() == key
+    (tmp_path / "rtl/topaz_seq.sv").write_text("module topaz_seq; endmodule\n")
+    assert bench.routed_key() != key
+
+
+# ------------------------------------------------------------------------------
 # routed netlist to SPICE
 # ------------------------------------------------------------------------------
 
