@@ -4,11 +4,12 @@
 # ------------------------------------------------------------------------------
 """Usage: sequencer_power.py
 
-Runs from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_VDD
-set, as signoff runs a command bench. Routes the sequencer once for all
-corners, into a folder beside $SIGNOFF_DIR, simulates the routed gates at
-transistor level in two transients (the sleep case and the array case) and
-prints the figures as 'name = value'."""
+Runs from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_VDD and
+SIGNOFF_CORNER set, as signoff runs a command bench. Routes the sequencer once
+for all corners, into a folder beside $SIGNOFF_DIR, simulates the routed gates
+at transistor level in the transients of the cases that the configuration's
+rows judge at the corner (the sleep case, the array case or both) and prints
+their figures as 'name = value'."""
 
 import fcntl
 import hashlib
@@ -18,6 +19,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 
@@ -57,6 +59,17 @@ CASES = {
                "reltol": "1e-3"},
 }
 
+# Figures of each case, and the configuration whose rows judge them. A case
+# runs only at the corners where a row judges one of its figures, and its
+# outputs are checked there alone: the sleep case at ff_hot and the array case
+# at tt. The sleep case is not run at tt, nor the array case at ff_hot, where
+# no row reads them; the sequencer's logic is judged by the logic bench and its
+# timing by the flow at its slow and fast library corners (design notes,
+# section 36).
+FIGURES = {"sleep": ("sleep_current_ua", "sleep_window_change_pct"), "energy": ("energy_pj", "driver_energy_pj")}
+CONFIG  = "signoff/topaz.toml"
+BENCH   = "sequencer"
+
 # files that the flow and gate_spice.py read from the project
 ROUTED_FROM = ["rtl/topaz_seq.sv", "flow/config.mk", "flow/constraint.sdc", "flow/run_flow.sh", "flow/gate_spice.py"]
 
@@ -69,6 +82,38 @@ def stop_ns(name, plan):
 
 class Failed(Exception):
     pass
+
+
+# ==============================================================================
+# Cases judged at a corner
+# ==============================================================================
+
+def spec_rows(config):
+    """Every [[spec]] row of a configuration and of the files that it includes."""
+    data = tomllib.loads(config.read_text())
+    included = data.get("include", [])
+    rows = list(data.get("spec", []))
+    for name in [included] if isinstance(included, str) else included:
+        rows += spec_rows(ROOT / name)
+    return rows
+
+
+def judged_cases(corner, config=None):
+    """The cases of which a row judges a figure at CORNER, in the order of CASES.
+
+    A row with no corners is judged at every corner. At a corner that no row
+    of the bench names, as under signoff sim --corner, every case runs, so
+    that every figure is printed; a row moved by --corner to a corner that
+    names another row's figure alone finds its figure missing, and fails.
+    """
+    rows = [row for row in spec_rows(config or ROOT / CONFIG) if row.get("figure", "").startswith(f"{BENCH}.")]
+    unknown = [row["figure"] for row in rows if row["figure"].split(".", 1)[1] not in sum(FIGURES.values(), ())]
+    if unknown:
+        raise Failed(f"rows judge figures that no case prints: {unknown}")
+    if not any(corner in row.get("corners", [corner]) for row in rows):
+        return list(CASES)
+    judged = {row["figure"].split(".", 1)[1] for row in rows if corner in row.get("corners", [corner])}
+    return [name for name in CASES if judged & set(FIGURES[name])]
 
 
 # ==============================================================================
@@ -340,12 +385,15 @@ def main():
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
         vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as error:
-        sys.exit(f"sequencer_power: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_VDD must be set ({error})")
+        sys.exit(f"sequencer_power: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_VDD and SIGNOFF_CORNER must be set ({error})")
     try:
+        cases = judged_cases(corner)
         netlist = routed_netlist(folder)
         found = {}
-        for name, case in CASES.items():
+        for name in cases:
+            case = CASES[name]
             plan = json.loads((ROOT / case["plan"]).read_text())
             time, waves = simulate(name, deck(name, case, plan, netlist, header), folder)
             figures = sleep_figures if name == "sleep" else energy_figures
@@ -354,7 +402,7 @@ def main():
                 raise Failed(f"the routed sequencer disagrees with the {name} case in {len(wrong)} places, first: "
                              + "; ".join(wrong[:5]))
             found |= values
-    except (Failed, Unreadable, OSError, KeyError, ValueError) as error:
+    except (Failed, Unreadable, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"sequencer_power: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in found.items():

@@ -128,6 +128,49 @@ def test_runs_end_just_after_the_last_window_and_the_last_counted_search():
 
 
 # ------------------------------------------------------------------------------
+# cases judged at a corner
+# ------------------------------------------------------------------------------
+
+def config(tmp_path, rows, limits_rows=""):
+    (tmp_path / "limits.toml").write_text(limits_rows)
+    (tmp_path / "topaz.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n' + rows)
+    return tmp_path / "topaz.toml"
+
+
+SLEEP_ROW  = '[[spec]]\nname = "s"\nfigure = "sequencer.sleep_current_ua"\ncorners = ["ff_hot"]\n'
+ENERGY_ROW = '[[spec]]\nname = "e"\nfigure = "sequencer.energy_pj"\ncorners = ["tt"]\n'
+OTHER_ROW  = '[[spec]]\nname = "o"\nfigure = "slice.errors"\n'
+
+
+def test_each_case_runs_where_a_row_judges_its_figures(tmp_path):
+    path = config(tmp_path, SLEEP_ROW + ENERGY_ROW + OTHER_ROW)
+    assert bench.judged_cases("ff_hot", path) == ["sleep"]
+    assert bench.judged_cases("tt", path) == ["energy"]
+
+
+def test_every_case_runs_at_a_corner_that_no_row_names(tmp_path):
+    path = config(tmp_path, SLEEP_ROW + ENERGY_ROW)
+    assert bench.judged_cases("ss_hot", path) == ["sleep", "energy"]
+
+
+def test_a_row_with_no_corners_is_judged_everywhere_and_included_rows_count(tmp_path):
+    path = config(tmp_path, ENERGY_ROW, SLEEP_ROW.replace('corners = ["ff_hot"]\n', ""))
+    assert bench.judged_cases("tt", path) == ["sleep", "energy"]
+    assert bench.judged_cases("ff_hot", path) == ["sleep"]
+
+
+def test_a_row_on_a_figure_that_no_case_prints_fails(tmp_path):
+    path = config(tmp_path, SLEEP_ROW + SLEEP_ROW.replace("sleep_current_ua", "wake_ns"))
+    with pytest.raises(bench.Failed):
+        bench.judged_cases("ff_hot", path)
+
+
+def test_the_project_runs_sleep_at_ff_hot_and_energy_at_tt():
+    assert bench.judged_cases("ff_hot") == ["sleep"]
+    assert bench.judged_cases("tt") == ["energy"]
+
+
+# ------------------------------------------------------------------------------
 # one routing for every corner
 # ------------------------------------------------------------------------------
 
