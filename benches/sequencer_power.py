@@ -407,6 +407,9 @@ def main():
         sys.exit(1)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    # CPU of this process and of every flow and ngspice run that it waited for
+    used = os.times()
+    print(f"kernel_cpu_s = {used.user + used.system + used.children_user + used.children_system:.2f}")
 
 
 if __name__ == "__main__":

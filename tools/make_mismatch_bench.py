@@ -141,7 +141,8 @@ if margin2_ps lt margin1_ps
   let window_margin_ps = margin2_ps
 end
 print false_match false_miss margin1_ps margin2_ps window_margin_ps
-rusage time
+* the run's CPU as the kernel counted it (ngspice's analysis time is a wall clock)
+shell python3 $ROOT/tools/kernel_cpu.py
 .endc
 .end
 """
@@ -309,7 +310,9 @@ def flag_checks(times, keys, stored, labels):
         out.append(f"* word {word}, key {key}, {label}")
         out.append(f"meas tran flag{index} find v(match) at={time + SAMPLE_NS:g}n")
         wrong.append(f"(flag{index} lt 0.9*supply)" if expected else f"(flag{index} gt 0.1*supply)")
-    return out + ["let errors = " + " + ".join(wrong), "print errors", "rusage time", ".endc", ".end", ""]
+    return out + ["let errors = " + " + ".join(wrong), "print errors",
+                 "* the run's CPU as the kernel counted it (ngspice's analysis time is a wall clock)",
+                 "shell python3 $ROOT/tools/kernel_cpu.py", ".endc", ".end", ""]
 
 
 def main():
