@@ -43,10 +43,13 @@ def searches(plan, time, waves, half):
     return taken
 
 
-def sleep_current(time, waves, window):
+def window_mean(time, values, window):
     start, stop = (moment * 1e-9 for moment in window)
-    current = -(wave(waves, "i(vvdd)") + wave(waves, "i(vvddml)"))
-    return integral(time, current, start, stop) / (stop - start)
+    return integral(time, values, start, stop) / (stop - start)
+
+
+def sleep_current(time, waves, window):
+    return window_mean(time, -(wave(waves, "i(vvdd)") + wave(waves, "i(vvddml)")), window)
 
 
 def figures(plan, time, waves, log):
@@ -70,6 +73,9 @@ def figures(plan, time, waves, log):
     }
     for index, current in enumerate(currents):
         found[f"window{index}_current_ua"] = current * 1e6
+    # the windows start once the bit lines have settled: bit line bl1_0's mean level, last window against first
+    bit_line = [window_mean(time, wave(waves, "v(xmacro.bl1_0)"), window) for window in plan["windows_ns"]]
+    found["bl_window_change_mv"] = 1e3 * (bit_line[-1] - bit_line[0])
 
     # bias and gated supply before sleep and at the first search edge after wake
     before, recovered = plan["sleep_edge_ns"] * 1e-9, after[0]["edge_ns"] * 1e-9

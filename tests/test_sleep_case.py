@@ -158,3 +158,21 @@ def test_a_garbled_command_line_fails():
     line = (ROOT / "tests/cases/sleep.vec").read_text().splitlines()[5]
     with pytest.raises(ValueError):
         offered_keys(line.replace("1s", "xs", 1).replace("0s", "xs", 1), 5.0)
+
+
+# ------------------------------------------------------------------------------
+# the sleep windows and the run's end
+# ------------------------------------------------------------------------------
+def test_the_two_windows_are_successive_and_end_before_the_wake_edge():
+    case = plan()
+    (start0, stop0), (start1, stop1) = case["windows_ns"]
+    assert case["sleep_edge_ns"] < start0 < stop0 == start1 < stop1 < case["wake_edge_ns"]
+    assert stop0 - start0 == stop1 - start1
+
+
+def test_the_deck_stops_where_the_last_search_is_read():
+    case = plan()
+    deck = (ROOT / "benches/sleep.sp").read_text()
+    stop = re.search(r"^tran\s+\S+\s+([0-9.]+)n", deck, re.MULTILINE)
+    assert stop, "the sleep deck has no transient line"
+    assert float(stop[1]) == case["stop_ns"] == max(search["edge_ns"] for search in case["searches"]) + case["period_ns"]

@@ -23,7 +23,8 @@ def synthetic(currents=(2e-6, 2e-6), wrong_after_wake=0, ready_ns=20.0):
              "i(vvdd)": np.full_like(time, -50e-6), "i(vvddml)": np.zeros_like(time),
              "v(xmacro.lat2)": np.full_like(time, VDD),
              "v(xmacro.vbp)": np.where((time > 9 * NS) & (time < 19 * NS), VDD, 0.7),
-             "v(xmacro.vbpc)": np.where((time > 9 * NS) & (time < 23 * NS), VDD, 0.4)}
+             "v(xmacro.vbpc)": np.where((time > 9 * NS) & (time < 23 * NS), VDD, 0.4),
+             "v(xmacro.bl1_0)": np.where((time > 9 * NS) & (time < 13 * NS), 0.05, 0.03)}
     waves["i(vvdd)"][(time >= 9.9 * NS) & (time < 13 * NS)] = -currents[0]
     waves["i(vvdd)"][(time >= 13 * NS) & (time < 16.1 * NS)] = -currents[1]
     for word in range(words):
@@ -49,6 +50,12 @@ def test_sleep_current_and_window_change():
     assert found["sleep_current_ua"] == pytest.approx(2.0, rel=1e-3)
     assert found["window0_current_ua"] == pytest.approx(2.2, rel=1e-3)
     assert found["window_change_pct"] == pytest.approx(10.0, rel=1e-2)
+
+
+def test_bit_line_change_between_the_windows():
+    plan, time, waves = synthetic()
+    found = post.figures(plan, time, waves, LOG)
+    assert found["bl_window_change_mv"] == pytest.approx(-20.0, rel=1e-2)
 
 
 def test_bias_levels_before_sleep_and_at_the_first_search_after_wake():

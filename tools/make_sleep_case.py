@@ -21,11 +21,21 @@ RESET       = 2
 CHECK       = 5            # one search before sleep
 SLEEP       = 7            # cycle whose edge takes OP = 11
 CLOCK_STOP  = 11           # first cycle without a clock edge
-WAKE        = 131          # cycle whose edge takes the wake command
 SEARCHES    = 8            # search cycles offered after the wake edge
 REPEATS     = 3            # offers of the first key; READY is still low at the first
 DRAWN       = WORDS - 1    # the word inside the drawn sense core
-WINDOWS_NS  = [(455.0, 555.0), (555.0, 655.0)]
+
+# Two successive 100 ns windows of sleep current, from the moment the bit lines
+# and vddp have settled at ff_hot, where the sleep current is judged. In the
+# CI run of commit 3f49b59 (windows at 455 to 655 ns) vddp stayed below 0.1 mV
+# from 80 ns on, bit line bl1_0 reached its lowest level (30.0 mV) at 250 ns
+# and then rose by 3 mV in 400 ns, and the current of each 20 ns from 240 ns on
+# lay within 0.2 % of the 555 to 655 ns window's. Sleep ends 2.5 ns after the
+# last window, at the next cycle edge.
+SETTLED_NS  = 255.0
+WINDOW_NS   = 100.0
+WINDOWS_NS  = [(SETTLED_NS, SETTLED_NS + WINDOW_NS), (SETTLED_NS + WINDOW_NS, SETTLED_NS + 2 * WINDOW_NS)]
+WAKE        = 91           # cycle whose edge takes the wake command, 2.5 ns after the last window
 
 
 def sleep_words():
@@ -56,6 +66,8 @@ def main():
     keys = keys_after_wake(table)
     if SEARCHES != REPEATS + len(keys) - 1:
         raise SystemExit("make_sleep_case: the search cycles after wake do not offer every key once")
+    if RISE_NS + PERIOD_NS * WAKE != WINDOWS_NS[-1][1] + RISE_NS or WINDOWS_NS[0][0] < RISE_NS + PERIOD_NS * CLOCK_STOP:
+        raise SystemExit("make_sleep_case: the sleep windows do not lie in sleep with the clock stopped, up to the wake edge")
 
     cycles = []
     for cycle in range(WAKE + SEARCHES + 2):
@@ -103,7 +115,7 @@ def main():
     plan = {
         "generator": "tools/make_sleep_case.py",
         "period_ns": PERIOD_NS,
-        "stop_ns": len(cycles) * PERIOD_NS,
+        "stop_ns": searches[-1]["edge_ns"] + PERIOD_NS,    # the last search's flags are read at the next edge
         "words": table,
         "sleep_edge_ns": RISE_NS + PERIOD_NS * SLEEP,
         "wake_edge_ns": RISE_NS + PERIOD_NS * WAKE,
