@@ -52,13 +52,16 @@ topaz-match sleep bench: sleep with data held, wake, searches
 * otherwise tighten to 1 (design notes, section 24).
 *
 * reltol 1e-3: same flags and figures as 1e-4 at every corner where a row of
-* this bench is judged, for less CPU (design notes, CI time). The run stops at
-* 502.5 ns, where the last search's flags are read, and saves only the vectors
-* that sleep_post.py reads.
+* this bench is judged, for less CPU (design notes, CI time). noopiter: the
+* plain Newton start of the operating point failed at every corner after its
+* 100 iterations, and dynamic gmin stepping, which found it, now starts at
+* once; at ff_hot it reaches the same solution in 100 fewer iterations. The
+* run stops at 502.5 ns, where the last search's flags are read, and saves
+* only the vectors that sleep_post.py reads.
 .control
 set num_threads=1
 set xtrtol=7
-option method=gear reltol=1e-3 klu
+option method=gear reltol=1e-3 klu noopiter
 save v(vdd) i(vvdd) i(vvddml) v(ready) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.lat2) v(xmacro.vddp) v(xmacro.vbp) v(xmacro.vbpc) v(xmacro.bl1_0)
 tran 10p 502.5n 0 0.5n
 set wr_singlescale
