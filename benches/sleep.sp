@@ -51,13 +51,16 @@ topaz-match sleep bench: sleep with data held, wake, searches
 * default truncation-error factor of 7, which any XSPICE device would
 * otherwise tighten to 1 (design notes, section 24).
 *
-* reltol 1e-3: same flags and figures as 1e-4 at every corner where a row of
-* this bench is judged, for less CPU (design notes, CI time). noopiter: the
-* plain Newton start of the operating point failed at every corner after its
-* 100 iterations, and dynamic gmin stepping, which found it, now starts at
-* once; at ff_hot it reaches the same solution in 100 fewer iterations. The
-* run stops at 502.5 ns, where the last search's flags are read, and saves
-* only the vectors that sleep_post.py reads.
+* reltol 1e-3: with it and the case's sleep windows at 255 to 455 ns, against
+* reltol 1e-4 and windows at 455 to 655 ns (CI run of commit 3f49b59), every
+* flag was the same at all five corners, wake moved by 17 ps at ss_cold and
+* 35 ps at ss_hot and the sleep current at ff_hot by 0.13 %, and the run took
+* 684 CPU seconds at tt against 1432.
+* noopiter: the plain Newton start of the operating point failed at every
+* corner after its 100 iterations, and dynamic gmin stepping found it; it now
+* starts at once and gave the same waveforms at ff_hot, 49 CPU seconds sooner.
+* The run stops at 502.5 ns, where the last search's flags are read, and
+* saves only the vectors that sleep_post.py reads.
 .control
 set num_threads=1
 set xtrtol=7
