@@ -31,10 +31,10 @@ DRAWN       = WORDS - 1    # the word inside the drawn sense core
 # from 80 ns on, bit line bl1_0 reached its lowest level (30.0 mV) at 250 ns
 # and then rose by 3 mV in 400 ns, and the current of each 20 ns from 240 ns on
 # lay within 0.2 % of the 555 to 655 ns window's. Sleep ends 2.5 ns after the
-# last window, at the next cycle edge. The sequencer bench takes its two sleep
-# windows from the same plan; on that run's waveforms its sleep current at
-# ff_hot moves from 4.002 to 3.990 uA and its window change from 0.063 to
-# 0.098 %.
+# last window, at the next cycle edge. The shorter sleep, run alone at
+# ss_hot, moved wake by 2 ps and kept every flag. The sequencer bench takes
+# its two sleep windows from the same plan; at ff_hot its sleep current moved
+# from 4.002 to 3.990 uA and its window change from 0.063 to 0.098 %.
 SETTLED_NS  = 255.0
 WINDOW_NS   = 100.0
 WINDOWS_NS  = [(SETTLED_NS, SETTLED_NS + WINDOW_NS), (SETTLED_NS + WINDOW_NS, SETTLED_NS + 2 * WINDOW_NS)]
