@@ -71,6 +71,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata sleep.dat v(vdd) i(vvdd) i(vvddml) v(ready) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.lat2) v(xmacro.vddp) v(xmacro.vbp) v(xmacro.vbpc) v(xmacro.bl1_0)
-rusage
+* the run's CPU as the kernel counted it (ngspice's analysis time is a wall clock)
+shell python3 $ROOT/tools/kernel_cpu.py
 .endc
 .end
