@@ -148,6 +148,17 @@ def test_the_deck_runs_to_the_end_of_the_case():
     assert float(stop[1]) == plan["stop_ns"]
 
 
+def test_the_case_stops_after_the_last_moment_that_the_post_reads():
+    plan = json.loads((ROOT / "tests/cases/array_plan.json").read_text())
+    period = plan["period_ns"]
+    last_close = max(search["edge_ns"] for search in plan["searches"]) + period
+    assert last_close < plan["stop_ns"] <= last_close + period / 5
+    assert all(write["edge_ns"] + period < plan["stop_ns"] for write in plan["writes"])
+    rows = [line for line in (ROOT / "tests/cases/array.vec").read_text().splitlines() if not line.startswith("*")]
+    # the command sampled on the last close edge is in the file
+    assert float(rows[-1].split()[0]) * 1e9 >= last_close - period / 2
+
+
 def test_the_case_searches_right_after_a_rewrite_and_toggles_every_line():
     plan = json.loads((ROOT / "tests/cases/array_plan.json").read_text())
     rewrite = plan["writes"][-1]

@@ -20,6 +20,7 @@ RESET       = 2            # cycles with rst_n low
 FIRST_WRITE = 5
 WRITE_ORDER = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
 REWRITTEN   = 3
+SETTLE_NS   = 0.5          # the run ends this long after the last search's close edge
 
 
 def words():
@@ -139,11 +140,15 @@ def main():
     found += [{"about": about, "key": key, "expected": match_vector(after, key),
                "edge_ns": RISE_NS + PERIOD_NS * (rewrite_cycle + 1 + index), "counted": False}
               for index, (about, key) in enumerate(late)]
+    # The post reads nothing after the last search's close edge, where it takes
+    # its flags, so the run stops just after it; the command file keeps its idle
+    # cycles after the last search, which the sequencer bench also reads.
+    stop_ns = max(search["edge_ns"] for search in found) + PERIOD_NS + SETTLE_NS
     plan = {
         "generator": "tools/make_array_case.py",
         "period_ns": PERIOD_NS,
         "first_rise_ns": RISE_NS,
-        "stop_ns": len(cycles) * PERIOD_NS,
+        "stop_ns": stop_ns,
         "words": table,
         "rewritten": {"address": REWRITTEN, "word": new_word},
         "writes": writes,
