@@ -79,7 +79,13 @@ def search_figures(time, waves, search, words, period, supply):
 
 
 def own_pulse(time, line, centre, level):
-    """Samples of the excursion above level that holds the moment centre, or none."""
+    """Samples of the excursion above level that holds the moment centre, with its edges, or none.
+
+    The edges run on below level for as long as the line keeps rising into the
+    pulse or falling out of it. Without them the first time point past the
+    falling edge, which lands anywhere between level and the settled line,
+    would read as a disturb, and would move with the time step.
+    """
     above = line > level
     mask = np.zeros_like(above)
     index = int(np.searchsorted(time, centre))
@@ -90,6 +96,10 @@ def own_pulse(time, line, centre, level):
         start -= 1
     while stop < len(time) - 1 and above[stop + 1]:
         stop += 1
+    while start > 0 and line[start - 1] < line[start]:
+        start -= 1
+    while stop < len(time) - 1 and line[stop + 1] < line[stop]:
+        stop += 1
     mask[start:stop + 1] = True
     return mask
 
@@ -98,8 +108,9 @@ def word_line_peaks(time, waves, writes, period, supply):
     """Highest level of each word line outside every write of its own address, by address.
 
     An own pulse is the excursion above a fiftieth of the supply that holds
-    the middle of the write cycle's second half, where the WL window lies; it
-    may end after the next CLK edge.
+    the middle of the write cycle's second half, where the WL window lies,
+    with its rising and falling edges down to where the line turns; it may end
+    after the next CLK edge.
     """
     peaks = {}
     for address in sorted({write["address"] for write in writes}):

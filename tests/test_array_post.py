@@ -129,6 +129,26 @@ def test_every_write_of_an_address_is_its_own_pulse():
     assert post.word_line_peaks(time, waves, writes[:1], 5 * NS, VDD)[0] == pytest.approx(VDD)
 
 
+@pytest.mark.parametrize("step", [0.0071, 0.0123])
+def test_the_edges_of_the_own_pulse_are_not_a_disturb(step):
+    """A trapezoid write pulse with slow edges, sampled on two grids, and a 10 mV disturb later on."""
+    time = np.arange(0, 20 * NS, step * NS)
+    line = np.interp(time, np.array([0, 3, 3.5, 5.5, 6.5, 20]) * NS, [0, 0, VDD, VDD, 0, 0])
+    line += np.where((time > 12 * NS) & (time < 12.2 * NS), 0.01, 0.0)
+    waves = {"v(xmacro.wl0)": line}
+    writes = [{"address": 0, "edge_ns": 0.5}]
+    assert post.word_line_peaks(time, waves, writes, 5 * NS, VDD)[0] == pytest.approx(0.01)
+
+
+def test_a_disturb_right_after_the_own_pulse_still_counts():
+    time = np.arange(0, 20 * NS, 0.01 * NS)
+    line = np.interp(time, np.array([0, 3, 3.5, 5.5, 6.5, 20]) * NS, [0, 0, VDD, VDD, 0, 0])
+    line += np.interp(time, np.array([0, 6.6, 6.8, 7.0, 20]) * NS, [0, 0, 0.02, 0, 0])
+    waves = {"v(xmacro.wl0)": line}
+    writes = [{"address": 0, "edge_ns": 0.5}]
+    assert post.word_line_peaks(time, waves, writes, 5 * NS, VDD)[0] == pytest.approx(0.02, abs=1e-4)
+
+
 @pytest.mark.parametrize("currents", [(10e-6, 30e-6), (30e-6, 10e-6)])
 def test_write_energy_of_a_known_current(currents):
     time = np.arange(0, 20 * NS, 0.01 * NS)
