@@ -56,5 +56,7 @@ option numdgt=7
 wrdata array.dat v(vdd) v(vddml) i(vvdd) i(vvddml) i(vibias) v(ibsup) v(vdrv) i(vvdrv) v(xmacro.sld) v(xmacro.done1) v(xmacro.lat1) v(xmacro.share) v(xmacro.done2) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.lat2) v(xmacro.xword3.ml1) v(xmacro.xword3.ml2) v(xmacro.vddp) v(xmacro.sl0) v(xmacro.slb0) v(xmacro.sl1) v(xmacro.slb1) v(xmacro.sl2) v(xmacro.slb2) v(xmacro.sl3) v(xmacro.slb3) v(xmacro.sl4) v(xmacro.slb4) v(xmacro.sl5) v(xmacro.slb5) v(xmacro.sl6) v(xmacro.slb6) v(xmacro.sl7) v(xmacro.slb7) v(xmacro.sl8) v(xmacro.slb8) v(xmacro.sl9) v(xmacro.slb9) v(xmacro.sl10) v(xmacro.slb10) v(xmacro.sl11) v(xmacro.slb11) v(xmacro.sl12) v(xmacro.slb12) v(xmacro.sl13) v(xmacro.slb13) v(xmacro.sl14) v(xmacro.slb14) v(xmacro.sl15) v(xmacro.slb15) 
 * every count: time points, rejected points, iterations, load and solve time
 rusage all
+* the run's CPU as the kernel counted it (ngspice's analysis time is a wall clock)
+shell python3 $ROOT/tools/kernel_cpu.py
 .endc
 .end

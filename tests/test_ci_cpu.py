@@ -77,6 +77,19 @@ def test_over_budget_fails_and_within_passes(tmp_path):
     assert ci_cpu.main(["--total", str(180 * 60), "--budget", "180", str(top)]) == 0
 
 
+def test_over_budget_passes_only_while_listed_and_a_met_listed_row_fails(tmp_path):
+    top = sign_off_folder(tmp_path)
+    pending = tmp_path / "pending"
+    pending.write_text("crossings_bias_recovery  two crossings\nci_cpu_minutes  over on two cores\n")
+    over, within = str(180 * 60 + 1), str(180 * 60)
+    assert ci_cpu.main(["--total", over, "--budget", "180", "--pending", str(pending), str(top)]) == 0
+    assert ci_cpu.main(["--total", within, "--budget", "180", "--pending", str(pending), str(top)]) == 1
+    pending.write_text("crossings_bias_recovery  ci_cpu_minutes named inside a reason only\n")
+    assert ci_cpu.main(["--total", over, "--budget", "180", "--pending", str(pending), str(top)]) == 1
+    assert ci_cpu.main(["--total", within, "--budget", "180", "--pending", str(pending), str(top)]) == 0
+    assert ci_cpu.main(["--total", over, "--budget", "180", "--pending", str(tmp_path / "none"), str(top)]) == 1
+
+
 def test_kernel_cpu_reads_a_process_and_its_waited_children():
     spin = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\n"
     script = ("import os, subprocess, sys\n"

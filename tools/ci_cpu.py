@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # ci_cpu.py  CPU minutes of a sign-off run, a line a bench, and the whole run's
 # ------------------------------------------------------------------------------
-"""Usage: ci_cpu.py --total SECONDS [--budget MINUTES] FOLDER [FOLDER ...]
+"""Usage: ci_cpu.py --total SECONDS [--budget MINUTES [--pending FILE]] FOLDER [FOLDER ...]
 
 Each FOLDER is a sign-off run's output (build/signoff/NAME). Every run of a
 bench in it (spec/BENCH/RUN, and faults/FAULT/run/spec/BENCH/RUN for the
@@ -15,7 +15,9 @@ every process that it waited for) and the part outside the benches (build,
 tests, extraction, DRC, LVS and the sign-off command's own work).
 
 Exits 1 when a run's figure cannot be read, and when the whole run is over
---budget minutes."""
+--budget minutes, unless the pending list (--pending) holds the row
+ci_cpu_minutes, which says so plainly; a listed row that the run meets
+fails too, since it must then be removed."""
 
 import argparse
 import pathlib
@@ -23,6 +25,7 @@ import re
 import sys
 
 FIGURE = re.compile(r"^kernel_cpu_s = *([0-9.eE+-]+)$", re.MULTILINE)
+ROW    = "ci_cpu_minutes"
 
 
 class Unreadable(Exception):
@@ -79,6 +82,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="CPU minutes of a sign-off run by bench")
     parser.add_argument("--total", type=float, required=True, help="the whole run's kernel CPU seconds")
     parser.add_argument("--budget", type=float, help="the whole run's CPU budget in minutes")
+    parser.add_argument("--pending", type=pathlib.Path, help="the pending list, which may hold the row " + ROW)
     parser.add_argument("folders", nargs="+", type=pathlib.Path)
     options = parser.parse_args(argv)
     try:
@@ -94,12 +98,26 @@ def main(argv):
     print(f"{'benches in all':<{width}}  {sum(count for _, count, _ in rows):>4}  {benched / 60:>11.1f}")
     print(f"{'outside the benches':<{width}}        {(options.total - benched) / 60:>11.1f}")
     print(f"{'whole run':<{width}}        {options.total / 60:>11.1f}")
-    if options.budget is not None:
-        if options.total / 60 > options.budget:
-            print(f"ci_cpu: the whole run took {options.total / 60:.1f} CPU minutes, over its budget of "
-                  f"{options.budget:g}", file=sys.stderr)
-            return 1
-        print(f"within the budget of {options.budget:g} CPU minutes")
+    if options.budget is None:
+        return 0
+    try:
+        listed = options.pending is not None and any(line.split()[:1] == [ROW] for line in
+                                                     options.pending.read_text().splitlines())
+    except OSError as error:
+        print(f"ci_cpu: {error}", file=sys.stderr)
+        return 1
+    over = options.total / 60 > options.budget
+    verdict = "over" if over else "within"
+    print(f"the whole run took {options.total / 60:.1f} CPU minutes, {verdict} its budget of {options.budget:g}")
+    if over and listed:
+        print(f"over budget, listed in {options.pending} as {ROW}")
+        return 0
+    if over:
+        print(f"ci_cpu: over budget and not listed in the pending list as {ROW}", file=sys.stderr)
+        return 1
+    if listed:
+        print(f"ci_cpu: {options.pending} lists {ROW}, which this run meets: remove the row", file=sys.stderr)
+        return 1
     return 0
 
 
