@@ -6,13 +6,11 @@
 
 Runs from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_VDD and
 SIGNOFF_CORNER set, as signoff runs a command bench. Routes the sequencer once
-for all corners, into a folder beside $SIGNOFF_DIR, simulates the routed gates
+for all corners and the flow bench (flow/routed.py), simulates the routed gates
 at transistor level in the transients of the cases that the configuration's
 rows judge at the corner (the sleep case, the array case or both) and prints
 their figures as 'name = value'."""
 
-import fcntl
-import hashlib
 import json
 import os
 import pathlib
@@ -25,6 +23,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "flow"))
+import routed                                                                      # noqa: E402
 from measure import Unreadable, crossings, integral, read_waves, value_at, wave   # noqa: E402
 
 CELLS      = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -69,10 +69,6 @@ CASES = {
 FIGURES = {"sleep": ("sleep_current_ua", "sleep_window_change_pct"), "energy": ("energy_pj", "driver_energy_pj")}
 CONFIG  = "signoff/topaz.toml"
 BENCH   = "sequencer"
-
-# files that the flow and gate_spice.py read from the project
-ROUTED_FROM = ["rtl/topaz_seq.sv", "flow/config.mk", "flow/constraint.sdc", "flow/run_flow.sh", "flow/gate_spice.py"]
-
 
 def stop_ns(name, plan):
     if name == "sleep":
@@ -120,44 +116,14 @@ def judged_cases(corner, config=None):
 # Routed netlist
 # ==============================================================================
 
-def run(command, log, folder=ROOT):
-    with open(log, "w") as out:
-        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    if done.returncode:
-        raise Failed(f"{command[0]} {command[1]} failed, see {log}")
-
-
-def routed_key():
-    """A digest of the flow's inputs, so that a shared routing is never taken from other sources."""
-    digest = hashlib.sha256()
-    for name in ROUTED_FROM:
-        digest.update(name.encode() + b"\0" + (ROOT / name).read_bytes() + b"\0")
-    for name in ("FLOW_HOME", "PDK_ROOT"):
-        digest.update(f"{name}={os.environ.get(name, '')}\0".encode())
-    return digest.hexdigest()[:16]
-
-
 def routed_netlist(folder):
-    """The routed sequencer's netlist, routed once for every corner of a run.
+    """The routed sequencer's netlist, routed once for a sign-off run.
 
     The flow times its own library corners, so its routing is the same at
-    every analog corner. The first corner's run routes into a folder beside
-    the corner folders, named by the digest of the flow's inputs, and the
-    others wait for it on a lock and take its netlist. A routing that failed
-    leaves no netlist behind, so the next corner routes again.
-    """
-    shared = folder.parent / f"routed-{routed_key()}"
-    shared.mkdir(exist_ok=True)
+    every analog corner and for the flow bench, which shares it (routed.py)."""
+    shared = routed.routed(folder)
     netlist = shared / "netlist" / "topaz_seq.sp"
-    done = shared / "routed.done"
-    with open(shared / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not done.exists():
-            run(["bash", "flow/run_flow.sh", str(shared / "flow")], shared / "flow.log")
-            netlist.parent.mkdir(exist_ok=True)
-            run([sys.executable, "flow/gate_spice.py", str(shared / "flow"), str(netlist)], shared / "gate_spice.log")
-            done.write_text(f"routed for {folder.name}\n")
-    (folder / "routed.txt").write_text(f"routed netlist: {netlist}\n{done.read_text()}")
+    (folder / "routed.txt").write_text(f"routed netlist: {netlist}\n{(shared / 'routed.done').read_text()}")
     return netlist
 
 
@@ -402,7 +368,7 @@ def main():
                 raise Failed(f"the routed sequencer disagrees with the {name} case in {len(wrong)} places, first: "
                              + "; ".join(wrong[:5]))
             found |= values
-    except (Failed, Unreadable, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+    except (Failed, routed.Failed, Unreadable, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"sequencer_power: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in found.items():

@@ -14,6 +14,7 @@ bench = load("sequencer_power")
 spec = importlib.util.spec_from_file_location("gate_spice", ROOT / "flow" / "gate_spice.py")
 gate_spice = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gate_spice)
+routed = bench.routed
 
 PERIOD = 5 * NS
 ADDRESS, DATA, KEY = 5, 0xA5A5_0F0F, 0x1234_5678
@@ -180,45 +181,82 @@ def fake_flow(monkeypatch, fail=False):
 
     def run(command, log, folder=ROOT):
         if fail:
-            raise bench.Failed(f"{command[0]} {command[1]} failed, see {log}")
+            raise routed.Failed(f"{command[0]} {command[1]} failed, see {log}")
+        if command[1].endswith("run_flow.sh"):
+            pathlib.Path(log).write_text(FLOW_LOG)
         if command[1].endswith("gate_spice.py"):
             pathlib.Path(command[3]).write_text("* routed\n")
             made.append(command[3])
-    monkeypatch.setattr(bench, "run", run)
+    monkeypatch.setattr(routed, "run", run)
     return made
 
 
-def test_corners_of_one_run_share_one_routing(tmp_path, monkeypatch):
+FLOW_LOG = """violations = 0
+setup_slack_ns = 1.234
+hold_slack_ns = 0.114
+key_search_skew_ns = -0.038
+kernel_cpu_s = 212.00
+"""
+
+
+def run_folders(tmp_path):
+    folders = [tmp_path / "spec" / bench_name / corner
+               for bench_name, corner in (("sequencer", "tt"), ("sequencer", "ff_hot"), ("flow", "tt"))]
+    for folder in folders:
+        folder.mkdir(parents=True)
+    return folders
+
+
+def test_corners_and_the_flow_bench_share_one_routing(tmp_path, monkeypatch):
     made = fake_flow(monkeypatch)
-    for corner in ("tt", "ff_hot"):
-        (tmp_path / corner).mkdir()
-    first = bench.routed_netlist(tmp_path / "tt")
-    second = bench.routed_netlist(tmp_path / "ff_hot")
+    typical, fast, flow = run_folders(tmp_path)
+    first = bench.routed_netlist(typical)
+    second = bench.routed_netlist(fast)
+    assert routed.routed(flow) == first.parent.parent
     assert first == second and first.read_text() == "* routed\n"
     assert len(made) == 1
-    assert first.parent.parent.name == f"routed-{bench.routed_key()}"
+    assert first.parent.parent == tmp_path / "spec" / f"routed-{routed.routed_key()}"
 
 
 def test_a_failed_routing_is_not_taken_by_the_next_corner(tmp_path, monkeypatch):
     fake_flow(monkeypatch, fail=True)
-    for corner in ("tt", "ff_hot"):
-        (tmp_path / corner).mkdir()
-    with pytest.raises(bench.Failed):
-        bench.routed_netlist(tmp_path / "tt")
+    typical, fast, _ = run_folders(tmp_path)
+    with pytest.raises(routed.Failed):
+        bench.routed_netlist(typical)
     made = fake_flow(monkeypatch)
-    bench.routed_netlist(tmp_path / "ff_hot")
+    bench.routed_netlist(fast)
     assert len(made) == 1
 
 
 def test_the_routing_is_named_by_the_flow_inputs(tmp_path, monkeypatch):
-    key = bench.routed_key()
-    for name in bench.ROUTED_FROM:
+    key = routed.routed_key()
+    for name in routed.ROUTED_FROM:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_bytes((ROOT / name).read_bytes())
-    monkeypatch.setattr(bench, "ROOT", tmp_path)
-    assert bench.routed_key() == key
+    monkeypatch.setattr(routed, "ROOT", tmp_path)
+    assert routed.routed_key() == key
     (tmp_path / "rtl/topaz_seq.sv").write_text("module topaz_seq; endmodule\n")
-    assert bench.routed_key() != key
+    assert routed.routed_key() != key
+
+
+def test_the_flow_bench_prints_the_shared_figures(tmp_path, monkeypatch, capsys):
+    fake_flow(monkeypatch)
+    _, _, flow = run_folders(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(flow))
+    routed.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:4] == ["violations = 0", "setup_slack_ns = 1.234", "hold_slack_ns = 0.114",
+                         "key_search_skew_ns = -0.038"]
+    assert len(lines) == 5 and lines[4].startswith("kernel_cpu_s = ")
+
+
+@pytest.mark.parametrize("log", [FLOW_LOG.replace("hold_slack_ns = 0.114\n", ""),
+                                 FLOW_LOG + "violations = 3\n",
+                                 FLOW_LOG.replace("= 1.234", "= n/a")])
+def test_a_missing_or_doubled_flow_figure_fails(tmp_path, log):
+    (tmp_path / "flow.log").write_text(log)
+    with pytest.raises(routed.Failed):
+        routed.flow_figures(tmp_path / "flow.log")
 
 
 # ------------------------------------------------------------------------------
