@@ -50,9 +50,10 @@ COMPARE_GATE_UM = 0.5        # one word's compare gate on a search line
 # search-line driver moves of one digit, by kind: (key before, key after)
 SL_STEPS = {"idle": ("X", "X"), "rise": ("X", "1"), "swap": ("1", "0"), "fall": ("0", "X")}
 
-SWEEP_STEP = 0.01
-RAMP_START = 2e-9
-RAMP_STOP  = 202e-9
+SWEEP_STEP  = 0.01
+RAMP_START  = 2e-9
+RAMP_STOP   = 202e-9
+SAMPLE_STOP = 152e-9         # the mismatch samples' ramp ends at 0.75 of the supply
 CAP_LEVELS = [round(0.05 * step, 2) for step in range(1, 24)]
 PAIR_LEVELS = [round(0.05 * step, 2) for step in range(28)]
 CAP_FREQUENCY = 1e6
@@ -155,7 +156,13 @@ def search_deck(header, netlist):
              "v(xreplica.xsense2.s)", "v(xw_match.ml1)", "v(xw_match.ml2)", "v(xw_match.xslice.xsense1.s)",
              "v(xw_match.xslice.xsense2.s)", "v(en2)", "v(xw_match.out1)"]
     nodes += [f"v(match_{outcome})" for outcome in OUTCOMES]
-    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
+    # The plain Newton start of the operating point fails after its 100
+    # iterations, so noopiter goes to gmin stepping at once (87 iterations in
+    # place of 190), and KLU factors the matrix faster. Together they moved the
+    # timed steps by at most 0.08 ps at tt, ss_hot and ff_hot (63 against 74
+    # CPU s at tt). reltol 3e-4 and a 40 ps step bound each moved a row's
+    # figure out of its tolerance.
+    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4 klu noopiter",
               "save " + " ".join(supplies + nodes),
               f"tran 10p {SEARCH_END * 1e9:g}n 0 20p",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -226,7 +233,7 @@ def outputs(label, cell):
     return f"out_{label} cross_{label}" if cell == "ml_sense_replica" else f"out_{label}"
 
 
-def dc_deck(header, netlist, name="dc"):
+def dc_deck(header, netlist, name="dc", stop=RAMP_STOP, reltol=1e-4):
     """Source current and sense-inverter output against line voltage, and one missing digit's current."""
     lines = preamble("topaz-match model block: source, trip point and miss current", header, netlist)
     lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vvml vml 0 {vddml}",
@@ -242,8 +249,8 @@ def dc_deck(header, netlist, name="dc"):
     # charging current is under 1% of the source current.
     vectors = [f"i(va_{label})" for label in DC_SOURCES] + ["i(va_miss)"]
     vectors += [f"v(x{label}.{node})" for node in ("s", "sa", "sb") for label in DC_SOURCES] + ["v(line)"]
-    lines += ["", ".control", "set num_threads=1", "option method=gear reltol=1e-4",
-              "save " + " ".join(vectors), f"tran 50p {RAMP_STOP * 1e9:g}n 0 200p",
+    lines += ["", ".control", "set num_threads=1", f"option method=gear reltol={reltol:g}",
+              "save " + " ".join(vectors), f"tran 50p {stop * 1e9:g}n 0 200p",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               f"wrdata {name}.dat " + " ".join(vectors), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -254,9 +261,23 @@ CAP_NODES = {
     "word_sa1": "xw.xslice.xsense1.sa", "word_sb1": "xw.xslice.xsense1.sb",
     "word_sa2": "xw.xslice.xsense2.sa", "word_sb2": "xw.xslice.xsense2.sb",
 }
+LINE_CAPS = ("word_ml1", "word_ml2", "replica_ml1", "replica_ml2")
 
 
-def cap_deck(header, netlist):
+def cap_levels(vddml):
+    """Levels of each probed node: every level on the lines, the two around half of VDDML on the sense nodes.
+
+    The model reads a sense node's capacitance at half of VDDML alone
+    (follower_load), so 100 operating points are run in place of 184. Every
+    capacitance read stayed the same to its printed digits at tt, ss_hot and
+    ff_hot (40 against 77 CPU s at tt).
+    """
+    below = max(level for level in CAP_LEVELS if level <= vddml / 2)
+    above = min(level for level in CAP_LEVELS if level > below)
+    return {label: CAP_LEVELS if label in LINE_CAPS else [below, above] for label in CAP_NODES}
+
+
+def cap_deck(header, netlist, levels):
     """Small-signal capacitance of the lines of a matching word and of the replica, with every source off."""
     lines = preamble("topaz-match model block: line capacitance", header, netlist)
     lines += ["", "vvss vss 0 0", "vvdd vdd 0 {vdd}", "vvml vml 0 {vddml}", "ven en_n 0 {vdd}",
@@ -278,9 +299,11 @@ def cap_deck(header, netlist):
         d1, d2 = STORE[stored]
         lines.append(f".nodeset v(xw.xdigit{digit}.d1)={{{d1}*vdd}} v(xw.xdigit{digit}.d1b)={{{1 - d1}*vdd}} "
                      f"v(xw.xdigit{digit}.d2)={{{d2}*vdd}} v(xw.xdigit{digit}.d2b)={{{1 - d2}*vdd}}")
+    # Keep the default solver. With KLU the operating points at ss_hot found
+    # other states, and the word's ML1 capacitance at 0.5 V fell by 12 %.
     control = [".control", "set num_threads=1", "option method=gear reltol=1e-4"]
     for label in CAP_NODES:
-        for level in CAP_LEVELS:
+        for level in levels[label]:
             control += [f"alter vp_{label} dc = {level}", f"alter vp_{label} ac = 1",
                         f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
                         f"let cap = -imag(i(vp_{label})) / (2 * 3.14159265358979 * {CAP_FREQUENCY:g})",
@@ -576,14 +599,15 @@ def read_dc(folder, name="dc"):
     return result
 
 
-def read_caps(log):
+def read_caps(log, levels=None):
     values = echoed(log, "cap_")
     caps = {}
     for label in CAP_NODES:
-        levels = [values.get(f"cap_{label}_{int(round(level * 100)):02d}") for level in CAP_LEVELS]
-        if None in levels:
+        probed = levels[label] if levels else CAP_LEVELS
+        farads = [values.get(f"cap_{label}_{int(round(level * 100)):02d}") for level in probed]
+        if None in farads:
             raise BlockFailure(f"cap deck: no capacitance printed for {label}")
-        caps[label] = {"levels_v": CAP_LEVELS, "farads": levels}
+        caps[label] = {"levels_v": probed, "farads": farads}
     return caps
 
 
@@ -632,24 +656,31 @@ def read_pair(folder):
 # all blocks of one corner
 # ------------------------------------------------------------------------------
 
-def simulate(folder, header, netlist, vdd, seeds, workers=2):
+def simulate(folder, header, netlist, vdd, vddml, seeds, workers=2):
     """Runs every block deck in folder and returns their results as one dictionary."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header_text = pathlib.Path(header).read_text()
+    probed = cap_levels(vddml)
     decks = {"search": search_deck(header, netlist), "sl": sl_deck(header, netlist),
-             "static": static_deck(header, netlist), "dc": dc_deck(header, netlist), "cap": cap_deck(header, netlist),
+             "static": static_deck(header, netlist), "dc": dc_deck(header, netlist), "cap": cap_deck(header, netlist, probed),
              "pair": pair_deck(header, netlist)}
+    # The samples feed only the spread, read at half the trip point, at the
+    # trip points and where a missing digit holds its line, all below 0.58 of
+    # the supply at tt, ss_hot and ff_hot. Their ramp stops at 0.75 of it, and
+    # the points before are those of the whole ramp. reltol 1e-3 moved a
+    # sample's trip point by at most 30 uV (seeds 1 to 6 at tt) and the
+    # false-match bound by 0.009 decade at tt (1692 against 2478 iterations).
     for seed in seeds:
         sample_header = folder / f"header_seed{seed}.spice"
         sample_header.write_text(mismatch_header(header_text, seed))
-        decks[f"dc_seed{seed}"] = dc_deck(sample_header, netlist, f"dc_seed{seed}")
+        decks[f"dc_seed{seed}"] = dc_deck(sample_header, netlist, f"dc_seed{seed}", SAMPLE_STOP, 1e-3)
 
     # one thread for each ngspice run, two runs at a time
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         logs = dict(zip(decks, pool.map(lambda name: run(folder, name, decks[name]), decks)))
 
-    results = {"dc": read_dc(folder), "sl": read_sl(folder), "static": read_static(folder), "caps": read_caps(logs["cap"]),
+    results = {"dc": read_dc(folder), "sl": read_sl(folder), "static": read_static(folder), "caps": read_caps(logs["cap"], probed),
                "pair": read_pair(folder)}
     results["search"] = read_search(folder, vdd, (results["dc"]["rep1_trip_v"], results["dc"]["rep2_trip_v"]))
     results["samples"] = [read_dc(folder, f"dc_seed{seed}") for seed in seeds]

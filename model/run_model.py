@@ -103,7 +103,7 @@ def main():
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         vdd, vddml = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDML"])
-        results = blocks.simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, SEEDS)
+        results = blocks.simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vddml, SEEDS)
         results["line_charge"] = results["sl"]
         prediction = model.predict(results, json.loads(PLAN.read_text()), vddml, vdd, IBIAS)
     except (KeyError, ValueError, OSError, blocks.BlockFailure, blocks.Unreadable, model.ModelError) as error:
