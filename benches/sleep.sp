@@ -44,12 +44,21 @@ topaz-match sleep bench: sleep with data held, wake, searches
 .nodeset v(xmacro.xword15.xcore.xbias_wna)=0 v(xmacro.xword15.xcore.xbias_wnb)=0
 
 * run
-* Nothing switches in sleep, so a 0.5 ns maximum step serves there; the
-* solver's own error control takes short steps around every edge. d_cosim
-* puts its output edges on the analog time points, which at 0.5 ns moved
-* the sequencer's pulse edges by at most 8 ps. xtrtol keeps ngspice's
-* default truncation-error factor of 7, which any XSPICE device would
-* otherwise tighten to 1 (design notes, section 24).
+* d_cosim puts the sequencer's output edges on the analog time points, which
+* at a 0.5 ns maximum step moved its pulse edges by at most 8 ps; the solver's
+* own error control takes short steps around every edge. tran has no tmax, so
+* the bound is tstep. Nothing switches in sleep once the clock has stopped at
+* 55 ns, so the run stops at 60 ns, set nostepsizelimit lifts the bound to a
+* fiftieth of the run (10.05 ns), and at 450 ns, 7.5 ns before the wake edge,
+* the 0.5 ns bound returns. A stop condition stays met once reached, so each
+* is deleted before the next resume. Against one 0.5 ns bound (hand runs of
+* the signoff run deck of d4587c4) sleep took 46 time points at sf_cold
+* against 780 and the run 918 CPU seconds against 972 (562 against 610 at
+* tt). Every flag was the same at all five corners, wake moved by 0.3 ps at
+* ss_cold and 0.1 ps at ss_hot, and at ff_hot the sleep current read 1.14176
+* against 1.14174 uA and its window change 0.033 against 0.020 %.
+* xtrtol keeps ngspice's default truncation-error factor of 7, which any
+* XSPICE device would otherwise tighten to 1 (design notes, section 24).
 *
 * reltol 1e-3: with it and the case's sleep windows at 255 to 455 ns, against
 * reltol 1e-4 and windows at 455 to 655 ns (CI run of commit 3f49b59), every
@@ -66,7 +75,15 @@ set num_threads=1
 set xtrtol=7
 option method=gear reltol=1e-3 klu noopiter
 save v(vdd) i(vvdd) i(vvddml) v(ready) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.lat2) v(xmacro.vddp) v(xmacro.vbp) v(xmacro.vbpc) v(xmacro.bl1_0)
-tran 10p 502.5n 0 0.5n
+stop when time > 60n
+tran 0.5n 502.5n
+delete all
+set nostepsizelimit
+stop when time > 450n
+resume
+delete all
+unset nostepsizelimit
+resume
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
