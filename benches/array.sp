@@ -40,12 +40,13 @@ vclk clk 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
 .control
 set num_threads=1
 set xtrtol=3
-* reltol 3e-4 in place of the [spice] options' 1e-4: against 1e-4 the same
-* flags at every corner, the search delay within 8 ps, energy within 0.08 %,
-* the ML energy ratio within 0.3 % and the word-line peak within 0.1 mV, at
-* 0.69 of the CPU at tt; 1e-3 moved the delay by 14 ps and the ratio by 0.7 %
-* at tt (design notes, section 36)
-option method=gear reltol=3e-4 klu
+* trapezoidal integration at reltol 3e-4 in place of the [spice] options' gear
+* at 1e-4: the same flags at every corner, the search delay within 3.5 ps,
+* energy within 0.18 %, the ML energy ratio within 0.07 % and the word-line
+* peak within 0.6 mV, at 0.76 of the CPU of gear at 3e-4 (tt). Gear at 3e-4
+* moved the delay by 8 ps at sf_cold and at 5e-4 by 11 ps; trap at 5e-4 moved
+* it by 8.5 ps at tt (design notes, section 36)
+option method=trap reltol=3e-4 klu
 save v(vdd) v(vddml) i(vvdd) i(vvddml) i(vibias) v(ibsup) v(vdrv) i(vvdrv) v(xmacro.sld) v(xmacro.done1) v(xmacro.lat1) v(xmacro.share) v(xmacro.done2) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.lat2) v(xmacro.xword3.ml1) v(xmacro.xword3.ml2) v(xmacro.vddp) v(xmacro.sl0) v(xmacro.slb0) v(xmacro.sl1) v(xmacro.slb1) v(xmacro.sl2) v(xmacro.slb2) v(xmacro.sl3) v(xmacro.slb3) v(xmacro.sl4) v(xmacro.slb4) v(xmacro.sl5) v(xmacro.slb5) v(xmacro.sl6) v(xmacro.slb6) v(xmacro.sl7) v(xmacro.slb7) v(xmacro.sl8) v(xmacro.slb8) v(xmacro.sl9) v(xmacro.slb9) v(xmacro.sl10) v(xmacro.slb10) v(xmacro.sl11) v(xmacro.slb11) v(xmacro.sl12) v(xmacro.slb12) v(xmacro.sl13) v(xmacro.slb13) v(xmacro.sl14) v(xmacro.slb14) v(xmacro.sl15) v(xmacro.slb15) 
 * the run stops 0.5 ns after the last search's close edge, the last moment
 * that the post script reads (stop_ns in the case's plan)
