@@ -10,11 +10,11 @@ as signoff runs a command bench, and prints the flow's figures as
 for.
 
 The flow bench and the sequencer bench take the same routing. The first of
-them to ask for it routes the sequencer into a folder of the run's spec
-folder, named by a digest of the flow's inputs, and the other waits on its
-lock and takes it, so the routing's CPU is counted once, in the bench that
-ran it. A routing that failed leaves nothing behind, so the next one routes
-again."""
+them to ask for it routes the sequencer into a folder beside the sign-off
+run's spec/ folder, named by a digest of the flow's inputs, and the other
+waits on its lock and takes it, so the routing's CPU is counted once, in the
+bench that ran it. A routing that failed leaves nothing behind, so the next
+one routes again."""
 
 import fcntl
 import hashlib
@@ -54,11 +54,11 @@ def routed_key():
 
 
 def routed(folder):
-    """Shared folder of the routing for a bench run folder (spec/BENCH/CORNER).
+    """Shared folder of the routing for a bench run folder (OUTPUT/spec/BENCH/CORNER).
 
     It holds flow/ (the flow's work folder), flow.log (run_flow.sh's output,
     with the timing figures) and netlist/topaz_seq.sp (the routed gates)."""
-    shared = pathlib.Path(folder).resolve().parents[1] / f"routed-{routed_key()}"
+    shared = pathlib.Path(folder).resolve().parents[2] / f"routed-{routed_key()}"
     shared.mkdir(exist_ok=True)
     done = shared / "routed.done"
     with open(shared / "lock", "w") as lock:

@@ -106,7 +106,7 @@ def test_probes_follow_the_core_layout(tmp_path):
     config.write_text(config.read_text() + 'layout = "build/gds/sense_core.gds"\n')
     deck = make_mismatch_bench.mismatch_deck(config)
     assert "v(xword.xcore.xsense1_s)" in deck and "v(xword.xcore.xsense2_s)" in deck
-    assert "xsense1.s" not in deck
+    assert "xcore.xsense1." not in deck and "xcore.xdigit0." not in deck
 
 
 def test_committed_decks_are_generated():

@@ -215,7 +215,7 @@ def test_corners_and_the_flow_bench_share_one_routing(tmp_path, monkeypatch):
     assert routed.routed(flow) == first.parent.parent
     assert first == second and first.read_text() == "* routed\n"
     assert len(made) == 1
-    assert first.parent.parent == tmp_path / "spec" / f"routed-{routed.routed_key()}"
+    assert first.parent.parent == tmp_path / f"routed-{routed.routed_key()}"
 
 
 def test_a_failed_routing_is_not_taken_by_the_next_corner(tmp_path, monkeypatch):

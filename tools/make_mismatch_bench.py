@@ -15,7 +15,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from core_names import CONFIG, core_node              # noqa: E402
 from make_netlists import slice_gates                 # noqa: E402
-from topaz_case import DIGITS, KEY, STORE, word_matches   # noqa: E402
+from topaz_case import DIGITS, FIRST, KEY, STORE, word_matches   # noqa: E402
 
 STORED      = "".join("1" if digit % 2 == 0 else "0" for digit in range(DIGITS))
 PERIOD_NS   = 5.0
@@ -256,6 +256,53 @@ def circuit(bits=None):
     return out + [""]
 
 
+def start_levels(config=CONFIG):
+    """Nodesets of the state before the first search, word 15's cells at their data and the listed nodes high."""
+    out = ["* operating point hints",
+           "* Newton from zero volts gives NaN at its first iteration, so every sample went",
+           "* through dynamic gmin stepping, and samples 1 and 18 at ss_hot on through true",
+           "* gmin and source stepping (sample 1: 1891 iterations, 10.6 s CPU). Hinted with the",
+           "* state before the first search, the op of ss_hot samples 2 and 3 takes 51 and 54",
+           "* iterations (0.8 s CPU). The cells start at the data that the write stores, and",
+           "* the margins stay within 0.11 ps of the unhinted deck at ss_hot and ff_hot (design notes, section 36)."]
+    for digit, value in enumerate(STORED):
+        d1, d2 = STORE[value]
+        for inner, level in (("d1", d1), ("d1b", 1 - d1), ("d2", d2), ("d2b", 1 - d2)):
+            if digit < FIRST:
+                node = core_node(CORE, f"xdigit{digit}.{inner}", config)
+            else:
+                node = f"xword.xdigit{digit}.{inner}"
+            out.append(f".nodeset v({node})={{vdd}}" if level else f".nodeset v({node})=0")
+
+    # supplies
+    # The supplies' own nodesets avoid the NaN. Without them the other nodesets
+    # left 35 of 40 samples at ss_hot in dynamic gmin stepping.
+    high = ["vdd", "vddml", "vddp"]
+
+    # search-line drivers, disabled, each stack node under its high key input
+    for digit in range(DIGITS):
+        key_t = KEY[BEFORE[digit]][0]
+        high += [f"xsl{digit}.sl_n", f"xsl{digit}.slb_n", f"xsl{digit}.stack_{'t' if key_t else 'c'}"]
+    high += ["xsld.sl_n", "xsld.slb_n"]
+
+    # sense timing held, window closed
+    high += [f"xtiming.{node}" for node in ("q1", "q3", "sldn", "startn", "runn", "endn", "a1",
+                                             "l1n", "shn", "l2n", "nl2p")]
+    high += ["dis", "dis_f", "en1_n", "en1_n_f", "crossed_n"]
+
+    # bias awake, sense amplifiers idle
+    high += [core_node(CORE, f"xbias.{node}", config) for node in ("wa", "wd", "wdb", "cbh", "sleepn")]
+    sense = ("sa", "sb", "s", "latn", "y", "k1")
+    for word in (CORE, "xreplica"):
+        for stage in ("xsense1", "xsense2"):
+            high += [core_node(word, f"{stage}.{node}", config) if word == CORE else f"{word}.{stage}.{node}"
+                     for node in sense]
+        high.append(f"{word}.en2_n")
+    out += [f".nodeset v({node})={{vddml}}" if node == "vddml" else f".nodeset v({node})={{vdd}}"
+            for node in high]
+    return out + [""]
+
+
 def mismatch_deck(config=CONFIG):
     first, second = edges(MISMATCH_KEYS)
     out = ["topaz-match mismatch bench: word 15 on the sense core against the replica",
@@ -263,7 +310,7 @@ def mismatch_deck(config=CONFIG):
            "* mismatch.sp  one matching and one farthest-digit-miss search",
            "*------------------------------------------------------------------------------",
            HEADER]
-    out += stimulus(edges(MISMATCH_KEYS), MISMATCH_KEYS) + circuit()
+    out += stimulus(edges(MISMATCH_KEYS), MISMATCH_KEYS) + circuit() + start_levels(config)
     out.append(MISMATCH_TAIL.format(sense1=core_node(CORE, "xsense1.s", config),
                                     sense2=core_node(CORE, "xsense2.s", config),
                                     edge=first, match=first + SAMPLE_NS, miss=second + SAMPLE_NS,
