@@ -1080,8 +1080,8 @@ en1_n and done2 after the search edge, at tt and ss_cold (ps).
    1: en1_n pull-up 8 um, done1n inverter 3.0 / 0.3 um       102 / 170    1173 / 1620  1968 / 2754
    2: replica latch output 2.4 / 1.2 um                      112 / 174    1201 / 1650  1965 / 2739
    3: crossing output from the latch node                    59 / 98      1143 / 1569  1970 / 2745
-   4: crossing output from the sense node, first form       51 / 81      1117 / 1523  1951 / 2713
-   5: as 4, held once lat1 has closed (taken)               57 / 91      1127 / 1537  1954 / 2717
+   4: crossing output from the sense node, first form        51 / 81      1117 / 1523  1951 / 2713
+   5: as 4, held once lat1 has closed (taken)                57 / 91      1127 / 1537  1954 / 2717
    ========================================================  ===========  ===========  ===========
 
 Changes 1 and 2 only move done1, so the sources run as long as before. The
@@ -1141,3 +1141,358 @@ ss_cold (2.688 ns), with no wrong flag. The 2.2 pJ aim is missed by 29 fJ.
 The CI run of commit 3f49b59, which holds this design, gave the same
 figures at tt, 2.694 ns at ss_cold (0.306 ns inside the 3 ns limit), and no
 wrong flag at any corner.
+
+36. Regression time on two cores
+================================
+
+CI must fit a machine of two cores, on which it stops at 120 minutes. The
+CI run of commit 3f49b59 took 415 CPU minutes in all (user and system time
+of the whole run, on 8 cores shared with other work). The runs' own
+figures then were ngspice's 'Total analysis time', which this build reads
+from a wall clock, so they overstated each run's CPU whenever the cores
+were shared.
+
+Each run now prints the CPU that the kernel counted for it: a deck ends
+with ``shell python3 $ROOT/tools/kernel_cpu.py``, which reads utime, stime,
+cutime and cstime of its ngspice process from /proc, and a command bench
+prints the same sum for itself and the processes that it waited for.
+tools/ci_cpu.py sums the runs a bench at a time, over corners and samples
+and the planted faults' reruns, and .ci/run prints that table with the
+whole run's CPU at its end. A run without its figure fails CI, and so does
+a whole run over 180 CPU minutes unless signoff/pending lists it.
+
+The cut was measured bench by bench with signoff sim, each run timed by the
+kernel (/usr/bin/time), against the CI run of commit 3f49b59, whose circuits
+are those of the cut. These runs shared the machine's 8 cores with one
+another, and the same deck's CPU moved by up to 25 % between repeats under
+different load, so the time-point and iteration counts are the steadier
+guide. The tolerances are set from each row's margin at the corners where
+it is judged: identical flags, search delay within 10 ps, energy and ML
+supply ratio within 0.5 %, word-line peak within 5 mV, sleep current within
+2 %, wake within 0.1 ns, window margin within 5 ps sample by sample.
+
+Where the time went. On the array bench at tt (reltol 1e-4, 2556 CPU s)
+the run took 12984 time points, 3371 of them rejected, and 45140 Newton
+iterations of about 56 ms; device evaluation took 90 % of the time. The
+sleep bench spent 1195 of its 4288 points at ff_hot in the 600 ns of sleep,
+held to 0.5 ns by its step bound, and its operating point took 248 CPU s
+at ff_hot and about 620 s at sf_cold, where the plain Newton start failed
+after its 100 iterations at every corner before gmin stepping found the
+point. The mismatch deck spent 4760 iterations in its transient. The
+sequencer bench routed the sequencer at each of its two corners (239 s
+each) and ran both its transients at both corners. The model bench at tt
+(273 CPU s) spent 74 s in its search deck (1618 time points, 272 of them
+rejected, 6403 iterations), 77 s in its capacitance deck, which ran 184
+operating points where the model needs 100, and about 2.2 s in each of
+its 40 mismatch samples, nearly every point of which sat at the ramp's
+200 ps step bound.
+
+.. table:: Changes taken, by bench
+
+   ==========  =======================================================================  ==================
+   Bench       Change                                                                   CPU, before/after
+   ==========  =======================================================================  ==================
+   array       reltol 3e-4; stop 0.5 ns after the last search's close edge (188 ns)     2556 / 1755 s, tt
+   array       trapezoidal integration in place of gear, at reltol 3e-4                 1558 / 1184 s, tt
+   sleep       sleep windows 255 to 455 ns, from where the bit lines and vddp have      1432 / 684 s, tt
+               settled at ff_hot; reltol 1e-3; noopiter; stop at the last read flag;
+               only the vectors that the post reads saved
+   sleep       step bound 10.05 ns from 60 to 450 ns, by stop and resume, and           972 / 918 s,
+               0.5 ns elsewhere                                                         sf_cold;
+                                                                                        610 / 562 s, tt
+   mismatch    reltol 1e-3; step bound 20 ps (was 10 ps); stop after the last flag      26 / 16.7 s a
+                                                                                        sample
+   mismatch    .nodeset hints of the state before the first search (supplies, word   739 / 599 s,
+               15's data, the nodes held at a supply while hold is high)                ss_hot; 607 / 561 s,
+                                                                                        ff_hot, 40 samples
+   sequencer   one routing a run, shared by its corners; sleep run reltol 1e-3 and a    2490 / 798 s,
+               5 ns step bound, energy run a 1 ns bound; each case only at the corner   both corners
+               where a row judges it (sleep at ff_hot, energy at tt)
+   flow        the flow bench takes the sequencer bench's routing (flow/routed.py),     215 / 0 s of
+               and whichever of the two runs first routes for both                      routing
+   model       search deck on KLU with gmin stepping from the start; sense-node         273 / 182 s, tt
+               capacitance only at the two levels around half of VDDML (100 of 184      290 / 197 s, ss_hot
+               operating points); mismatch samples stopped at 0.75 of the supply,       315 / 192 s, ff_hot
+               above the highest level that they read (0.57), at reltol 1e-3
+   ==========  =======================================================================  ==================
+
+.. table:: Figures of the changed benches against the CI run of commit 3f49b59
+
+   ==================================  ======================  ======================  ==========
+   Row and corner                      Before                  After                   Tolerance
+   ==================================  ======================  ======================  ==========
+   array flags, five corners           0 in 14 searches        0 in 14 searches        identical
+   search delay tt / ss_cold (ns)      1.90040 / 2.69438       1.89795 / 2.69783       10 ps
+   search delay ss_hot / ff_hot (ns)   2.62913 / 1.58502       2.62940 / 1.58372       10 ps
+   search delay sf_cold (ns)           2.23949                 2.24165 (+2.2 ps)       10 ps
+   energy tt (pJ)                      2.22881                 2.23272 (+0.18 %)       0.5 %
+   ML supply ratio tt                  0.434799                0.434499 (-0.07 %)      0.5 %
+   word-line peak, five corners (mV)   10.38 7.47 8.12 15.70   10.40 8.04 8.16 15.68   5 mV
+                                       10.21                   10.17
+   sleep flags, five corners           0                       0                       identical
+   wake ss_cold / ss_hot (ns)          13.2295 / 13.2687       13.2469 / 13.3035       0.1 ns
+   sleep current ff_hot (uA)           1.1403                  1.1417 (+0.13 %)        2 %
+   sleep settled ff_hot (%)            0.0521                  0.0197                  at most 5
+   mismatch flags, 80 samples          0                       0                       identical
+   window margin, worst change (ps)    -                       +1.71 ss_hot,           5 ps
+                                                               -2.79 ff_hot
+   sequencer sleep current ff_hot      4.00223 uA              4.00224 uA              2 %
+   sequencer energy tt (pJ)            3.51864                 3.52123 (+0.07 %)       0.5 %
+   model flags, three corners          0                       0                       identical
+   model energy tt (pJ)                2.23573                 2.23573                 0.5 %
+   model random-key energy tt (pJ)     2.31744                 2.31744                 0.5 %
+   model ML supply ratio tt            0.399395                0.399395                0.5 %
+   model ML1 rise error (%)            0.32698 1.86640         0.32698 1.86640         0.5 point
+                                       3.49828                 3.49825
+   model ML2 rise error (%)            7.25435 3.12323         7.25435 3.12323         0.5 point
+                                       7.35077                 7.35056
+   model window margin 1 (ps)          214.880 / 110.792       214.880 / 110.778       5 ps
+   model window margin 2 (ps)          288.860 / 168.033       288.860 / 168.108       5 ps
+   model timing sigma 1 bound (ps)     19.8712 / 23.2773       19.8720 / 23.2796       2 %
+   model timing sigma 2 bound (ps)     27.8340 / 43.4687       27.8334 / 43.4695       2 %
+   model false-miss bound (log10)      -8.3542 -23.5981        -8.3549 -23.5992        0.1 decade
+                                       -3.0450                 -3.0478
+   model false-match bound (log10)     -133.619 -70.126        -133.628 -70.126        0.1 decade
+                                       -168.903                -168.888
+   ==================================  ======================  ======================  ==========
+
+The word-line peaks in both columns are read with the corrected measure
+below. The sleep windows' move changes the sequencer bench too, which takes
+its windows from the same plan: its sleep current at ff_hot read 3.9899 uA
+(-0.31 %) and its window change 0.098 %. At the corners where the sleep
+rows are not judged the slow corners have not settled by 255 ns, so the
+sleep current there reads higher (tt 0.0191 to 0.0244 uA) and the change
+between windows larger (tt 8.5 to 28.1 %); they had not settled at 655 ns
+either, and no row is judged there.
+
+The array rows' after column is the trapezoidal rule at reltol 3e-4 (signoff
+sim at each corner, in clones of commit 230cad6, whose array circuits are
+those of 3f49b59). The array bench's solver was chosen from the runs below,
+signoff sim in clones of d4587c4 with the machine's 8 cores busy, so the CPU
+figures of one column compare with each other only roughly. Each change is
+against the CI run of commit 3f49b59 (gear, reltol 1e-4, trtol 3).
+
+.. table:: Array bench solver settings
+
+   ==============================  =======  ========  ===========  ==========  ===========  ==========
+   Setting                         Corner   CPU (s)   Delay (ps)   Energy (%)  Ratio (%)    WL (mV)
+   ==============================  =======  ========  ===========  ==========  ===========  ==========
+   gear, reltol 3e-4, trtol 3      tt       1558      -5.6         +0.00       -0.18        10.44
+   gear, 3e-4, trtol 5             tt       1359      -7.2         -0.03       -0.25        10.43
+   gear, 3e-4, trtol 7             tt       1211      -11.2        -0.05       -0.52        10.38
+   gear, 5e-4, trtol 3             tt       1320      -7.2         -0.03       -0.25        10.44
+   gear, 5e-4, trtol 3             sf_cold  1375      -11.1        -           -            10.20
+   gear, 5e-4, trtol 7             tt       1034      -14.1        -0.15       -0.80        10.36
+   gear, 3e-4, vntol 10 uV         tt       1610      -6.2         -0.04       -0.18        10.44
+   gear, 3e-4, vntol 10 uV,        tt       1571      -6.9         -0.04       -0.18        10.44
+   abstol 100 pA
+   trap, 3e-4, trtol 3 (taken)     tt       1184      -2.4         +0.18       -0.07        10.40
+   trap, 3e-4, trtol 3 (taken)     sf_cold  1135      +2.2         -           -            10.17
+   trap, 5e-4, trtol 3             tt       1046      +8.5         +0.21       -0.09        11.35
+   trap, 5e-4, trtol 3             sf_cold  1004      +4.7         -           -            10.91
+   ==============================  =======  ========  ===========  ==========  ===========  ==========
+
+Every run of the table kept every flag. Gear's error moves the search delay
+down as its steps widen, and at sf_cold it had already taken 8 ps of the
+10 ps at reltol 3e-4. The trapezoidal rule's smaller truncation error lets
+the same reltol take 5330 accepted points against 6873 at tt, with 25243
+iterations against 32713, and its figures lie nearer the reference than
+gear's at 3e-4. The vntol and abstol runs show that the iterations are not
+set by the absolute tolerances. Trap at 5e-4 came within 1.5 ps of the delay
+tolerance at tt, too near it for a row judged at five corners.
+
+The model rows compare signoff sim of the model bench on commit d4587c4
+(before) with the same on its change (after). Where a row gives three
+figures they are at tt, ss_hot and ff_hot, and where it gives two they are
+at ss_hot and ff_hot. Every row kept its met or missed state at every
+corner. The mismatch samples' trip points, hold levels and source currents
+were unchanged to the microvolt by the earlier stop (seeds 1 to 6 at tt),
+since the points before it are those of the whole ramp.
+
+The sleep bench's step bound was then lifted in sleep. The bound only
+serves the sequencer's edges, which d_cosim places on the analog time
+points, and nothing switches once the clock has stopped at 55 ns. The deck
+gives tran no tmax, so the bound is its tstep of 0.5 ns. The run stops at
+60 ns, where set nostepsizelimit lifts the bound to a fiftieth of the run
+(10.05 ns), and resumes. At 450 ns, 7.5 ns before the wake edge, the
+variable is unset and the 0.5 ns bound returns. Each stop condition stays
+met once reached, so it is deleted before the next resume. The span from
+60 to 450 ns then took 46 time points at sf_cold against 780 before, and
+the rest of that run changed by at most six points.
+
+The split deck was run by hand with ngspice, each run pinned to one core,
+on the signoff run deck of commit d4587c4 with only its control block
+changed, and the committed deck by signoff sim at ss_hot and ff_hot, which
+gave the same figures. The table below sets it against that deck unchanged
+(signoff sim) and the CI run of commit 3f49b59. The CPU at ss_hot and
+ff_hot is that of the signoff sim runs, before and after.
+
+.. table:: Sleep bench with the step bound lifted in sleep
+
+   ==================================  ==========  ==========  ==================  ==========
+   Row and corner                      3f49b59     d4587c4     Split bound         Tolerance
+   ==================================  ==========  ==========  ==================  ==========
+   sleep flags, five corners           0           0           0                   identical
+   wake ss_cold (ns)                   13.2295     13.2469     13.2472 (+17.7 ps)  0.1 ns
+   wake ss_hot (ns)                    13.2687     13.3035     13.3036 (+34.9 ps)  0.1 ns
+   sleep current ff_hot (uA)           1.1403      1.14174     1.14176 (+0.13 %)   2 %
+   sleep settled ff_hot (%)            0.0521      0.0197      0.0328              at most 5
+   CPU tt / sf_cold (s)                -           610 / 972   562 / 918
+   CPU ss_hot / ff_hot (s)             -           536 / 594   466 / 513
+   ==================================  ==========  ==========  ==================  ==========
+
+The saving is small because the transient spent few iterations in sleep:
+at sf_cold the split run took 7334 transient iterations against 8791, and
+its operating point, which is unchanged, took about 540 of them.
+
+The mismatch deck's operating point started Newton from zero volts, which
+gave NaN at its first iteration in every sample, so every sample went
+through dynamic gmin stepping, and samples 1 and 18 at ss_hot through true
+gmin and source stepping too (sample 1: 1891 iterations, 10.6 CPU s, op
+alone). The generator now gives .nodeset hints for the state that the deck
+implies before the first search: the supplies at their own levels, word
+15's cells at the data that the write stores, and the nodes that sit at a
+supply while hold is high and the search lines are off (the search-line
+drivers' inner nodes, sense_timing's window latch and delay chain, dis,
+en1_n, crossed_n, the bias, and the sense amplifiers of word 15 and the
+replica). The hints are released once the hinted solution has converged,
+so each sample still finds its own point. No sample then needed a homotopy
+(ss_hot samples 2 and 3: 51 and 54 iterations, 0.8 CPU s). Against the
+unhinted deck, sample by sample over 40 samples at each corner (signoff sim
+in a clone of d4587c4), every flag was the same and the margins moved by at
+most 0.107 ps (margin1) and 0.042 ps (margin2) at ss_hot and 0.054 and
+0.028 ps at ff_hot. Note that the supplies' hints are the ones that remove
+the NaN.
+
+Candidates that failed, with their cause:
+
+* Array bench at reltol 1e-3 (tt, 1322 CPU s): flags identical and energy
+  -0.09 %, but the search delay moved by -13.85 ps and the ML supply ratio by
+  -0.73 %, both outside their tolerances. The time steps widened to 4863
+  points from 9613. reltol 3e-4 was taken.
+* Array bench at reltol 3e-4 with the earlier word-line measure: the peak at
+  ss_cold moved by -7.8 mV. The measure was wrong (next item).
+* Mismatch deck with the operating point sent straight to source stepping
+  (gminsteps=0): the same figures on the samples tried, but 5 of the 40
+  samples at ss_hot failed to find an operating point. Source stepping alone
+  does not converge for every sample; ngspice's default order was kept.
+* Mismatch deck with a 50 ps step bound: sample 1 at ss_hot moved by
+  +6.6 ps; a 30 ps bound moved four samples by up to 2.3 ps, too near the
+  tolerance over 80 samples. 20 ps was taken.
+* Sleep bench with 50 ns windows: not taken, because it halves the span over
+  which the settled-current criterion compares two windows.
+* Model search deck at reltol 3e-4 (tt, 72 CPU s against 74): window margin 2
+  moved by +11.68 ps and the false-miss bound by -0.880 decade.
+* Model search deck with a 40 ps step bound (tt, 69 CPU s): the false-miss
+  bound moved by +0.124 decade. The deck's time steps are set by its edges
+  more than by the bound, so the bound saves little.
+* Model ramp decks with a 1 ns step bound (tt, 1.1 CPU s a sample against
+  2.2): the trip-point sigmas moved by up to 0.06 mV and the false-match
+  bound by +0.821 decade. At a bound near -134 decades a change of 0.04 %
+  in the level sigma moves it by 0.1 decade, so the trip points must stay
+  as they are to a few microvolts.
+* Model capacitance deck on KLU (tt, 28 CPU s against 40): the same
+  capacitances at tt, but at ss_hot the operating points found other states.
+  The word's ML1 capacitance at 0.5 V fell from 18.93 to 16.66 fF and the
+  false-match bound moved by -2.369 decade.
+* Sleep bench's operating point by another homotopy, on the deck at sf_cold
+  with the transient stopped at 20 ps (user and system time of the whole
+  run). The present order (noopiter, then dynamic gmin stepping) took
+  636 CPU s and 1206 iterations. With gminsteps=0 source stepping failed
+  and the transient operating point took over (1188 s). itl1=400 without
+  noopiter found the same solution after 1607 iterations (867 s). With
+  gminsteps=10 spice3 gmin stepping and source stepping both failed
+  (1284 s).
+* Sleep bench's operating point with the sparse solver in place of KLU, at
+  tt with the transient stopped at 20 ps: stopped after about 240 CPU s,
+  still in gmin stepping, against 184 s for the whole operating point with
+  KLU (signoff sim at tt).
+* Sleep bench with .ic on d1 and d2 of each cell only, leaving d1b and d2b
+  to the cells' inverters. Each .ic node costs every iteration of the
+  operating point a search over the whole node list, in which ngspice
+  clears that node's row, so an iteration there took about 0.5 s at sf_cold
+  against about 0.045 s in the transient. At tt, with the transient stopped
+  at 20 ps, the whole run took 161 CPU s, parsing and 445 iterations of the
+  operating point included, where the operating point alone had taken
+  about 184 s and 407 iterations (signoff sim at tt). The data held, but
+  the second sense latch of 11 words settled in its other state (MATCH low
+  where it was high), so the waveforms differ from the start.
+
+* Array bench with gear at reltol 5e-4, or trtol 7 at 3e-4, or trap at
+  5e-4: outside or too near the delay tolerance (table above).
+* Mismatch deck with the same hints but none on the supplies (ss_hot, 40
+  samples): flags the same and margins within 0.12 ps, but 35 samples still
+  went through dynamic gmin stepping (738.0 CPU s against 738.7). Hints on
+  word 15's cells alone, on ibias alone or on the 13 bias nodes alone took
+  sample 1 at ss_hot along the same three homotopies (1860 to 1895
+  iterations). Hints on every node from sample 2's operating point took 11
+  iterations, but they carry one sample's levels into every other.
+* Sequencer bench with the trapezoidal rule (ff_hot, signoff sim): the sleep
+  run's window change read 298.9 % and its current 0.956 uA against 3.99 uA.
+  With 5 ns steps in sleep the rule rings, so gear stays there.
+* Sleep bench with the stored data by .nodeset in place of .ic (sf_cold): the
+  operating point took about 18 CPU s in place of 635, but 492 of the 1024
+  storage nodes came out at the wrong level, and the transient stopped at
+  480 ns with a time step too small at ibias. The data must stay on .ic.
+* Sleep bench started with uic, the ml_bias hints given as .ic (ff_hot,
+  signoff sim): lat2 never closed in the search at 27.5 ns, as in section 23,
+  because the bias has not settled from its start by then.
+
+The word-line peak was read from the end of the line's own write pulse.
+array_post.py ended the own pulse where the line fell below a fiftieth of
+the supply, so the first time point after it, anywhere between that level
+and the settled line, was read as a disturbance: every word's peak in the
+CI run of commit 3f49b59 was such a point (23.92 mV at tt, just under the
+24 mV level), and it moved with the time step. The own pulse now runs on
+through its falling edge until the line turns, so the figure is the real
+coupling of another word's write (near 109 ns in the case): on the same
+waveforms 10.38 mV at tt, 7.47 at ss_cold, 8.12 at ss_hot, 15.70 at ff_hot
+and 10.21 at sf_cold. The limit of 100 mV is unchanged.
+
+Open point. The model's capacitance deck found other operating points at
+ss_hot when it was put on KLU (failed candidates above), so the
+word's capacitance curves at that corner may rest on storage or sense
+states that depend on the solver's path, with the default solver kept too.
+It is not yet examined.
+
+Not yet tried: fewer .ic nodes in the sleep bench with hints that hold every
+sense latch in its present state.
+
+Run E is the CI run of commit da4b7db in a clean clone with an empty HOME,
+limited to two cores (taskset -c 0,1) on a machine that ran nothing else. It
+took 104.6 minutes of wall time (6276 s) and 203.9 CPU minutes in all, and
+passed (rc 0): signoff/sense_core.toml ended SIGNOFF PASS and
+signoff/topaz.toml SIGNOFF OPEN, with every row and planted fault passed and
+only the two goals that add the sequencer open, as before. The table below
+gives its CPU by bench, as .ci/run printed it.
+
+.. table:: CPU by bench in run E, user and system time
+
+   =================================  ====  ===========
+   Bench                              Runs  CPU minutes
+   =================================  ====  ===========
+   sense_core core                       5          1.1
+   topaz array                           5        101.7
+   topaz flow                            1          3.5
+   topaz logic                           1          0.0
+   topaz mismatch                       80         22.6
+   topaz model                           3          9.7
+   topaz sequencer                       2          7.7
+   topaz sleep                           5         50.4
+   topaz slice                           5          1.9
+   topaz fault en2_ungated (model)       1          2.6
+   topaz fault key_late (logic)          1          0.0
+   topaz fault lat2_on_done1 (slice)     5          1.3
+   benches in all                      114        202.5
+   outside the benches                              1.4
+   whole run                                      203.9
+   =================================  ====  ===========
+
+The run stays over its budget of 180 CPU minutes, so signoff/pending lists
+it as ci_cpu_minutes, and it came within the 105 minutes of wall time by
+only 0.4 minutes. The array bench's five corners take 101.7 of the
+minutes and the sleep bench's 50.4, of which the operating point is
+about a third (its 1024 .ic nodes, failed candidates above). The levers
+left are that operating point, with hints on the supplies and the held
+nodes as the mismatch deck now has, and the array bench's time points,
+where the truncation error already sets the steps.

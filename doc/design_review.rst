@@ -147,17 +147,25 @@ leaf tiles, and are not built yet.
 The macro after the compare stacks' new order was reviewed for its
 regression time, its sense window and its energy. The table below gives the
 findings that the present design covers. Run D is the continuous-integration
-run of commit 3f49b59 in a clean clone. The others (W1, W2, W6, X1 to X5)
-concern CI time, the data latches of the periphery and the sense window at
-eight sigma, and are not built yet. W3 is covered only in its first step, the
-spread divided by device group; the margin still stands at 5 to 7 sigma on
-ML2.
+run of commit 3f49b59 in a clean clone, and run E that of commit 4e99f9c
+limited to two cores. The others (W6, X2 to X5) concern the data latches of
+the periphery and the sense window at eight sigma, and are not built yet.
+W3 is covered only in its first step, the spread divided by device group;
+the margin still stands at 5 to 7 sigma on ML2.
 
 .. table:: Findings on the line load fix and the sense window
 
    ====  ==============================================================  ============  ================================================================  ==============================================
    Id    Failing case                                                    Severity      Fix                                                               Covered by
    ====  ==============================================================  ============  ================================================================  ==============================================
+   W1    a clean-clone CI run took 355 CPU minutes on 8 cores; on the    blocks        each run's CPU from the kernel and a table a bench at a time at   run E, 203.9 CPU minutes in 104.6 minutes on two
+         machine kind's 2 cores it would need about three hours          landing       the end of CI; six benches cut by measurement with no judged      cores (design notes, section 36); still over
+                                                                                       corner, sample, search or write dropped                           180 CPU minutes, in signoff/pending
+   W2    outside .ci/run the README's test command failed on a fresh     setup         the Makefile builds build/venv from the pinned requirements for   make test and make array in a fresh clone with
+         machine: no pytest, and no version pinned                                     every Python target; .ci/run calls the same make test             an empty HOME, and run E
+   X1    the CI budget was stated in ngspice's analysis time, a wall     misleads      CPU read from /proc for each ngspice run and command bench;       tests/test_ci_cpu.py; run E, limited to two
+         clock here, and a flat tolerance would reject any solver                      tolerances from each row's margin at the corners where it is      cores with taskset
+         change on the word-line peak                                                  judged; the word-line peak's measure corrected
    W3    word 15's ML2 margin sigma over 40 samples rose from 18.2 to    yield         none yet; the spread divided by group shows the compare stacks    tools/mismatch_groups.py, 20 seeds by group
          31.1 ps at ff_hot and from 25.7 to 42.5 ps at ss_hot with the                 at 1 to 2 ps and equal spreads before and after the stack order   and 200 fresh seeds at ss_hot and ff_hot
          stack order                                                                   on 200 fresh seeds; the 40-sample rise came from the draws        (design notes, section 34)

@@ -57,13 +57,21 @@ other words carry its extracted loads. The limits are the specification's.
 A row is judged at the corners that the specification names for it, and
 only those figures were read from the run.
 
+The commits after 3f49b59 change the benches' solver settings and the CI's
+CPU accounting, not the circuits (design notes, section 36). Run E, the CI
+run of commit da4b7db limited to two cores on 2026-12-25, ran them.
+It passed (rc 0) in 104.6 minutes of wall time (6276 s) and 203.9 CPU minutes, over the budget of 180, which signoff/pending lists; signoff/sense_core.toml ended SIGNOFF PASS and signoff/topaz.toml SIGNOFF OPEN with the same two goals open. Its flags are those of run D at every corner, and its figures lie
+within the tolerances of that section. The word-line row below is run E's,
+read with the corrected measure, because run D's figures were a point on
+each line's own falling edge.
+
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | sf_cold |
 |---|---|---|---|---|---|---|
 | Wrong match flags, 16 writes and 14 searches (errors) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Search delay, worst of every search (ns) | at most 3.0 | 1.900 | 2.694 | 2.629 | 1.585 | 2.239 |
 | Energy per search, mean of 8 (pJ) | at most 4.0, at tt | 2.229 | | | | |
 | ML supply energy, all missing in ML1 over all matching | at most 0.5, at tt | 0.435 | | | | |
-| Word-line peak outside its own writes (mV) | at most 100 | 23.9 | 20.2 | 17.0 | 25.5 | 16.4 |
+| Word-line peak outside its own writes, run E (mV) | at most 100 | 10.4 | 8.0 | 8.2 | 15.7 | 10.2 |
 | Wrong flags of word 15 in the slice bench | 0 | 0 | 0 | 0 | 0 | 0 |
 | False matches and misses, 40 mismatch samples | 0, at ss_hot and ff_hot | | | 0 | 0 | |
 | Worst window margin of word 15, 40 samples (ps) | reported | | | 111.6 | 122.4 | |
