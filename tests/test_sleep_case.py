@@ -176,3 +176,42 @@ def test_the_deck_stops_where_the_last_search_is_read():
     stop = re.search(r"^tran\s+\S+\s+([0-9.]+)n", deck, re.MULTILINE)
     assert stop, "the sleep deck has no transient line"
     assert float(stop[1]) == case["stop_ns"] == max(search["edge_ns"] for search in case["searches"]) + case["period_ns"]
+
+
+# ------------------------------------------------------------------------------
+# the sleep deck's long steps lie where the clock stands still
+# ------------------------------------------------------------------------------
+
+def clock_still(text):
+    """Start and end (s) of the longest span between breakpoints of the clock's pwl."""
+    body = text[text.index("pwl(") + 4:text.rindex(")")].replace("\n+", " ")
+    times = [float(value[:-1]) * 1e-9 if value.endswith("n") else float(value) for value in body.split()[0::2]]
+    return max(zip(times, times[1:]), key=lambda span: span[1] - span[0])
+
+
+def long_step_span(deck):
+    """Times (s) of the deck's two stop conditions, with nostepsizelimit set between them."""
+    control = deck[deck.index(".control"):]
+    stops = [float(value) * 1e-9 for value in re.findall(r"^stop when time > ([0-9.]+)n$", control, re.M)]
+    assert len(stops) == 2
+    lifted = [match.start() for match in re.finditer(r"^set nostepsizelimit$", control, re.M)]
+    restored = [match.start() for match in re.finditer(r"^unset nostepsizelimit$", control, re.M)]
+    assert len(lifted) == 1 and len(restored) == 1
+    assert control.index("stop when time") < lifted[0] < control.rindex("stop when time") < restored[0]
+    return stops
+
+
+def test_the_long_steps_lie_inside_the_stopped_clock():
+    still = clock_still((ROOT / "tests/cases/sleep_clock.inc").read_text())
+    first, last = long_step_span((ROOT / "benches/sleep.sp").read_text())
+    assert still[0] <= first < last <= still[1]
+    assert still[1] == pytest.approx(plan()["wake_edge_ns"] * 1e-9 - 25e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("slip", [("stop when time > 450n", "stop when time > 460n"),
+                                  ("stop when time > 60n", "stop when time > 50n")])
+def test_long_steps_over_a_clock_edge_are_caught(slip):
+    deck = (ROOT / "benches/sleep.sp").read_text().replace(*slip)
+    still = clock_still((ROOT / "tests/cases/sleep_clock.inc").read_text())
+    first, last = long_step_span(deck)
+    assert not still[0] <= first < last <= still[1]
