@@ -113,3 +113,63 @@ def test_committed_decks_are_generated():
     assert (ROOT / "benches/mismatch.sp").read_text() == make_mismatch_bench.mismatch_deck()
     assert (ROOT / "benches/slice.sp").read_text() == make_mismatch_bench.slice_deck()
     assert (ROOT / "benches/core.sp").read_text() == make_core_bench.deck()
+
+
+# ------------------------------------------------------------------------------
+# the mismatch deck's long steps lie where no search runs
+# ------------------------------------------------------------------------------
+def lifted_spans(deck):
+    """(start, end) ns of each span that the control block runs with nostepsizelimit set."""
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    end = float(re.search(r"^tran \S+ ([\d.]+)n$", control, re.M)[1])
+    now, pending, start, spans = 0.0, None, None, []
+    for line in control.splitlines():
+        stop = re.fullmatch(r"stop when time > ([\d.]+)n", line)
+        if stop:
+            pending = float(stop[1])
+        elif line.startswith("tran ") or line == "resume":
+            now, pending = (end if pending is None else pending), None
+        elif line == "set nostepsizelimit":
+            assert start is None, "the bound is lifted twice"
+            start = now
+        elif line == "unset nostepsizelimit":
+            assert start is not None, "the bound is restored while not lifted"
+            spans.append((start, now))
+            start = None
+    assert start is None, "the bound is never restored"
+    return spans
+
+
+def busy_spans(deck):
+    """(key edge, end of the search pulse's fall) ns of each search of a deck."""
+    search = re.search(r"^vsearch\s+\S+\s+0\s+pwl\((.*)\)$", deck, re.M)[1].split()
+    times = [float(value.rstrip("n")) for value in search[0::2]]
+    levels = search[1::2]
+    rises = [times[index] for index in range(1, len(times)) if levels[index - 1] == "0" and levels[index] != "0"]
+    falls = [times[index] for index in range(1, len(times)) if levels[index - 1] != "0" and levels[index] == "0"]
+    keys = sorted({time for source in re.findall(r"^(vk[tc]\d+)\s", deck, re.M)
+                   for time, _ in pwl_levels(deck, source)[1:]})
+    return [(max(key for key in keys if key <= rise), fall) for rise, fall in zip(rises, falls, strict=True)]
+
+
+def test_the_mismatch_deck_lifts_its_step_bound_only_between_searches():
+    deck = make_mismatch_bench.mismatch_deck()
+    spans, busy = lifted_spans(deck), busy_spans(deck)
+    assert len(busy) == 2 and len(spans) == 3
+    for start, end in spans:
+        assert all(end < key or start > fall for key, fall in busy)
+
+
+@pytest.mark.parametrize("slip", [("stop when time > 7.8n", "stop when time > 7.5n"),
+                                  ("stop when time > 4.8n", "stop when time > 5.2n"),
+                                  ("unset nostepsizelimit\nstop when time > 12.8n", "stop when time > 12.8n")])
+def test_a_lift_over_a_search_is_caught(slip):
+    deck = make_mismatch_bench.mismatch_deck()
+    assert slip[0] in deck
+    deck = deck.replace(*slip, 1)
+    try:
+        spans = lifted_spans(deck)
+    except AssertionError:
+        return
+    busy = busy_spans(deck)
+    assert not all(end < key or start > fall for start, end in spans for key, fall in busy)

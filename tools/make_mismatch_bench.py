@@ -23,6 +23,8 @@ FIRST_NS    = 5.0                               # first search edge
 SAMPLE_NS   = 4.8                               # flag sampled this long after each search edge
 EDGE_PS     = 50
 STOP_AFTER_NS = 0.05                            # a deck runs this long after its last flag
+QUIET_BEFORE_NS = 0.2                           # the step bound returns this long before a key edge
+QUIET_AFTER_NS  = 2.8                           # and is lifted this long after a search edge
 OTHER_WORDS = 15
 GATE_W_UM   = 0.5                               # compare search gate of tcam_cell
 SL_WIRE_FF  = 18
@@ -119,9 +121,18 @@ set num_threads=1
 * reltol 1e-3 and a 20 ps step bound: same flags in every sample at ss_hot and
 * ff_hot as 1e-4 and 10 ps, window margins within a few ps, about half the CPU
 * (design notes, section 36). The run stops just after the last flag is read.
+* tran has no tmax, so the bound is its tstep of 20 ps. Where no search runs,
+* set nostepsizelimit lifts it to a fiftieth of the run: from the start to
+* {before:g} ns before the first key edge, from {after:g} ns after a search edge, when
+* its window has closed, to {before:g} ns before the next key edge, and from
+* {after:g} ns after the last search edge to the end. A stop condition stays met
+* once reached, so each is deleted before the next resume. Against one 20 ps
+* bound over ten samples at each of ss_hot and ff_hot, every flag was the
+* same, the margins moved by at most 0.02 ps, and the samples took 27 % less
+* CPU (design notes, section 37).
 option method=gear reltol=1e-3
 save v(vddp) v(match) v(done1) v(done2) v({sense1}) v({sense2})
-tran 10p {stop:g}n 0 20p
+{run}
 
 * figures
 * The window margin is how far word 15's sense node crosses ahead of the replica's
@@ -303,6 +314,23 @@ def start_levels(config=CONFIG):
     return out + [""]
 
 
+def split_run(searches, stop):
+    """tran at a 20 ps bound, lifted by nostepsizelimit between the searches.
+
+    The bound is lifted from the start and from QUIET_AFTER_NS after each
+    search edge, and restored QUIET_BEFORE_NS before the next key edge; the
+    last search's lift runs to the end."""
+    lifts = [(0.0, searches[0] - QUIET_BEFORE_NS)]
+    lifts += [(edge + QUIET_AFTER_NS, following - QUIET_BEFORE_NS) for edge, following in zip(searches, searches[1:])]
+    lines = ["set nostepsizelimit", f"stop when time > {lifts[0][1]:g}n", f"tran 20p {stop:g}n"]
+    for start, end in lifts[1:]:
+        lines += ["delete all", "unset nostepsizelimit", f"stop when time > {start:g}n", "resume",
+                  "delete all", "set nostepsizelimit", f"stop when time > {end:g}n", "resume"]
+    lines += ["delete all", "unset nostepsizelimit", f"stop when time > {searches[-1] + QUIET_AFTER_NS:g}n", "resume",
+              "delete all", "set nostepsizelimit", "resume", "unset nostepsizelimit"]
+    return "\n".join(lines)
+
+
 def mismatch_deck(config=CONFIG):
     first, second = edges(MISMATCH_KEYS)
     out = ["topaz-match mismatch bench: word 15 on the sense core against the replica",
@@ -311,10 +339,12 @@ def mismatch_deck(config=CONFIG):
            "*------------------------------------------------------------------------------",
            HEADER]
     out += stimulus(edges(MISMATCH_KEYS), MISMATCH_KEYS) + circuit() + start_levels(config)
+    stop = second + SAMPLE_NS + STOP_AFTER_NS
     out.append(MISMATCH_TAIL.format(sense1=core_node(CORE, "xsense1.s", config),
                                     sense2=core_node(CORE, "xsense2.s", config),
                                     edge=first, match=first + SAMPLE_NS, miss=second + SAMPLE_NS,
-                                    stop=second + SAMPLE_NS + STOP_AFTER_NS))
+                                    before=QUIET_BEFORE_NS, after=QUIET_AFTER_NS,
+                                    run=split_run([first, second], stop)))
     return "\n".join(out)
 
 
