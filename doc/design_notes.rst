@@ -1496,3 +1496,97 @@ about a third (its 1024 .ic nodes, failed candidates above). The levers
 left are that operating point, with hints on the supplies and the held
 nodes as the mismatch deck now has, and the array bench's time points,
 where the truncation error already sets the steps.
+
+37. Regression time, the CI machine and a second cut
+====================================================
+
+The project's CI ran commit ef25a9c and failed (rc 1 after 1829 s) on one
+check alone: tools/ci_cpu.py found the whole run at 172.3 CPU minutes,
+within its budget of 180, while signoff/pending still listed
+ci_cpu_minutes, and a listed row that the run meets must be removed. Every
+row, fault and test passed there, with the figures of run E. By bench (CPU
+minutes, the CI run against run E): array 85.4 / 101.7, sleep 44.3 / 50.4,
+mismatch 16.6 / 22.6, model 8.0 / 9.7, sequencer 7.3 / 7.7, flow 3.0 / 3.5,
+slice 1.6 / 1.9, sense_core 1.0 / 1.1, faults 3.8 / 3.9, outside the benches
+1.3 / 1.4. The same decks thus counted 15 % less CPU on the CI machine
+than on this one limited to two cores. On this machine the same mismatch
+sample (ss_hot, seed 1) counted 11.9 to 16.3 CPU s in hand runs under
+different loads, and 18.5 s in run E, so a run's CPU here moves by tens
+of percent with what else the host runs. The row ci_cpu_minutes is
+removed, since the CI run meets it.
+
+The mismatch deck now lifts its step bound where no search runs. tran has
+no tmax, so the bound is its tstep of 20 ps; set nostepsizelimit lifts it
+to a fiftieth of the run (297 ps) from the start to 0.2 ns before the first
+key edge, from 2.8 ns after a search edge (the search pulse has fallen at
+2.6 ns) to 0.2 ns before the next key edge, and from 2.8 ns after the last
+search edge to the end, by stop and resume. A test in
+tests/test_bench_decks.py follows the control block's set, unset, stop and
+resume lines and checks that no lifted span reaches from a search's key
+edge to the end of its search pulse; moved stops and a missing unset each
+fail it. Hand runs of ten samples at each of ss_hot and ff_hot from run E's
+decks, all three variants side by side on this machine: the deck unchanged
+took 264.0 CPU s, tstep 20 ps with no tmax 255.9 s with every figure the
+same, and the lifted bound 192.2 s (-27 %), with every flag the same and
+the margins within 0.019 ps. Then signoff sim of the mismatch bench on the
+change, 40 samples at each corner, against run E sample by sample: every
+flag the same, margin 1 within 0.0001 ps at ss_hot and 0.0017 ps at ff_hot,
+margin 2 within 0.112 and 0.019 ps, and the worst window margin 112.6786 ps
+(112.6774 in run E) at ss_hot. Its CPU read 381.7 and 369.4 s against run
+E's 719.0 and 634.5 s, under a different load.
+
+Candidates that failed, with their cause:
+
+* Array bench with the trapezoidal rule's truncation-error factor at 7, the
+  ngspice default, in place of 3 (hand runs of run E's decks, each on one
+  core, with other runs on the machine). Every flag held, and the CPU fell
+  by 26 to 41 % against run E (tt 870.7 s, ss_cold 771.1, ss_hot 755.6,
+  ff_hot 850.1, sf_cold 794.6). But the search delay against the CI run of
+  commit 3f49b59 moved by +0.9, +5.3, +10.3, +0.5 and +4.0 ps at tt,
+  ss_cold, ss_hot, ff_hot and sf_cold: over the 10 ps tolerance at ss_hot.
+  At 5 the delay at tt moved by +8.3 ps (1.90871 ns, 947.7 s). The energy
+  at tt moved by +0.29 % and the ratio by +0.13 % at 7.
+* Array bench with a 200 ps or 400 ps step bound in place of 100 ps (tt):
+  4914 and 4736 accepted points against 5330, 24487 and 24036 transient
+  iterations against 25243; the truncation error, not the bound, sets the
+  steps, and the saving was too small to take.
+* Array bench with itl4 at 5 or 30 in place of 10 (tt, the first 45 ns):
+  the same 1030 time points, 141 of them rejected, and 3239 iterations in
+  all three. No time point failed Newton's limit, so the rejected points
+  are the truncation error's.
+* Sleep bench with the stored data held by a switch on each storage node
+  (ngspice's sw, 1 ohm closed, 1e15 ohm open), closed in the operating
+  point and opened after it, in place of 1024 .ic nodes. Each .ic node
+  costs every iteration of the operating point a search of the node list;
+  with the switches an iteration took about 0.04 s against 0.44 s, and the
+  operating point at tt 19 CPU s for 503 iterations against 178 s for 407.
+  With the switches opened at 1.5 ps every figure of the bench was the
+  same as in run E to four digits or more at tt, ss_hot, ff_hot and
+  sf_cold, and with them opened at 100.5 ps at tt, ss_cold, ss_hot and
+  ff_hot (signoff sim), and those runs took 314 to 357 CPU s a corner
+  against 510 to 890 s in run E. But with the switches opened at 1.5 ps the run at ss_cold stopped
+  at 499.04 ns with "Timestep too small ... trouble with node ibias", in the
+  last search after wake, and with them opened at 100.5 ps the run at
+  sf_cold stopped so at 494.76 ns. At ss_cold the time points of the two
+  decks agreed to 0.1 ps up to 499.04 ns, where the .ic deck went on. The
+  stop did not move with the switches' open resistance (1e12 or 1e15 ohm),
+  their closed resistance (1 or 100 ohm), a 1e-18 F shunt on every node
+  (cshunt) or the plain Newton start in place of noopiter.
+* Sleep bench with a gmin factor of 100 in dynamic gmin stepping (the
+  deck with .ic unchanged). The operating point alone took 302 iterations
+  and 135 CPU s at sf_cold against 1206 and 636 s, and 299 and 133 s at tt
+  against 407 and 184 s; a factor of 1000 took 419 iterations at sf_cold.
+  The whole run at sf_cold then stopped at 483.83 ns, again with the time
+  step too small at ibias, in a search after wake.
+* Sleep bench with one .nodeset hint on vddp and the plain Newton start
+  (sf_cold): Newton still failed and dynamic gmin stepping took over.
+
+Open point. The sleep deck's searches after wake fail at the cold corners
+with the time step too small at ibias whenever its early time points or
+its operating point change slightly (three variants above, at ss_cold and
+sf_cold, at 483.8 to 499.0 ns). The committed deck passes at all five
+corners, in run E and in the CI run of ef25a9c, but its pass rests on its
+own path. The cause is not found: the failing step is not at a clock,
+command or sequencer edge, and neither a shunt capacitance nor other switch
+resistances moved it. A change to any circuit in that deck (the sequencer,
+ml_bias, the sense slice) may bring it back.

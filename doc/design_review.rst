@@ -147,7 +147,7 @@ leaf tiles, and are not built yet.
 The macro after the compare stacks' new order was reviewed for its
 regression time, its sense window and its energy. The table below gives the
 findings that the present design covers. Run D is the continuous-integration
-run of commit 3f49b59 in a clean clone, and run E that of commit 4e99f9c
+run of commit 3f49b59 in a clean clone, and run E that of commit da4b7db
 limited to two cores. The others (W6, X2 to X5) concern the data latches of
 the periphery and the sense window at eight sigma, and are not built yet.
 W3 is covered only in its first step, the spread divided by device group;
@@ -159,8 +159,9 @@ the margin still stands at 5 to 7 sigma on ML2.
    Id    Failing case                                                    Severity      Fix                                                               Covered by
    ====  ==============================================================  ============  ================================================================  ==============================================
    W1    a clean-clone CI run took 355 CPU minutes on 8 cores; on the    blocks        each run's CPU from the kernel and a table a bench at a time at   run E, 203.9 CPU minutes in 104.6 minutes on two
-         machine kind's 2 cores it would need about three hours          landing       the end of CI; six benches cut by measurement with no judged      cores (design notes, section 36); still over
-                                                                                       corner, sample, search or write dropped                           180 CPU minutes, in signoff/pending
+         machine kind's 2 cores it would need about three hours          landing       the end of CI; six benches cut by measurement with no judged      cores (design notes, section 36), over 180
+                                                                                       corner, sample, search or write dropped                           CPU minutes; the CI run of ef25a9c, 172.3
+                                                                                                                                                         (section 37)
    W2    outside .ci/run the README's test command failed on a fresh     setup         the Makefile builds build/venv from the pinned requirements for   make test and make array in a fresh clone with
          machine: no pytest, and no version pinned                                     every Python target; .ci/run calls the same make test             an empty HOME, and run E
    X1    the CI budget was stated in ngspice's analysis time, a wall     misleads      CPU read from /proc for each ngspice run and command bench;       tests/test_ci_cpu.py; run E, limited to two
