@@ -1587,6 +1587,8 @@ its operating point change slightly (three variants above, at ss_cold and
 sf_cold, at 483.8 to 499.0 ns). The committed deck passes at all five
 corners, in run E and in the CI run of ef25a9c, but its pass rests on its
 own path. The cause is not found: the failing step is not at a clock,
-command or sequencer edge, and neither a shunt capacitance nor other switch
-resistances moved it. A change to any circuit in that deck (the sequencer,
+command or sequencer edge, and neither a shunt capacitance, other switch
+resistances nor 100 Newton iterations a time point in place of 10 (itl4,
+on both switch decks and the gmin-factor deck) moved it, so Newton fails
+there at any step size. A change to any circuit in that deck (the sequencer,
 ml_bias, the sense slice) may bring it back.
