@@ -1592,3 +1592,24 @@ resistances nor 100 Newton iterations a time point in place of 10 (itl4,
 on both switch decks and the gmin-factor deck) moved it, so Newton fails
 there at any step size. A change to any circuit in that deck (the sequencer,
 ml_bias, the sense slice) may bring it back.
+
+Run F is .ci/run on a clean clone of commit e70fbe6 with an empty HOME,
+limited to two cores (taskset -c 0,1), with nothing else of this project
+running on the machine. It failed (rc 1) on the CPU budget alone: 213.0
+CPU minutes in all, over 180, in 110.8 minutes of wall time (6649 s), also
+over the 105 minutes that a two-core run must keep. 252 tests passed,
+signoff/sense_core.toml ended SIGNOFF PASS and signoff/topaz.toml SIGNOFF
+OPEN with every row and planted fault passed and only the two goals that
+add the sequencer open. Every figure of its table equals run E's (worst
+window margin 112.6786 against 112.6774 ps). By bench, run F against run
+E (CPU minutes): array 96.3 / 101.7, sleep 60.1 / 50.4, mismatch 15.5 /
+22.6, model 13.4 / 9.7, sequencer 11.4 / 7.7, flow 4.8 / 3.5, slice 2.7 /
+1.9, sense_core 1.1 / 1.1, faults 6.2 / 3.9, outside the benches 1.5 / 1.4.
+The unchanged decks counted from 5 % less (array) to 69 % more (the slice
+fault's reruns) than in run E; the sleep bench took 19 % more, the model
+38 % and the sequencer 48 %. The CI machine counted the same decks 15 %
+below run E, so on this machine the budget cannot be judged to better than
+some tens of percent. The mismatch
+bench is the one cut of this section. The row ci_cpu_minutes stays out of
+signoff/pending, since the project's CI run met it; a two-core run here
+within 180 CPU minutes and 105 minutes of wall time is not yet shown.

@@ -60,7 +60,7 @@ only those figures were read from the run.
 The commits after 3f49b59 change the benches' solver settings and the CI's
 CPU accounting, not the circuits (design notes, section 36). Run E, the CI
 run of commit da4b7db limited to two cores on 2026-12-25, ran them.
-It passed (rc 0) in 104.6 minutes of wall time (6276 s) and 203.9 CPU minutes, over the budget of 180, which signoff/pending lists; signoff/sense_core.toml ended SIGNOFF PASS and signoff/topaz.toml SIGNOFF OPEN with the same two goals open. Its flags are those of run D at every corner, and its figures lie
+It passed (rc 0) in 104.6 minutes of wall time (6276 s) and 203.9 CPU minutes, over the budget of 180, which signoff/pending then listed; signoff/sense_core.toml ended SIGNOFF PASS and signoff/topaz.toml SIGNOFF OPEN with the same two goals open. The project's CI then ran commit ef25a9c and counted 172.3 CPU minutes, within the budget, so the row is gone; run F, the same run of commit e70fbe6 on this machine's two cores, counted 213.0 in 110.8 minutes and failed on the budget alone, with every row, fault and figure as in run E (design notes, section 37). Its flags are those of run D at every corner, and its figures lie
 within the tolerances of that section. The word-line row below is run E's,
 read with the corrected measure, because run D's figures were a point on
 each line's own falling edge.
