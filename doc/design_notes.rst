@@ -1520,7 +1520,9 @@ no tmax, so the bound is its tstep of 20 ps; set nostepsizelimit lifts it
 to a fiftieth of the run (297 ps) from the start to 0.2 ns before the first
 key edge, from 2.8 ns after a search edge (the search pulse has fallen at
 2.6 ns) to 0.2 ns before the next key edge, and from 2.8 ns after the last
-search edge to the end, by stop and resume. A test in
+search edge to the end, by stop and resume. A stop takes the first time
+point past its moment, which a lifted step may carry past it, but never
+past the key edge, whose PWL corner is a breakpoint. A test in
 tests/test_bench_decks.py follows the control block's set, unset, stop and
 resume lines and checks that no lifted span reaches from a search's key
 edge to the end of its search pulse; moved stops and a missing unset each

@@ -125,7 +125,10 @@ set num_threads=1
 * set nostepsizelimit lifts it to a fiftieth of the run: from the start to
 * {before:g} ns before the first key edge, from {after:g} ns after a search edge, when
 * its window has closed, to {before:g} ns before the next key edge, and from
-* {after:g} ns after the last search edge to the end. A stop condition stays met
+* {after:g} ns after the last search edge to the end. A stop takes the first time
+* point past its moment; with lifted steps of up to 297 ps that may lie past
+* it, but never past the key edge, whose PWL corner is a breakpoint, so each
+* key edge and search runs at the 20 ps bound. A stop condition stays met
 * once reached, so each is deleted before the next resume. Against one 20 ps
 * bound over ten samples at each of ss_hot and ff_hot, every flag was the
 * same, the margins moved by at most 0.02 ps, and the samples took 27 % less
