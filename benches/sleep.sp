@@ -28,7 +28,14 @@ topaz-match sleep bench: sleep with data held, wake, searches
 .include ../tests/cases/sleep_clock.inc
 .model commands d_source(input_file="$ROOT/tests/cases/sleep.vec")
 
-* stored data
+* stored data, held in the operating point by a switch on each storage node
+* that opens at 100.5 ps. .ic held the same nodes, but ngspice clears each .ic
+* node's matrix row by a search over the whole node list in every iteration,
+* so with 1024 of them an iteration of the operating point took about 0.44 s
+* against 0.04 s with the switches (tt: 178 CPU s for 407 iterations, and
+* 19 s for 503). With the searches after wake at a truncation-error factor of
+* 3 (below) every flag was the same at all five corners and every figure
+* within its tolerance (design notes, sections 37 and 38).
 .include ../tests/cases/sleep_ic.inc
 
 * operating-point hints for ml_bias in the drawn core (flat names), near its
@@ -58,7 +65,14 @@ topaz-match sleep bench: sleep with data held, wake, searches
 * ss_cold and 0.1 ps at ss_hot, and at ff_hot the sleep current read 1.14176
 * against 1.14174 uA and its window change 0.033 against 0.020 %.
 * xtrtol keeps ngspice's default truncation-error factor of 7, which any
-* XSPICE device would otherwise tighten to 1 (design notes, section 24).
+* XSPICE device would otherwise tighten to 1 (design notes, section 24), up to
+* 450 ns, and sets it to 3 for the wake and the searches after it. At 7 the
+* solver took steps of 50 to 120 ps through the sense latches' edges there,
+* and at the cold corners a run whose early time points or operating point
+* differed in the last digits (another homotopy, the switches above, a shunt
+* resistance) could stop in a search after wake with "Timestep too small ...
+* ibias", from which Newton converged at no step. At 3, every one of those
+* variants ran through (design notes, section 38).
 *
 * reltol 1e-3: with it and the case's sleep windows at 255 to 455 ns, against
 * reltol 1e-4 and windows at 455 to 655 ns (CI run of commit 3f49b59), every
@@ -83,6 +97,7 @@ stop when time > 450n
 resume
 delete all
 unset nostepsizelimit
+set xtrtol=3
 resume
 set wr_singlescale
 set wr_vecnames

@@ -552,7 +552,7 @@ the crossings.
    ============  ===================  ==================  ================  =======
 
 5.8 Word and bias benches after the crossing output
---------------------------------------------------
+---------------------------------------------------
 
 en1_n is now turned off from the replica's crossing output, and en2 falls
 promptly after lat2 (design notes, section 35). The word and ml_bias benches,

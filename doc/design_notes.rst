@@ -1202,8 +1202,8 @@ its 40 mismatch samples, nearly every point of which sat at the ramp's
                                                                                         610 / 562 s, tt
    mismatch    reltol 1e-3; step bound 20 ps (was 10 ps); stop after the last flag      26 / 16.7 s a
                                                                                         sample
-   mismatch    .nodeset hints of the state before the first search (supplies, word   739 / 599 s,
-               15's data, the nodes held at a supply while hold is high)                ss_hot; 607 / 561 s,
+   mismatch    .nodeset hints of the state before the first search (supplies,           739 / 599 s,
+               word 15's data, the nodes held at a supply while hold is high)           ss_hot; 607 / 561 s,
                                                                                         ff_hot, 40 samples
    sequencer   one routing a run, shared by its corners; sleep run reltol 1e-3 and a    2490 / 798 s,
                5 ns step bound, energy run a 1 ns bound; each case only at the corner   both corners
@@ -1615,3 +1615,165 @@ some tens of percent. The mismatch
 bench is the one cut of this section. The row ci_cpu_minutes stays out of
 signoff/pending, since the project's CI run met it; a two-core run here
 within 180 CPU minutes and 105 minutes of wall time is not yet shown.
+
+38. Regression time: the array split, the sleep bench's storage switches
+========================================================================
+
+The project's CI ran commit 6b948ba and failed (rc 1 after 2613 s) on the
+CPU budget alone: 249.4 CPU minutes, with every row, fault and test passed
+and the figures of run F. By bench (CPU minutes, that CI run against run
+F): array 125.9 / 96.3, sleep 64.2 / 60.1, mismatch 20.4 / 15.5, model
+12.1 / 13.4, sequencer 10.5 / 11.4, flow 4.0 / 4.8, slice 2.6 / 2.7,
+sense_core 1.8 / 1.1, faults 5.8 / 6.2, outside the benches 2.0 / 1.5. Its
+decks differ from run F's only in comments. The CI run of ef25a9c had
+counted the decks of run E at 0.845 of run E's 203.9 minutes; this one
+counted run F's decks at 1.171 of its 213.0. Both CI runs used about 5.7
+cores on average, so the difference lies with the machines or with what
+else they ran, not with the load that this project put on them, and a
+whole run's CPU on the CI's machines spread by 1.171 / 0.845 = 1.39 for the
+same decks.
+
+This section cuts the array and sleep benches and lists ci_cpu_minutes
+again: a run here near 180 minutes may count over 180 on the next CI
+machine. tools/ci_cpu.py still fails a run over the budget whose row is not
+listed; a listed row must now be removed once a run meets the budget with
+that spread to spare (the whole run times 1.39 within 180, that is at most
+about 129 minutes), where before any run within 180 removed it. With the
+old rule a listed row failed CI on a fast machine and an unlisted one on a
+slow machine, for the same decks.
+
+What ngspice reads again at a resume. A stop and resume re-enters the
+analysis through its set-up, which copies the options from the task and
+reads xtrtol and nostepsizelimit anew: every resume of the sleep bench's
+log prints "Override trtol to 7 for xspice 'A' devices" again. An option
+set by the option command between stop and resume does not reach the
+running analysis: on an RC ladder driven by a 1 MHz sine, reltol 1e-6 set
+at the stop left the second half's time points at those of reltol 1e-3
+(53 against 59 when 1e-6 held from the start). So the truncation-error
+factor and the step bound can change within one run, and reltol cannot.
+
+The array bench, split at 111 ns. Before 111 ns, 1.5 ns before the first
+search's edge, the bench resets and writes; no delay, energy or ratio is
+read there, only the word-line peak and, through the searches, the data
+written. The deck now runs that part at a truncation-error factor (xtrtol)
+of 12 with the step bound lifted by set nostepsizelimit, and from 111 ns to
+the end at 3 under a 100 ps bound, as before. tran now gives no tmax (it
+gave tstep 10 ps and tmax 100 ps) and takes its tstep of 100 ps as the
+bound, the form in which the sleep and mismatch decks lift theirs. The
+first 111 ns alone, hand runs of run E's deck at tt, each pinned to one
+core:
+
+.. table:: Array bench, the first 111 ns (tt)
+
+   =========================================  ==========  ========  ========  ==========
+   Setting before 111 ns                      Iterations  Accepted  Rejected  WL (mV)
+   =========================================  ==========  ========  ========  ==========
+   xtrtol 3, 100 ps bound (run E)             11066       2656      578       10.40
+   xtrtol 7, 100 ps bound                     9250        2220      435       11.55
+   xtrtol 7, bound lifted                     7802        1674      -         11.51
+   xtrtol 12, 100 ps bound                    7970        -         -         10.37
+   xtrtol 20, 100 ps bound                    7208        1807      229       13.41
+   =========================================  ==========  ========  ========  ==========
+
+At xtrtol 20 the word-line peak read 14.41 mV at ss_cold, 13.46 at ss_hot,
+12.62 at ff_hot and 15.13 at sf_cold, against 7.47, 8.12, 15.70 and 10.21 in
+the CI run of commit 3f49b59: +6.9 mV at ss_cold, over the 5 mV tolerance,
+so 20 is not taken. At 12 it read 8.09 at ss_cold and 8.97 at ss_hot. The
+whole run split at 7 (hand runs at all five corners) gave every flag and
+search delay of run E, the energy at tt within 0.008 % and the same ML
+supply ratio, in 23438 iterations against 25243 at tt.
+
+The committed split (xtrtol 12 and the bound lifted before 111 ns): the tt
+deck run by signoff sim in a clone of e70fbe6 with this change, and the
+same deck at the other four corners by hand, with only the corner's lines
+taken from run F's decks, with up to eight runs on the machine's eight
+cores.
+
+.. table:: Array bench split at 111 ns against run F and the CI run of commit 3f49b59
+
+   ================================  =====================  =====================  ===================  ==========
+   Row and corner                    3f49b59                Run F                  Split                Tolerance
+   ================================  =====================  =====================  ===================  ==========
+   flags, five corners               0                      0                      0                    identical
+   search delay tt (ns)              1.90040                1.89795                1.89795 (-2.5 ps)    10 ps
+   search delay ss_cold (ns)         2.69438                2.69783                2.69779 (+3.4 ps)    10 ps
+   search delay ss_hot (ns)          2.62913                2.62940                2.62940 (+0.3 ps)    10 ps
+   search delay ff_hot (ns)          1.58502                1.58372                1.58372 (-1.3 ps)    10 ps
+   search delay sf_cold (ns)         2.23949                2.24165                2.24165 (+2.2 ps)    10 ps
+   energy tt (pJ)                    2.22881                2.23272                2.23244 (+0.16 %)    0.5 %
+   ML supply ratio tt                0.434799               0.434499               0.434502 (-0.07 %)   0.5 %
+   word-line peak tt / ss_cold (mV)  10.38 / 7.47           10.40 / 8.04           10.13 / 8.13         5 mV
+   word-line peak ss_hot / ff_hot    8.12 / 15.70           8.16 / 15.68           8.06 / 15.50         5 mV
+   word-line peak sf_cold (mV)       10.21                  10.17                  10.74                5 mV
+   iterations tt / ss_cold           -                      25243 / 24171          20792 / 20032
+   iterations ss_hot / ff_hot        -                      23115 / 26768          19145 / 22100
+   iterations sf_cold                -                      24342                  20271
+   ================================  =====================  =====================  ===================  ==========
+
+The iterations fell by 16.7 to 17.6 %. The CPU of these runs (969 to 1077
+s) shared eight busy cores and is not compared with run F's.
+
+The sleep bench's failing searches after wake. A run with gmin stepping's
+factor at 100 and a shunt of 1e12 ohm on every node (rshunt), which stopped
+at sf_cold at 488.83 ns with "Timestep too small ... ibias", was run again
+saving every node. Its last accepted points lay inside a search's sense:
+lat2 fell from 1.10 to 0.29 V over the last four points, and the first
+latch outputs of words 7 and 14 rose from 0.013 to 0.533 V in one step of
+71 ps. The steps there were 40 to 120 ps, which the truncation-error
+factor of 7 allowed under the 0.5 ns bound, and from the last of them
+Newton converged at no step down to 6.25e-22 s. The same stop had come
+with the storage switches and with the other homotopy (section 37). The
+searches after wake now run at xtrtol 3, set at the 450 ns resume with the
+0.5 ns bound's return. Every variant that had stopped then ran through:
+
+.. table:: Sleep bench variants that stopped, at xtrtol 7 and 3 after 450 ns
+
+   ====================================  =======  =====================  =====================
+   Variant                               Corner   xtrtol 7 after 450 ns  xtrtol 3 after 450 ns
+   ====================================  =======  =====================  =====================
+   .ic, gmin factor 100                  sf_cold  stopped at 483.83 ns   ran through
+   .ic, gmin factor 100, rshunt 1e12     sf_cold  stopped at 488.83 ns   ran through
+   .ic, gmin factor 100, rshunt 1e13     sf_cold  ran through            -
+   storage switches opening at 100.5 ps  sf_cold  stopped at 494.76 ns   ran through
+   storage switches opening at 1.5 ps    ss_cold  stopped at 499.04 ns   ran through
+   ====================================  =======  =====================  =====================
+
+The stops at 488.83, 494.76 and 499.04 ns came again, at the same moments,
+when their decks were run here once more; the one at 483.83 ns is section
+37's run. A shunt of 1e13 ohm let
+the run through at 7 and one of 1e12 did not, so the shunt does not cure
+the stop; it only moves the path.
+
+With the factor at 3 after wake, the storage switches of section 37 replace
+the 1024 .ic nodes (tools/make_sleep_case.py writes them into
+tests/cases/sleep_ic.inc, and the sleep case's tests read the stored words
+back from them). The tt deck ran by signoff sim in the clone above, the
+other four corners by hand with the corner's lines from run F's decks,
+with eight or nine runs on the machine's eight cores:
+
+.. table:: Sleep bench with storage switches and xtrtol 3 after wake, against run F and the CI run of commit 3f49b59
+
+   ==================================  ==========  ==========  ====================  ==========
+   Row and corner                      3f49b59     Run F       Switches, 3 after     Tolerance
+   ==================================  ==========  ==========  ====================  ==========
+   sleep flags, five corners           0           0           0                     identical
+   wake ss_cold (ns)                   13.2295     13.2472     13.2371 (+7.6 ps)     0.1 ns
+   wake ss_hot (ns)                    13.2687     13.3036     13.2768 (+8.1 ps)     0.1 ns
+   sleep current ff_hot (uA)           1.1403      1.14176     1.14176 (+0.13 %)     2 %
+   sleep settled ff_hot (%)            0.0521      0.0328      0.0328                at most 5
+   time points, tt                     -           1486        1842
+   CPU tt / ss_cold (s)                -           670 / 646   511 / 479
+   CPU ss_hot / ff_hot / sf_cold (s)   -           620 / 628   477 / 518 / 496
+                                                   / 1039
+   ==================================  ==========  ==========  ====================  ==========
+
+The operating point now takes about 19 CPU s at tt against 178 s. The
+searches after wake take 1242 time points at tt against 904 at a factor of
+7, which gives back part of that. The new CPU figures were taken on a
+busier machine than run F's and read high against them.
+
+Candidates not taken: xtrtol 20 before the array's searches (word-line peak
+above); the sequencer bench's energy run split the same way (not run: the
+run took 12640 iterations at tt, 402 s of analysis, and the whole bench
+11.4 minutes of run F); xtrtol 5 after wake in the sleep bench (not tried
+against the stopping variants, so whether it holds is not known).

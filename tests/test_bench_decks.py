@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
-# test_bench_decks.py  searches and probes of the generated slice decks
+# test_bench_decks.py  searches, probes and solver spans of the bench decks
 # ------------------------------------------------------------------------------
+import json
 import pathlib
 import re
 import sys
@@ -173,3 +174,85 @@ def test_a_lift_over_a_search_is_caught(slip):
         return
     busy = busy_spans(deck)
     assert not all(end < key or start > fall for start, end in spans for key, fall in busy)
+
+
+# ------------------------------------------------------------------------------
+# the array and sleep decks' truncation-error factor is 3 wherever a row reads
+# ------------------------------------------------------------------------------
+def factor_spans(deck):
+    """(start, end, xtrtol) ns of each span of a deck's run, from its control block's set, stop and resume lines."""
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    end = float(re.search(r"^tran \S+ ([\d.]+)n\b", control, re.M)[1])
+    now, pending, factor, spans = 0.0, None, None, []
+    for line in control.splitlines():
+        stop = re.fullmatch(r"stop when time > ([\d.]+)n", line)
+        setting = re.fullmatch(r"set xtrtol=(\d+)", line)
+        if stop:
+            pending = float(stop[1])
+        elif setting:
+            factor = int(setting[1])
+        elif line.startswith("tran ") or line == "resume":
+            assert factor is not None, "the run starts with no xtrtol"
+            moment = end if pending is None else pending
+            spans.append((now, moment, factor))
+            now, pending = moment, None
+    assert now == end, "the run never reaches its end"
+    return spans
+
+
+def factor_at(spans, start, stop):
+    """The factors of every span that meets [start, stop] ns."""
+    return {factor for begin, end, factor in spans if begin < stop and end > start}
+
+
+def array_plan():
+    return json.loads((ROOT / "tests/cases/array_plan.json").read_text())
+
+
+def sleep_plan():
+    return json.loads((ROOT / "tests/cases/sleep_plan.json").read_text())
+
+
+def array_reads_at_3(deck):
+    """Every search of the array deck runs at a factor of 3 under the 100 ps bound."""
+    plan = array_plan()
+    busy = [(search["edge_ns"], search["edge_ns"] + plan["period_ns"]) for search in plan["searches"]]
+    spans = factor_spans(deck)
+    return all(factor_at(spans, start, stop) == {3} for start, stop in busy) and \
+        all(end < start or begin > stop for begin, end in lifted_spans(deck) for start, stop in busy)
+
+
+def sleep_reads_at_3(deck):
+    plan = sleep_plan()
+    spans = factor_spans(deck)
+    after = [search for search in plan["searches"] if search["after_wake"]]
+    return bool(after) and factor_at(spans, plan["wake_edge_ns"], plan["stop_ns"]) == {3}
+
+
+def test_the_array_deck_runs_every_search_at_a_factor_of_3():
+    deck = (ROOT / "benches/array.sp").read_text()
+    assert array_reads_at_3(deck)
+    assert factor_at(factor_spans(deck), 0, array_plan()["searches"][0]["edge_ns"] - 2) == {12}
+
+
+def test_the_sleep_deck_runs_wake_and_its_searches_at_a_factor_of_3():
+    deck = (ROOT / "benches/sleep.sp").read_text()
+    assert sleep_reads_at_3(deck)
+
+
+@pytest.mark.parametrize("slip", [("stop when time > 111n", "stop when time > 113n"),
+                                  ("set xtrtol=3\nresume", "resume"),
+                                  ("unset nostepsizelimit\nset xtrtol=3\nresume\n",
+                                   "set xtrtol=3\nresume\nunset nostepsizelimit\n")])
+def test_an_array_search_at_another_factor_is_caught(slip):
+    deck = (ROOT / "benches/array.sp").read_text()
+    assert slip[0] in deck
+    assert not array_reads_at_3(deck.replace(*slip, 1))
+
+
+@pytest.mark.parametrize("slip", [("stop when time > 450n", "stop when time > 460n"),
+                                  ("set xtrtol=3\nresume", "resume")])
+def test_a_sleep_search_after_wake_at_another_factor_is_caught(slip):
+    deck = (ROOT / "benches/sleep.sp").read_text()
+    assert slip[0] in deck
+    assert not sleep_reads_at_3(deck.replace(*slip, 1))

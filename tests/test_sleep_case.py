@@ -40,16 +40,31 @@ def drawn_word_roles(case):
     return first, far
 
 
+HEADER = {"vic_hi ic_hi 0 {vdd}", "vic_lo ic_lo 0 0", "vic_on ic_on 0 pwl(0 1 0.1n 1 0.101n 0)",
+          ".model ic_switch sw(vt=0.5 vh=0 ron=1 roff=1e15)"}
+
+
 def stored_data(text):
-    """Digit of every cell, read back from the .ic lines; a cell with a level other than 0 or 1 of vdd fails."""
-    levels = {}
+    """Digit of every cell, read back from the switches that hold its nodes in the operating point.
+
+    The header's sources and model must be those above; any other line must be
+    one switch from a storage node to ic_hi or ic_lo, closed by ic_on."""
+    levels, header = {}, set()
     for line in text.splitlines():
         if line.startswith("*"):
             continue
-        terms = re.findall(r"v\((\S+?)\)=\{([01])\*vdd\}", line)
-        if not line.startswith(".ic ") or len(terms) != 4 or len(line.split()) != 5:
+        if line in HEADER:
+            header.add(line)
+            continue
+        fields = line.split()
+        if len(fields) != 6 or not fields[0].startswith("sic_") or fields[2] not in ("ic_lo", "ic_hi") \
+                or fields[3:] != ["ic_on", "0", "ic_switch"]:
             raise ValueError(f"unparsed line: {line}")
-        levels.update(dict(terms))
+        if fields[1] in levels:
+            raise ValueError(f"node {fields[1]} is held twice")
+        levels[fields[1]] = fields[2] == "ic_hi"
+    if header != HEADER:
+        raise ValueError(f"the header lacks {sorted(HEADER - header)}")
     digits = {(STORE[value][0], STORE[value][1]): value for value in STORE}
     words = []
     for word in range(WORDS):
@@ -124,14 +139,16 @@ def test_a_case_with_no_search_after_wake_fails():
 # ------------------------------------------------------------------------------
 # the files agree with the plan
 # ------------------------------------------------------------------------------
-def test_the_initial_conditions_hold_the_planned_words():
+def test_the_storage_switches_hold_the_planned_words():
     assert stored_data((ROOT / "tests/cases/sleep_ic.inc").read_text()) == plan()["words"]
 
 
-def test_garbled_initial_conditions_fail():
+def test_garbled_storage_switches_fail():
     text = (ROOT / "tests/cases/sleep_ic.inc").read_text()
     with pytest.raises(ValueError):
-        stored_data(text.replace("={1*vdd}", "={0.5*vdd}", 1))
+        stored_data(text.replace(" ic_hi ic_on", " ic_mid ic_on", 1))
+    with pytest.raises(ValueError):
+        stored_data(text.replace("pwl(0 1 0.1n 1 0.101n 0)", "pwl(0 1 5n 1 5.001n 0)"))
     with pytest.raises(ValueError):
         stored_data("\n".join(text.splitlines()[:-1]))
 
