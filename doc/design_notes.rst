@@ -1627,20 +1627,21 @@ F): array 125.9 / 96.3, sleep 64.2 / 60.1, mismatch 20.4 / 15.5, model
 sense_core 1.8 / 1.1, faults 5.8 / 6.2, outside the benches 2.0 / 1.5. Its
 decks differ from run F's only in comments. The CI run of ef25a9c had
 counted the decks of run E at 0.845 of run E's 203.9 minutes; this one
-counted run F's decks at 1.171 of its 213.0. Both CI runs used about 5.7
-cores on average, so the difference lies with the machines or with what
-else they ran, not with the load that this project put on them, and a
-whole run's CPU on the CI's machines spread by 1.171 / 0.845 = 1.39 for the
-same decks.
+counted run F's decks at 1.171 of its 213.0. The two CI runs shared every
+deck but the mismatch bench's, and for those benches they counted 155.7 and
+228.9 CPU minutes: 1.47 times apart for the same work, every bench from
+1.33 (flow) to 1.8 (sense_core). Both used about 5.7 cores on average, so
+the difference lies with the machines or with what else they ran, not with
+the load that this project put on them.
 
 This section cuts the array and sleep benches and lists ci_cpu_minutes
 again: a run here near 180 minutes may count over 180 on the next CI
 machine. tools/ci_cpu.py still fails a run over the budget whose row is not
 listed; a listed row must now be removed once a run meets the budget with
-that spread to spare (the whole run times 1.39 within 180, that is at most
-about 129 minutes), where before any run within 180 removed it. With the
-old rule a listed row failed CI on a fast machine and an unlisted one on a
-slow machine, for the same decks.
+that spread to spare (the whole run times 1.47 within 180, that is at most
+122.4 minutes), where before any run within 180 removed it. With the old
+rule a listed row failed CI on a fast machine and an unlisted one on a slow
+machine, for the same decks.
 
 What ngspice reads again at a resume. A stop and resume re-enters the
 analysis through its set-up, which copies the options from the task and
@@ -1777,3 +1778,48 @@ above); the sequencer bench's energy run split the same way (not run: the
 run took 12640 iterations at tt, 402 s of analysis, and the whole bench
 11.4 minutes of run F); xtrtol 5 after wake in the sleep bench (not tried
 against the stopping variants, so whether it holds is not known).
+
+Run G is .ci/run on a clean clone of commit d39618e with an empty HOME,
+limited to two cores (taskset -c 0,1), with nothing else of this project
+running on the machine. Every step in its log passed (its exit status was
+not recorded): 261 tests passed, signoff/sense_core.toml ended SIGNOFF PASS
+and signoff/topaz.toml SIGNOFF OPEN, with every row and planted fault passed
+and only the two goals that add the sequencer open. It took 82.1 minutes of
+wall time (4928 s) and 159.1 CPU minutes, within the 105 minutes and the
+180 CPU minutes that a two-core run must keep. Its figures are those of the
+hand runs above: search delay 2.69779 ns at ss_cold, energy 2.23244 pJ and
+ML supply ratio 0.434502 at tt, word-line peak 15.50 mV at ff_hot, wake
+13.2768 ns at ss_hot, sleep current 1.14176 uA and window change 0.0328 %
+at ff_hot, and the worst window margin 112.6786 ps, as in run F.
+
+.. table:: CPU by bench, run G against run F (user and system time, minutes)
+
+   =================================  ====  ======  ======
+   Bench                              Runs  Run F   Run G
+   =================================  ====  ======  ======
+   sense_core core                       5     1.1     1.1
+   topaz array                           5    96.3    81.5
+   topaz flow                            1     4.8     3.7
+   topaz logic                           1     0.0     0.0
+   topaz mismatch                       80    15.5    15.4
+   topaz model                           3    13.4     8.8
+   topaz sequencer                       2    11.4     7.8
+   topaz sleep                           5    60.1    33.7
+   topaz slice                           5     2.7     1.8
+   topaz fault en2_ungated (model)       1     4.0     2.6
+   topaz fault key_late (logic)          1     0.0     0.0
+   topaz fault lat2_on_done1 (slice)     5     2.2     1.3
+   outside the benches                         1.5     1.3
+   whole run                                 213.0   159.1
+   =================================  ====  ======  ======
+
+The array bench fell by 15 % and the sleep bench by 44 % (sf_cold 395 CPU s
+against 1039). The model, sequencer, flow and slice benches and the faults'
+reruns, whose decks did not change, counted 23 to 41 % less than in run F,
+which again shows how much one machine's count moves with its load. The whole run times the
+CI's spread of 1.47 is 233.9 minutes, so ci_cpu_minutes stays listed: a CI
+machine like the one that ran 6b948ba may count this run over 180.
+
+After run G only the spread's figure changed in .ci/run (1.39, from the CI
+runs' ratios to runs E and F, became 1.47, from the two CI runs' shared
+benches), with its test, the pending row's text and the docs.

@@ -121,8 +121,8 @@ def test_a_listed_row_is_removed_only_when_met_with_the_spread_to_spare(tmp_path
     top = sign_off_folder(tmp_path)
     pending = tmp_path / "pending"
     pending.write_text("ci_cpu_minutes  over on two cores\n")
-    spread = ["--spread", "1.39"]
-    near, clear = str(150 * 60), str(129 * 60)
+    spread = ["--spread", "1.47"]
+    near, clear = str(123 * 60), str(122 * 60)
     assert ci_cpu.main(["--total", near, "--budget", "180", "--pending", str(pending), *spread, str(top)]) == 0
     assert ci_cpu.main(["--total", clear, "--budget", "180", "--pending", str(pending), *spread, str(top)]) == 1
     assert ci_cpu.main(["--total", str(181 * 60), "--budget", "180", "--pending", str(pending), *spread, str(top)]) == 0
