@@ -227,7 +227,7 @@ signoff/pending lists them (below and section 6). The run took 3748 s on
 of the whole run). The commits after 3f49b59 change the benches' solver
 settings and the CI's CPU accounting, not the circuits (design notes,
 section 36). Run E, the CI run of commit da4b7db in a clean clone with an
-empty HOME, limited to two cores on 2026-12-25, ran them. It passed (rc 0) in 104.6 minutes of wall time (6276 s) and 203.9 CPU minutes, over the budget of 180, which signoff/pending then listed; signoff/sense_core.toml ended SIGNOFF PASS and signoff/topaz.toml SIGNOFF OPEN with the same two goals open. The project's CI then ran commit ef25a9c and counted 172.3 CPU minutes, within the budget, so the row is gone; run F, the same run of commit e70fbe6 on this machine's two cores, counted 213.0 in 110.8 minutes and failed on the budget alone, with every row, fault and figure as in run E (design notes, section 37). Run G, the same run of commit d39618e, whose array and sleep benches were cut again (design notes, section 38), passed every step on two cores in 82.1 minutes (4928 s) and 159.1 CPU minutes, with the same rows, faults and flags; against run D its search delays lie within 3.5 ps, its energy, ML supply ratio and sleep current within 0.16 %, its word-line peaks (corrected measure) within 0.6 mV and its wake within 8.1 ps. The budget row is listed again all the same: the project's CI counted 249.4 minutes for commit 6b948ba, and its machines counted the same work 1.47 times apart. Its flags
+empty HOME, limited to two cores on 2026-12-25, ran them. It passed (rc 0) in 104.6 minutes of wall time (6276 s) and 203.9 CPU minutes, over the budget of 180, which signoff/pending then listed; signoff/sense_core.toml ended SIGNOFF PASS and signoff/topaz.toml SIGNOFF OPEN with the same two goals open. The project's CI then ran commit ef25a9c and counted 172.3 CPU minutes, within the budget, so the row is gone; run F, the same run of commit e70fbe6 on this machine's two cores, counted 213.0 in 110.8 minutes and failed on the budget alone, with every row, fault and figure as in run E (design notes, section 37). Run G, the same run of commit d39618e, whose array and sleep benches were cut again (design notes, section 38), passed every step on two cores in 82.1 minutes (4928 s) and 159.1 CPU minutes, with the same rows, faults and flags; against run D its search delays lie within 3.5 ps, its energy, ML supply ratio and sleep current within 0.16 %, its word-line peaks (corrected measure) within 0.6 mV and its wake within 8.1 ps. The project's CI had counted 249.4 minutes for commit 6b948ba; a CI machine as slow as that one may count this run over 180. Its flags
 are those of run D at every corner, and its figures lie within the
 tolerances of that section. The word-line row below is run E's, read with
 the corrected measure, because run D's figures were a point on each line's

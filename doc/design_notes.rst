@@ -1634,14 +1634,17 @@ deck but the mismatch bench's, and for those benches they counted 155.7 and
 the difference lies with the machines or with what else they ran, not with
 the load that this project put on them.
 
-This section cuts the array and sleep benches and lists ci_cpu_minutes
-again: a run here near 180 minutes may count over 180 on the next CI
-machine. tools/ci_cpu.py still fails a run over the budget whose row is not
-listed; a listed row must now be removed once a run meets the budget with
-that spread to spare (the whole run times 1.47 within 180, that is at most
-122.4 minutes), where before any run within 180 removed it. With the old
-rule a listed row failed CI on a fast machine and an unlisted one on a slow
-machine, for the same decks.
+This section cuts the array and sleep benches. Commit d39618e also relaxed,
+in tools/ci_cpu.py and .ci/run, the rule that removes the row: a listed row
+was to go only once a run met the budget times that spread. That left a row listed after a run had
+met its figure, which the pending list must not hold, and it loosened a
+check. It is undone. tools/ci_cpu.py again fails a run over the budget whose
+row is not listed, and a run that lists the row and meets the budget.
+ci_cpu_minutes is not listed, since run G below meets the budget. A CI
+machine like the one that ran 6b948ba may still count this run over 180
+(run G's 159.1 minutes times that CI run's 1.171 against run F is about
+186); CI then fails, as it should, and the row comes back with that
+figure.
 
 What ngspice reads again at a resume. A stop and resume re-enters the
 analysis through its set-up, which copies the options from the task and
@@ -1816,10 +1819,10 @@ at ff_hot, and the worst window margin 112.6786 ps, as in run F.
 The array bench fell by 15 % and the sleep bench by 44 % (sf_cold 395 CPU s
 against 1039). The model, sequencer, flow and slice benches and the faults'
 reruns, whose decks did not change, counted 23 to 41 % less than in run F,
-which again shows how much one machine's count moves with its load. The whole run times the
-CI's spread of 1.47 is 233.9 minutes, so ci_cpu_minutes stays listed: a CI
-machine like the one that ran 6b948ba may count this run over 180.
+which again shows how much one machine's count moves with its load.
 
-After run G only the spread's figure changed in .ci/run (1.39, from the CI
-runs' ratios to runs E and F, became 1.47, from the two CI runs' shared
-benches), with its test, the pending row's text and the docs.
+Commit d39618e, which run G ran, also held the relaxed removal rule above
+(at a spread of 1.39) and listed ci_cpu_minutes; run G's ci_cpu step passed
+on that rule. The rule's undoing and the row's removal came after run G,
+with the docs; on that commit the ci_cpu step was run again on run G's
+output, and make test in a clean clone.

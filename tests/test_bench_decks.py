@@ -119,26 +119,39 @@ def test_committed_decks_are_generated():
 # ------------------------------------------------------------------------------
 # the mismatch deck's long steps lie where no search runs
 # ------------------------------------------------------------------------------
-def lifted_spans(deck):
-    """(start, end) ns of each span that the control block runs with nostepsizelimit set."""
+def control_spans(deck):
+    """(start, end, xtrtol, lifted) ns of each stretch that a deck's run takes between stops.
+
+    The control block's set and unset lines, its stop conditions and its tran
+    and resume lines are followed in order; xtrtol is None where none is set."""
     control = deck[deck.index(".control"):deck.index(".endc")]
-    end = float(re.search(r"^tran \S+ ([\d.]+)n$", control, re.M)[1])
-    now, pending, start, spans = 0.0, None, None, []
+    end = float(re.search(r"^tran \S+ ([\d.]+)n\b", control, re.M)[1])
+    now, pending, factor, lifted, spans = 0.0, None, None, False, []
     for line in control.splitlines():
         stop = re.fullmatch(r"stop when time > ([\d.]+)n", line)
+        setting = re.fullmatch(r"set xtrtol=(\d+)", line)
         if stop:
             pending = float(stop[1])
-        elif line.startswith("tran ") or line == "resume":
-            now, pending = (end if pending is None else pending), None
+        elif setting:
+            factor = int(setting[1])
         elif line == "set nostepsizelimit":
-            assert start is None, "the bound is lifted twice"
-            start = now
+            assert not lifted, "the bound is lifted twice"
+            lifted = True
         elif line == "unset nostepsizelimit":
-            assert start is not None, "the bound is restored while not lifted"
-            spans.append((start, now))
-            start = None
-    assert start is None, "the bound is never restored"
+            assert lifted, "the bound is restored while not lifted"
+            lifted = False
+        elif line.startswith("tran ") or line == "resume":
+            moment = end if pending is None else pending
+            spans.append((now, moment, factor, lifted))
+            now, pending = moment, None
+    assert now == end, "the run never reaches its end"
+    assert not lifted, "the bound is never restored"
     return spans
+
+
+def lifted_spans(deck):
+    """(start, end) ns of each stretch that the control block runs with nostepsizelimit set."""
+    return [(start, end) for start, end, _, lifted in control_spans(deck) if lifted]
 
 
 def busy_spans(deck):
@@ -180,23 +193,9 @@ def test_a_lift_over_a_search_is_caught(slip):
 # the array and sleep decks' truncation-error factor is 3 wherever a row reads
 # ------------------------------------------------------------------------------
 def factor_spans(deck):
-    """(start, end, xtrtol) ns of each span of a deck's run, from its control block's set, stop and resume lines."""
-    control = deck[deck.index(".control"):deck.index(".endc")]
-    end = float(re.search(r"^tran \S+ ([\d.]+)n\b", control, re.M)[1])
-    now, pending, factor, spans = 0.0, None, None, []
-    for line in control.splitlines():
-        stop = re.fullmatch(r"stop when time > ([\d.]+)n", line)
-        setting = re.fullmatch(r"set xtrtol=(\d+)", line)
-        if stop:
-            pending = float(stop[1])
-        elif setting:
-            factor = int(setting[1])
-        elif line.startswith("tran ") or line == "resume":
-            assert factor is not None, "the run starts with no xtrtol"
-            moment = end if pending is None else pending
-            spans.append((now, moment, factor))
-            now, pending = moment, None
-    assert now == end, "the run never reaches its end"
+    """(start, end, xtrtol) ns of each stretch of a deck's run."""
+    spans = [(start, end, factor) for start, end, factor, _ in control_spans(deck)]
+    assert all(factor is not None for _, _, factor in spans), "the run starts with no xtrtol"
     return spans
 
 

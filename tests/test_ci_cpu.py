@@ -115,22 +115,3 @@ def test_stat_fields_keep_a_name_with_spaces_and_brackets(tmp_path, monkeypatch)
     name, fields = kernel_cpu.stat_fields(4242)
     assert name == "ng (spice) x" and fields[1] == "17"
     assert kernel_cpu.cpu_seconds(4242) == pytest.approx(350 / os.sysconf("SC_CLK_TCK"), rel=1e-12, abs=0)
-
-
-def test_a_listed_row_is_removed_only_when_met_with_the_spread_to_spare(tmp_path):
-    top = sign_off_folder(tmp_path)
-    pending = tmp_path / "pending"
-    pending.write_text("ci_cpu_minutes  over on two cores\n")
-    spread = ["--spread", "1.47"]
-    near, clear = str(123 * 60), str(122 * 60)
-    assert ci_cpu.main(["--total", near, "--budget", "180", "--pending", str(pending), *spread, str(top)]) == 0
-    assert ci_cpu.main(["--total", clear, "--budget", "180", "--pending", str(pending), *spread, str(top)]) == 1
-    assert ci_cpu.main(["--total", str(181 * 60), "--budget", "180", "--pending", str(pending), *spread, str(top)]) == 0
-    pending.write_text("crossings_bias_recovery  two crossings\n")
-    assert ci_cpu.main(["--total", near, "--budget", "180", "--pending", str(pending), *spread, str(top)]) == 0
-    assert ci_cpu.main(["--total", str(181 * 60), "--budget", "180", "--pending", str(pending), *spread, str(top)]) == 1
-
-
-def test_a_spread_below_one_fails(tmp_path):
-    top = sign_off_folder(tmp_path)
-    assert ci_cpu.main(["--total", "3000", "--budget", "180", "--spread", "0.9", str(top)]) == 1

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # ci_cpu.py  CPU minutes of a sign-off run, a line a bench, and the whole run's
 # ------------------------------------------------------------------------------
-"""Usage: ci_cpu.py --total SECONDS [--budget MINUTES [--pending FILE [--spread RATIO]]] FOLDER [FOLDER ...]
+"""Usage: ci_cpu.py --total SECONDS [--budget MINUTES [--pending FILE]] FOLDER [FOLDER ...]
 
 Each FOLDER is a sign-off run's output (build/signoff/NAME). Every run of a
 bench in it (spec/BENCH/RUN, and faults/FAULT/run/spec/BENCH/RUN for the
@@ -16,12 +16,8 @@ tests, extraction, DRC, LVS and the sign-off command's own work).
 
 Exits 1 when a run's figure cannot be read, and when the whole run is over
 --budget minutes, unless the pending list (--pending) holds the row
-ci_cpu_minutes, which says so plainly. A listed row fails too once the run
-meets the budget with --spread to spare (the whole run times RATIO within
-the budget), since it must then be removed. RATIO is the spread of the CPU
-that machines of the CI's kind counted for the same decks: a run that meets
-the budget by less may count over it on the next machine, and the row then
-stays, with the run's figure printed."""
+ci_cpu_minutes, which says so plainly; a listed row that the run meets
+fails too, since it must then be removed."""
 
 import argparse
 import pathlib
@@ -87,14 +83,8 @@ def main(argv):
     parser.add_argument("--total", type=float, required=True, help="the whole run's kernel CPU seconds")
     parser.add_argument("--budget", type=float, help="the whole run's CPU budget in minutes")
     parser.add_argument("--pending", type=pathlib.Path, help="the pending list, which may hold the row " + ROW)
-    parser.add_argument("--spread", type=float, default=1.0,
-                        help="a listed row must be removed once the whole run times this ratio is within the budget")
     parser.add_argument("folders", nargs="+", type=pathlib.Path)
     options = parser.parse_args(argv)
-    if options.spread < 1:
-        print(f"ci_cpu: a spread below 1 ({options.spread:g}) would remove a row that the run does not meet",
-              file=sys.stderr)
-        return 1
     try:
         rows = table(options.folders)
     except (Unreadable, OSError) as error:
@@ -125,13 +115,9 @@ def main(argv):
     if over:
         print(f"ci_cpu: over budget and not listed in the pending list as {ROW}", file=sys.stderr)
         return 1
-    if listed and options.total / 60 * options.spread <= options.budget:
-        print(f"ci_cpu: {options.pending} lists {ROW}, which this run meets with a spread of "
-              f"{options.spread:g} to spare: remove the row", file=sys.stderr)
-        return 1
     if listed:
-        print(f"within budget, but not with a spread of {options.spread:g} to spare "
-              f"({options.total / 60 * options.spread:.1f} minutes): listed in {options.pending} as {ROW}")
+        print(f"ci_cpu: {options.pending} lists {ROW}, which this run meets: remove the row", file=sys.stderr)
+        return 1
     return 0
 
 

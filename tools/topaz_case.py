@@ -53,7 +53,8 @@ def storage_conditions(word, digit, d1, d2):
     """Four switches that hold a cell's nodes at the levels d1 and d2 in the operating point.
 
     Each joins a storage node to ic_hi (vdd) or ic_lo (0 V) while ic_on is
-    high, at time zero only; the sleep case's header defines them."""
+    high, in the operating point and the first 100.5 ps; the sleep case's
+    header defines them."""
     nodes = {"d1": d1, "d1b": 1 - d1, "d2": d2, "d2b": 1 - d2}
     return "\n".join(f"sic_w{word}_d{digit}_{node} {cell_node(word, digit, node)} {('ic_lo', 'ic_hi')[level]} ic_on 0 ic_switch"
                      for node, level in nodes.items())
