@@ -12,7 +12,7 @@ VENV    := build/venv
 PYTHON  ?= $(abspath $(VENV))/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv netlists cases layout loads wire-loads test signoff array sleep mismatch slice sequencer model crossings plots clean
+.PHONY: all venv netlists cases layout loads wire-loads test signoff array sleep powerup mismatch slice sequencer model crossings plots clean
 
 all: netlists cases cosim layout
 
@@ -32,6 +32,7 @@ netlists: venv
 cases: venv
 	$(PYTHON) tools/make_array_case.py
 	$(PYTHON) tools/make_sleep_case.py
+	$(PYTHON) tools/make_powerup_case.py
 
 include rtl/Makefile.inc
 
@@ -57,7 +58,7 @@ test: all loads
 signoff: all
 	$(SIGNOFF) run signoff/topaz.toml
 
-array sleep mismatch slice sequencer model: all
+array sleep powerup mismatch slice sequencer model: all
 	$(SIGNOFF) sim signoff/topaz.toml $@ --corner $(CORNER)
 
 # datasheet plots from a sign-off run's folder

@@ -22,6 +22,7 @@ topaz-match array bench: 16 writes and 14 searches on the full macro
 .include lib/wire_loads.sp
 .include lib/core_word.sp
 .include lib/topaz_array.sp
+.include macro_supplies.inc
 .include macro_bench.inc
 
 * clock and commands

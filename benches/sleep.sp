@@ -22,6 +22,7 @@ topaz-match sleep bench: sleep with data held, wake, searches
 .include lib/wire_loads.sp
 .include lib/core_word.sp
 .include lib/topaz_array.sp
+.include macro_supplies.inc
 .include macro_bench.inc
 
 * clock, stopped in sleep, and commands

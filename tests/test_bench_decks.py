@@ -212,6 +212,10 @@ def sleep_plan():
     return json.loads((ROOT / "tests/cases/sleep_plan.json").read_text())
 
 
+def powerup_plan():
+    return json.loads((ROOT / "tests/cases/powerup_plan.json").read_text())
+
+
 def array_reads_at_3(deck):
     """Every search of the array deck runs at a factor of 3 under the 100 ps bound."""
     plan = array_plan()
@@ -226,6 +230,15 @@ def sleep_reads_at_3(deck):
     spans = factor_spans(deck)
     after = [search for search in plan["searches"] if search["after_wake"]]
     return bool(after) and factor_at(spans, plan["wake_edge_ns"], plan["stop_ns"]) == {3}
+
+
+def powerup_reads_at_3(deck):
+    """The power-up deck's search runs at a factor of 3 under the 100 ps bound, from 1.5 ns before its edge."""
+    plan = powerup_plan()
+    start = plan["first_ready_edge_ns"] - 1.5
+    spans = factor_spans(deck)
+    return factor_at(spans, start, plan["stop_ns"]) == {3} and \
+        all(end <= start for _, end in lifted_spans(deck))
 
 
 def test_the_array_deck_runs_every_search_at_a_factor_of_3():
@@ -255,3 +268,24 @@ def test_a_sleep_search_after_wake_at_another_factor_is_caught(slip):
     deck = (ROOT / "benches/sleep.sp").read_text()
     assert slip[0] in deck
     assert not sleep_reads_at_3(deck.replace(*slip, 1))
+
+
+def test_the_powerup_deck_runs_its_search_at_a_factor_of_3():
+    assert powerup_reads_at_3((ROOT / "benches/powerup.sp").read_text())
+
+
+@pytest.mark.parametrize("slip", [("set xtrtol=3\nresume", "resume"),
+                                  ("unset nostepsizelimit\nset xtrtol=3\nresume\n",
+                                   "set xtrtol=3\nresume\nunset nostepsizelimit\n")])
+def test_a_powerup_search_at_another_factor_is_caught(slip):
+    deck = (ROOT / "benches/powerup.sp").read_text()
+    assert slip[0] in deck
+    assert not powerup_reads_at_3(deck.replace(*slip, 1))
+
+
+def test_a_powerup_split_after_the_search_edge_is_caught():
+    deck = (ROOT / "benches/powerup.sp").read_text()
+    split = f"stop when time > {powerup_plan()['first_ready_edge_ns'] - 1.5:g}n"
+    assert split in deck
+    later = f"stop when time > {powerup_plan()['first_ready_edge_ns'] + 0.5:g}n"
+    assert not powerup_reads_at_3(deck.replace(split, later, 1))

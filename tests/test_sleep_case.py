@@ -44,16 +44,17 @@ HEADER = {"vic_hi ic_hi 0 {vdd}", "vic_lo ic_lo 0 0", "vic_on ic_on 0 pwl(0 1 0.
           ".model ic_switch sw(vt=0.5 vh=0 ron=1 roff=1e15)"}
 
 
-def stored_data(text):
-    """Digit of every cell, read back from the switches that hold its nodes in the operating point.
+def stored_data(text, expected_header=HEADER):
+    """Digit of every cell, read back from the switches that hold its nodes.
 
-    The header's sources and model must be those above; any other line must be
-    one switch from a storage node to ic_hi or ic_lo, closed by ic_on."""
+    The header's sources and model must be those given (by default the sleep
+    case's, above); any other line must be one switch from a storage node to
+    ic_hi or ic_lo, closed by ic_on."""
     levels, header = {}, set()
     for line in text.splitlines():
         if line.startswith("*"):
             continue
-        if line in HEADER:
+        if line in expected_header:
             header.add(line)
             continue
         fields = line.split()
@@ -63,8 +64,8 @@ def stored_data(text):
         if fields[1] in levels:
             raise ValueError(f"node {fields[1]} is held twice")
         levels[fields[1]] = fields[2] == "ic_hi"
-    if header != HEADER:
-        raise ValueError(f"the header lacks {sorted(HEADER - header)}")
+    if header != expected_header:
+        raise ValueError(f"the header lacks {sorted(expected_header - header)}")
     digits = {(STORE[value][0], STORE[value][1]): value for value in STORE}
     words = []
     for word in range(WORDS):
