@@ -37,8 +37,14 @@ iibias ibsup ibias pwl(0 0 1n 10u)
 ribias ibsup ibias 100meg
 cibias ibias 0     50f
 
-* clock, free-running from the start, and commands
-vclk clk 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
+* clock and commands
+* RST_N rises 1 us after the ramp, the datasheet's least wait. In reset every
+* output of the sequencer is forced, and the bench's clock drives only the
+* sequencer's digital input, so the clock starts two cycles before its first
+* edge after the release. In hand runs at tt held in reset for 2 us, a clock
+* running from the start moved vbp and vbpc by at most 0.7 mV from 250 ns on,
+* and took 1157 CPU s against 31 s without it (design notes, section 39).
+.include ../tests/cases/powerup_clock.inc
 .model commands d_source(input_file="$ROOT/tests/cases/powerup.vec")
 
 * stored data, brought up with the supply by switches that open at 1.5 ns: the
@@ -48,7 +54,8 @@ vclk clk 0 pulse(0 {vdd} 2.475n 50p 50p 2.45n 5n)
 * run
 * The operating point is that of zero supplies. Up to 1.5 ns before the edge
 * that takes the search, the truncation-error factor is 12 and the step bound
-* lifted, as in the array bench before its searches; from there the factor is
+* lifted to a fiftieth of the run, as in the array bench before its searches;
+* the ramp's and the clock's corners are breakpoints. From there the factor is
 * 3 and the bound 100 ps (tran's tstep), as in the array bench's searches.
 * The run stops at the edge after the search's, where its flags are read
 * (stop_ns in the case's plan).
@@ -58,8 +65,8 @@ set xtrtol=12
 option method=trap reltol=3e-4 klu
 save v(vdd) v(ready) v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7) v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15) v(xmacro.lat2) v(xmacro.vbp) v(xmacro.vbpc) v(xmacro.vddp) v(xmacro.sl0) v(xmacro.slb0) v(xmacro.sl1) v(xmacro.slb1) v(xmacro.sl2) v(xmacro.slb2) v(xmacro.sl3) v(xmacro.slb3) v(xmacro.sl4) v(xmacro.slb4) v(xmacro.sl5) v(xmacro.slb5) v(xmacro.sl6) v(xmacro.slb6) v(xmacro.sl7) v(xmacro.slb7) v(xmacro.sl8) v(xmacro.slb8) v(xmacro.sl9) v(xmacro.slb9) v(xmacro.sl10) v(xmacro.slb10) v(xmacro.sl11) v(xmacro.slb11) v(xmacro.sl12) v(xmacro.slb12) v(xmacro.sl13) v(xmacro.slb13) v(xmacro.sl14) v(xmacro.slb14) v(xmacro.sl15) v(xmacro.slb15)
 set nostepsizelimit
-stop when time > 16n
-tran 100p 23n
+stop when time > 1011n
+tran 100p 1018n
 delete all
 unset nostepsizelimit
 set xtrtol=3

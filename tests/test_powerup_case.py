@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from bench_modules import ROOT
-from test_sleep_case import offered_keys, stored_data
+from test_sleep_case import stored_data
 
 sys.path.insert(0, str(ROOT / "tools"))
 from topaz_case import DIGITS, FIRST, KEY, WORDS, digit_matches, pack, word_matches   # noqa: E402
@@ -98,18 +98,48 @@ def test_switches_that_do_not_rise_with_the_supply_fail():
         stored_data(text.replace(f"pwl(0 0 {case['ramp_ns']:g}n {{vdd}})", "{vdd}"), header(case))
 
 
+def input_rows(text):
+    """(time ns, rst_n, op, key bus) of each row of the .vec file."""
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        moment, *bits = line.split()
+        bits = "".join(bit.rstrip("s") for bit in bits)
+        if len(bits) != 1 + 2 + 4 + 32 + 32 or set(bits) - set("01"):
+            raise ValueError(f"unparsed line: {line}")
+        rows.append((float(moment) * 1e9, int(bits[0]), int(bits[1:3], 2), int(bits[-32:], 2)))
+    return rows
+
+
+def inputs_at(rows, moment):
+    """The row in force at a moment, ns."""
+    return [row for row in rows if row[0] <= moment][-1]
+
+
 def test_reset_holds_until_the_release_and_the_search_is_the_first_command():
     case = plan()
-    cycles = offered_keys((ROOT / "tests/cases/powerup.vec").read_text(), case["period_ns"])
-    release = round(case["release_ns"] / case["period_ns"])
-    edge_cycle = round((case["first_ready_edge_ns"] - case["period_ns"] / 2) / case["period_ns"])
-    lines = [line for line in (ROOT / "tests/cases/powerup.vec").read_text().splitlines() if not line.startswith("*")]
-    rst_n = {round(float(line.split()[0]) * 1e9 / case["period_ns"]): line.split()[1] for line in lines}
-    assert all(rst_n[cycle] == "0s" for cycle in range(release)) and all(rst_n[cycle] == "1s" for cycle in range(release, len(rst_n)))
-    assert all(cycles[cycle][0] == 0 for cycle in range(release + 1))
-    assert cycles[edge_cycle] == (2, pack(case["key"], KEY))
-    assert edge_cycle == release + 2
-    assert case["offered_edges_ns"][-1] == case["first_ready_edge_ns"]
+    rows = input_rows((ROOT / "tests/cases/powerup.vec").read_text())
+    period, release = case["period_ns"], case["release_ns"]
+    assert all(rst_n == (moment >= release) for moment, rst_n, _, _ in rows)
+    assert any(moment == release for moment, _, _, _ in rows)
+    # the first rising edge after the release, and the two that follow it
+    sync = min(edge for edge in (period / 2 + period * k for k in range(1000)) if edge > release)
+    assert sync - release >= 0.5
+    assert case["first_ready_edge_ns"] == sync + 2 * period
+    assert case["offered_edges_ns"] == [sync + period, sync + 2 * period]
+    for edge in case["offered_edges_ns"]:
+        assert inputs_at(rows, edge)[2:] == (2, pack(case["key"], KEY))
+    assert all(op == 0 for moment, _, op, _ in rows if moment < sync)
+    assert inputs_at(rows, case["stop_ns"])[2] == 0
+
+
+def test_the_clock_starts_before_the_release():
+    case = plan()
+    text = (ROOT / "tests/cases/powerup_clock.inc").read_text()
+    found = re.search(r"^vclk clk 0 pulse\(0 \{vdd\} ([\d.]+)n 50p 50p 2.45n 5n\)$", text, re.M)
+    assert found and float(found[1]) == pytest.approx(case["clock_start_ns"], rel=1e-9, abs=0)
+    assert case["clock_start_ns"] < case["release_ns"]
 
 
 # ------------------------------------------------------------------------------
