@@ -69,7 +69,8 @@ The table below lists the pins of the macro, sequencer included.
                            to VSS; it keeps flowing in sleep
    CLK          input      200 MHz clock, may be stopped in sleep
    RST_N        input      reset, asserted low asynchronously, released on the second rising CLK
-                           edge after it rises
+                           edge after it rises; at power-up held low until at least 1 us after
+                           VDD, VDDML and IBIAS are within their ranges (section 4.4)
    OP[1:0]      input      00 idle, 01 write, 10 search, 11 sleep (held for as long as sleep lasts)
    ADDR[3:0]    input      word written
    WDATA[31:0]  input      stored digits, two bits a digit
@@ -210,6 +211,25 @@ which OP is no longer 11, as given in the table below.
 The wake time, from edge 0 to the first correct latched match vector, is
 given in section 5.
 
+4.4 Power-up
+------------
+
+RST_N is to be held low from power-up until at least 1 us after VDD and
+VDDML are within 1.08 to 1.32 V and 10 uA flows into IBIAS. The first
+command is then taken on the third rising CLK edge after RST_N rises, the
+first at which READY is high. In the power-up bench, which ramps every
+supply and IBIAS from zero in 1 ns and holds RST_N low for 1 us after the
+ramp, a search taken there as the first command returned every flag right
+within the 3 ns search delay at every corner (section 5).
+
+A fast supply ramp couples vbp and vbpc, the gates of the match-line
+sources and their cascodes, up towards VDDML, and only the bias block's
+reference legs pull them back; the wake boost acts on wake from sleep, not
+after reset. Without the wait the first searches fail: with every supply
+and IBIAS ramped from zero in 1 ns and RST_N released 4 ns after the ramp,
+the first search at tt read every matching word as a miss and its sense
+window never closed (the power-up bench of commit 469e8ac).
+
 5. Results
 ==========
 
@@ -243,7 +263,7 @@ only at the corners that the specification names for it. A blank cell is a
 corner at which the row is not judged. The table below gives the figures of
 the macro.
 
-.. table:: Results of the macro, run D with the word-line row of run E, extracted
+.. table:: Results of the macro, run D with the word-line row of run E and the power-up rows of run H, extracted
 
    ======================================================  =================  =====  =======  ======  ======  =======
    Row                                                     Limit              tt     ss_cold  ss_hot  ff_hot  sf_cold
@@ -260,9 +280,24 @@ the macro.
    Wake, wake edge to first correct match vector (ns)      at most 20                13.23    13.27
    Sleep current, data held (uA)                           at most 3                                  1.140
    Sleep current change between two windows (%)            at most 5                                  0.052
+   First search after power-up, wrong flags, run H         0                  0      0        0       0       0
+   First search after power-up, delay, run H (ns)          at most 3.0        1.717  2.492    2.446   1.340   2.024
    Model's ML supply ratio, all missing over all matching  at most 0.5 at tt  0.399
    Model's energy against the transistors' (%)             at most 15 at tt   0.31
    ======================================================  =================  =====  =======  ======  ======  =======
+
+The power-up rows come from run H, the CI run (``bash .ci/run``) of commit
+98f9f0f in a clean clone with an empty HOME, limited to two cores, on
+2026-12-26. It passed (rc 0) in 88.6 minutes (5313 s) and 169.8 CPU
+minutes: 280 tests passed, signoff/sense_core.toml ended SIGNOFF PASS, and
+signoff/topaz.toml SIGNOFF OPEN with its 25 rows and 3 planted faults
+passed and the same two goals open. Its search delays, energy, ML supply
+ratio, word-line peaks, wake times and sleep current are those of run G to
+the digits printed. At the edge of the first search after power-up, vbp
+and vbpc stood 1.5 to 1.6 mV and 0.7 to 1.2 mV below the levels that the
+sleep bench of the same run read before sleep, at every corner alike and
+as at tt, where the bias held in reset had settled within 1 mV of its
+final level by 500 ns (design notes, section 39).
 
 The array case holds word 10 with (1,1) in every digit, searched with every
 digit masked (a match), and the slice bench writes word 15 with (1,1) in
@@ -528,7 +563,15 @@ rows suggest.
 * The sequencer's sleep current and energy come from its routed gates with
   the routed nets' capacitance, at ff_hot and tt only, and its outputs are
   loaded by kit buffers, not by the array.
-* Power-up from zero supplies was not simulated.
+* Power-up was run with every supply and the IBIAS current ramped together
+  from zero in 1 ns, RST_N released 1 us after the ramp and CLK started two
+  cycles before its first edge after the release, at the five corners. The
+  stored data were brought up with VDD by switches in the bench, since the
+  search is the first command: the cells' own power-up state and a first
+  write were not simulated. Slower or staggered ramps and a clock running
+  through reset were not run at the corners; held in reset at tt, a clock
+  running from the start moved vbp and vbpc by at most 0.7 mV from 250 ns
+  after the ramp on (design notes, section 39).
 
 10. Plots
 =========

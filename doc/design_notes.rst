@@ -1826,3 +1826,98 @@ Commit d39618e, which run G ran, also held the relaxed removal rule above
 on that rule. The rule's undoing and the row's removal came after run G,
 with the docs; on that commit the ci_cpu step was run again on run G's
 output, and make test in a clean clone.
+
+39. First search after power-up
+===============================
+
+What failed: no wait was given from the supplies to the first command. In
+the power-up bench as first committed (commit 469e8ac), every supply and
+the IBIAS current rise from zero in 1 ns, RST_N rises 4 ns after the ramp,
+and the sequencer takes the search offered at the first edge that READY
+allows, 17.5 ns after the ramp's start. At tt (``signoff sim`` of the
+bench) that search read all 8 matching words as misses (8 wrong flags of
+16), and lat2 never closed, so no delay could be read.
+
+Cause: the ramp couples vbp and vbpc, the gates of the match-line sources
+and of their cascodes, up with VDDML, and only the bias block's reference
+legs pull them down (by their sizes, 1.1 and a third of the input diode's
+3.3 uA unit). At the search's edge vbp
+stood at 0.869 V and vbpc at 0.798 V, against 0.5205 and 0.2495 V settled,
+so the sources were nearly off and neither ML1 nor the replica's line
+crossed its threshold. The wake boost, which speeds the same nodes on wake
+from sleep, is not fired after a reset. No earlier bench ramped the
+supplies: each started from an operating point or from sleep.
+
+Runs that set the wait: the bias held in reset from zero supplies for 2 us
+(hand runs of the bench's deck at tt with RST_N never released, step bound
+lifted, factor 12) gave the table below. vbp undershoots to about 0.30 V
+near 105 ns while vbpc is still high, and both reach their settled levels
+within 1 mV by about 500 ns. With the clock running from the start, the
+same run moved vbp and vbpc by at most 0.7 mV from 250 ns on, and took 1157
+CPU s against 31 s with the clock stopped; in reset the clock drives only
+the sequencer's digital input, so the bench starts it two cycles before its
+first edge after the release.
+
+.. table:: Bias in reset after a 1 ns ramp, tt, clock stopped (V)
+
+   ==========  ======  ======
+   Time (ns)   vbp     vbpc
+   ==========  ======  ======
+   1           0.914   0.740
+   20          0.853   0.805
+   50          0.565   0.772
+   105         0.300   0.487
+   175         0.498   0.321
+   250         0.519   0.267
+   335         0.521   0.253
+   500         0.521   0.250
+   2000        0.521   0.250
+   ==========  ======  ======
+
+The bench at tt with RST_N released 100, 150, 250 and 1000 ns after the
+ramp (``signoff sim`` at tt, one clone of the bench each) returned every
+flag of the first search right, in 1.6836, 1.6852, 1.7206 and 1.7165 ns.
+The delay at 100 ns is shorter than the settled one because vbp is still
+below its level there. Those four runs each took 87 to 93 CPU s.
+
+Fix: the datasheet requires RST_N to stay low for at least 1 us after VDD,
+VDDML and IBIAS are within their ranges: twice the settling time seen at
+tt, since at the slow corners the same small currents are expected to pull
+the same gates down across a larger swing (the settling itself was run at
+tt only). The bench releases RST_N 1 us after the ramp,
+and its rows (powerup_errors, powerup_delay) judge the first search at
+every corner. No mend of the circuit or the sequencer was tried: firing
+the wake boost after a reset would change the sequencer, its routed flow
+and its transistor-level bench, and the wait alone costs a user one
+microsecond once per power-up.
+
+Run H is .ci/run on a clean clone of commit 98f9f0f with an empty HOME,
+limited to two cores (taskset -c 0,1). It passed (rc 0) in 88.6 minutes
+(5313 s) and 169.8 CPU minutes, of which the power-up bench took 7.6 (88 to
+96 CPU s a corner); 280 tests passed, signoff/sense_core.toml ended SIGNOFF
+PASS and signoff/topaz.toml SIGNOFF OPEN with its 25 rows and 3 faults
+passed and only the two goals that add the sequencer open. The figures of
+run G listed in section 38 came out the same to the digits printed, so
+moving the steady supplies to their own include changed no result. The
+table below gives the first search after power-up, with the levels that
+the sleep bench of the same run read before sleep beside the bias at its
+edge: vbp stood 1.5 to 1.6 mV and vbpc 0.7 to 1.2 mV below them at every
+corner, as at tt, where the bias had settled.
+
+.. table:: First search after power-up, RST_N 1 us after a 1 ns ramp, run H
+
+   ========  ======  =========  ======  ======  ===========  ============
+   Corner    Wrong   Delay      vbp     vbpc    vbp, sleep   vbpc, sleep
+             flags   (ns)       (V)     (V)     bench (V)    bench (V)
+   ========  ======  =========  ======  ======  ===========  ============
+   tt        0       1.71654    0.5205  0.2495  0.5220       0.2503
+   ss_cold   0       2.49214    0.3444  0.1212  0.3458       0.1224
+   ss_hot    0       2.44577    0.3586  0.1203  0.3602       0.1215
+   ff_hot    0       1.34035    0.7156  0.4201  0.7172       0.4207
+   sf_cold   0       2.02447    0.4321  0.1897  0.4335       0.1905
+   ========  ======  =========  ======  ======  ===========  ============
+
+Two runs of the project's CI counted the benches that they shared 1.47
+times apart (section 38). A CI machine as slow as the slower of them may
+count this run over the budget of 180 CPU minutes; the project's CI of
+commit 0f21b94 passed.

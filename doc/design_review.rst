@@ -177,3 +177,15 @@ the margin still stands at 5 to 7 sigma on ML2.
          devices as the window opens, a candidate cause of W3                          line drivers, through which a kick's size would spread, moves     (design notes, section 34)
                                                                                        the margins by at most 2 ps
    ====  ==============================================================  ============  ================================================================  ==============================================
+
+6. Findings on power-up
+=======================
+
+.. table:: Findings on power-up
+
+   ====  ==============================================================  ============  ================================================================  ==============================================
+   Id    Failing case                                                    Severity      Fix                                                               Covered by
+   ====  ==============================================================  ============  ================================================================  ==============================================
+   P1    a 1 ns supply ramp couples vbp and vbpc up; the first search    blocking      RST_N low for 1 us after supplies and IBIAS reach range           power-up bench at every corner, run H
+         read every match as a miss                                                    (datasheet, section 4.4)
+   ====  ==============================================================  ============  ================================================================  ==============================================

@@ -61,7 +61,7 @@ The commits after 3f49b59 change the benches' solver settings and the CI's
 CPU accounting, not the circuits (design notes, section 36). Run E, the CI
 run of commit da4b7db limited to two cores on 2026-12-25, ran them.
 It passed (rc 0) in 104.6 minutes of wall time (6276 s) and 203.9 CPU minutes, over the budget of 180, which signoff/pending then listed; signoff/sense_core.toml ended SIGNOFF PASS and signoff/topaz.toml SIGNOFF OPEN with the same two goals open. The project's CI then ran commit ef25a9c and counted 172.3 CPU minutes, within the budget, so the row is gone; run F, the same run of commit e70fbe6 on this machine's two cores, counted 213.0 in 110.8 minutes and failed on the budget alone, with every row, fault and figure as in run E (design notes, section 37). Run G, the same run of commit d39618e, whose array and sleep benches were cut again (design notes, section 38), passed every step on two cores in 82.1 minutes (4928 s) and 159.1 CPU minutes, with the same rows, faults and flags; against run D its search delays lie within 3.5 ps, its energy, ML supply ratio and sleep current within 0.16 %, its word-line peaks (corrected measure) within 0.6 mV and its wake within 8.1 ps. The project's CI had counted 249.4 minutes for commit 6b948ba; a CI machine as slow as that one may count this run over 180. Its flags are those of run D at every corner, and its figures lie
-within the tolerances of that section. The word-line row below is run E's,
+within the tolerances of that section. Run H, the same run of commit 98f9f0f, added the power-up bench (datasheet, section 4.4): it passed (rc 0) on two cores in 88.6 minutes (5313 s) and 169.8 CPU minutes, with 25 rows and 3 faults passed, the same two goals open and run G's figures to the digits printed. The power-up rows below are run H's. The word-line row below is run E's,
 read with the corrected measure, because run D's figures were a point on
 each line's own falling edge.
 
@@ -79,6 +79,8 @@ each line's own falling edge.
 | Wake, wake edge to first correct match vector (ns) | at most 20, at ss_cold and ss_hot | | 13.23 | 13.27 | | |
 | Sleep current, data held (uA) | at most 3, at ff_hot | | | | 1.140 | |
 | Sleep current change between two windows (%) | at most 5, at ff_hot | | | | 0.052 | |
+| First search after power-up, RST_N 1 us after a 1 ns ramp, wrong flags, run H | 0 | 0 | 0 | 0 | 0 | 0 |
+| First search after power-up, delay, run H (ns) | at most 3.0 | 1.717 | 2.492 | 2.446 | 1.340 | 2.024 |
 | Model's ML supply ratio (model) | at most 0.5, at tt | 0.399 | | | | |
 | Model's energy against the transistors' (%) | at most 15, at tt | 0.31 | | | | |
 | Model's ML1 and ML2 rise against its own deck (%) | at most 10, at tt, ss_hot and ff_hot | 0.33, 7.25 | | 1.87, 3.12 | 3.50, 7.35 | |
@@ -142,8 +144,11 @@ crossings (doc/crossings.rst) run outside CI:
 
     make crossings JOBS=2
 
-The model bench and the sequencer's transistor-level bench run the same
-way (`make model CORNER=ss_hot`, and `make sequencer CORNER=ff_hot`).
+The model bench, the sequencer's transistor-level bench and the power-up
+bench run the same way (`make model CORNER=ss_hot`, `make sequencer
+CORNER=ff_hot` and `make powerup CORNER=ss_cold`). The power-up bench ramps
+every supply and the IBIAS current from zero in 1 ns, holds RST_N low for
+the datasheet's 1 us and judges the first search (datasheet, section 4.4).
 
 The datasheet's plots are made from the output folder of a sign-off run:
 
