@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import Unreadable, cpu_seconds, crossings, integral, read_waves, value_at, wave   # noqa: E402
+from measure import Unreadable, cpu_seconds, crossings, integral, latch_time, read_waves, value_at, wave   # noqa: E402
 
 
 SUPPLIES = {"vdd": ("v(vdd)", "i(vvdd)"), "vddml": ("v(vddml)", "i(vvddml)"), "ibias": ("v(ibsup)", "i(vibias)")}
@@ -62,11 +62,7 @@ def search_figures(time, waves, search, words, period, supply):
     close = edge + period
     half = supply / 2
     start = first_edge(time, waves, edge, close, half)
-    latched = crossings(time, wave(waves, "v(xmacro.lat2)"), half, edge, close, +1)
-    if not latched:
-        raise Unreadable(f"lat2 never closed in the search taken at {search['edge_ns']} ns")
-    rises = [moment for word in range(words) for moment in crossings(time, wave(waves, f"v(match{word})"), half, edge, close, +1)]
-    finish = max([latched[-1], *rises])
+    finish = latch_time(time, waves, edge, close, words, half)
     flags = [int(value_at(time, wave(waves, f"v(match{word})"), close) > half) for word in range(words)]
     return {
         "flags": flags,

@@ -74,6 +74,15 @@ def integral(time, values, start, stop):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
 
 
+def latch_time(time, waves, edge, close, words, half):
+    """When the search taken at edge had latched: lat2 closing, or a later MATCH rise."""
+    latched = crossings(time, wave(waves, "v(xmacro.lat2)"), half, edge, close, +1)
+    if not latched:
+        raise Unreadable(f"lat2 never closed in the search taken at {edge * 1e9:.2f} ns")
+    rises = [moment for word in range(words) for moment in crossings(time, wave(waves, f"v(match{word})"), half, edge, close, +1)]
+    return max([latched[-1], *rises])
+
+
 def cpu_seconds(log):
     """The run's CPU as the kernel counted it, from the line that tools/kernel_cpu.py
     printed at the end of the deck's control block (ngspice's own analysis time is a

@@ -20,7 +20,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from array_post import first_edge                                          # noqa: E402
-from measure import Unreadable, cpu_seconds, crossings, read_waves, value_at, wave   # noqa: E402
+from measure import Unreadable, cpu_seconds, latch_time, read_waves, value_at, wave   # noqa: E402
 
 READY_LEAD = 0.2e-9      # ready is read this long before the edge that takes a command
 
@@ -41,9 +41,14 @@ def figures(plan, time, waves, log):
     edge = first_search(plan, time, waves, half)
     close = edge + plan["period_ns"] * 1e-9
     words = len(plan["words"])
+    # reset holds every MATCH low; one already high at the edge could be read
+    # at the close without this search having set it
+    stale = [word for word in range(words) if value_at(time, wave(waves, f"v(match{word})"), edge) > half]
+    if stale:
+        raise Unreadable(f"MATCH {stale} high at the first search's edge, before the search could set it")
     flags = [int(value_at(time, wave(waves, f"v(match{word})"), close) > half) for word in range(words)]
     found = {
-        "errors": sum(flag != want for flag, want in zip(flags, plan["expected"])),
+        "errors": sum(flag != want for flag, want in zip(flags, plan["expected"], strict=True)),
         "reset_after_ramp_ns": plan["reset_after_ramp_ns"],
         "search_edge_ns": edge * 1e9,
         "vbp_v": value_at(time, wave(waves, "v(xmacro.vbp)"), edge),
@@ -51,15 +56,13 @@ def figures(plan, time, waves, log):
         "cpu_s": cpu_seconds(log),
     }
     start = first_edge(time, waves, edge, close, half)
-    latched = crossings(time, wave(waves, "v(xmacro.lat2)"), half, edge, close, +1)
     if start is None:
         raise Unreadable("no search line rose in the first search")
-    if latched:
-        rises = [moment for word in range(words) for moment in crossings(time, wave(waves, f"v(match{word})"), half, edge, close, +1)]
-        found["delay_ns"] = (max([latched[-1], *rises]) - start) * 1e9
-    else:
-        # no delay is printed, so the delay row fails as unread
-        print("powerup_post: lat2 never closed in the first search, so delay_ns is not printed", file=sys.stderr)
+    try:
+        found["delay_ns"] = (latch_time(time, waves, edge, close, words, half) - start) * 1e9
+    except Unreadable as error:
+        # the flags are still printed; with no delay the delay row fails as unread
+        print(f"powerup_post: {error}, so delay_ns is not printed", file=sys.stderr)
     return found
 
 

@@ -15,18 +15,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import Unreadable, cpu_seconds, crossings, integral, read_waves, value_at, wave   # noqa: E402
+from measure import Unreadable, cpu_seconds, integral, latch_time, read_waves, value_at, wave   # noqa: E402
 
 READY_LEAD = 0.2e-9      # ready is read this long before the edge that takes a command
-
-
-def latch_time(time, waves, edge, close, words, half):
-    """When the search taken at edge had latched: lat2 closing, or a later MATCH rise."""
-    latched = crossings(time, wave(waves, "v(xmacro.lat2)"), half, edge, close, +1)
-    if not latched:
-        raise Unreadable(f"lat2 never closed in the search taken at {edge * 1e9:.2f} ns")
-    rises = [moment for word in range(words) for moment in crossings(time, wave(waves, f"v(match{word})"), half, edge, close, +1)]
-    return max([latched[-1], *rises])
 
 
 def searches(plan, time, waves, half):

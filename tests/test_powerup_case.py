@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from bench_modules import ROOT
-from test_sleep_case import stored_data
+from test_sleep_case import input_rows, stored_data
 
 sys.path.insert(0, str(ROOT / "tools"))
 from topaz_case import DIGITS, FIRST, KEY, WORDS, digit_matches, pack, word_matches   # noqa: E402
@@ -96,20 +96,6 @@ def test_switches_that_do_not_rise_with_the_supply_fail():
     text = (ROOT / "tests/cases/powerup_ic.inc").read_text()
     with pytest.raises(ValueError):
         stored_data(text.replace(f"pwl(0 0 {case['ramp_ns']:g}n {{vdd}})", "{vdd}"), header(case))
-
-
-def input_rows(text):
-    """(time ns, rst_n, op, key bus) of each row of the .vec file."""
-    rows = []
-    for line in text.splitlines():
-        if line.startswith("*"):
-            continue
-        moment, *bits = line.split()
-        bits = "".join(bit.rstrip("s") for bit in bits)
-        if len(bits) != 1 + 2 + 4 + 32 + 32 or set(bits) - set("01"):
-            raise ValueError(f"unparsed line: {line}")
-        rows.append((float(moment) * 1e9, int(bits[0]), int(bits[1:3], 2), int(bits[-32:], 2)))
-    return rows
 
 
 def inputs_at(rows, moment):

@@ -63,3 +63,10 @@ def test_ready_high_before_the_first_allowed_edge_fails():
 def test_ready_that_never_rises_fails():
     with pytest.raises(post.Unreadable, match="READY never rose"):
         post.figures(*synthetic(ready_ns=30.0), LOG)
+
+
+def test_a_match_flag_high_before_the_search_fails():
+    plan, time, waves = synthetic()
+    waves["v(match0)"] = np.full_like(time, VDD)
+    with pytest.raises(post.Unreadable, match="high at the first search's edge"):
+        post.figures(plan, time, waves, LOG)

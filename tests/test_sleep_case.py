@@ -82,9 +82,9 @@ def stored_data(text, expected_header=HEADER):
     return words
 
 
-def offered_keys(text, period_ns):
-    """(operation, key bus) of each cycle of the .vec file, by cycle."""
-    found = {}
+def input_rows(text):
+    """(time ns, rst_n, operation, key bus) of each row of a .vec file."""
+    rows = []
     for line in text.splitlines():
         if line.startswith("*"):
             continue
@@ -92,8 +92,13 @@ def offered_keys(text, period_ns):
         bits = "".join(bit.rstrip("s") for bit in bits)
         if len(bits) != 1 + 2 + 4 + 32 + 32 or set(bits) - set("01"):
             raise ValueError(f"unparsed line: {line}")
-        found[round(float(moment) * 1e9 / period_ns)] = (int(bits[1:3], 2), int(bits[-32:], 2))
-    return found
+        rows.append((float(moment) * 1e9, int(bits[0]), int(bits[1:3], 2), int(bits[-32:], 2)))
+    return rows
+
+
+def offered_keys(text, period_ns):
+    """(operation, key bus) of each cycle of the .vec file, by cycle."""
+    return {round(moment / period_ns): (op, key) for moment, _, op, key in input_rows(text)}
 
 
 # ------------------------------------------------------------------------------
