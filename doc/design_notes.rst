@@ -1921,3 +1921,78 @@ Two runs of the project's CI counted the benches that they shared 1.47
 times apart (section 38). A CI machine as slow as the slower of them may
 count this run over the budget of 180 CPU minutes; the project's CI of
 commit 0f21b94 passed.
+
+40. CI over its CPU budget on a wider machine
+=============================================
+
+What failed: the project's CI ran commit e154967 and failed (rc 1, after
+1909 s) on the CPU budget alone: 204.2 CPU minutes against 180, with every
+row, planted fault and test passed. Run H, the same work on this machine's
+two cores, had counted 169.8. By bench, the CI run against run H (CPU
+minutes): array 96.9 / 80.2, sleep 42.7 / 34.5, mismatch 18.8 / 14.4,
+model 11.3 / 9.7, sequencer 9.5 / 8.9, powerup 9.2 / 7.6, flow 4.3 / 3.9,
+slice 3.0 / 1.9, sense_core 1.4 / 1.2, faults 5.4 / 6.0, outside the
+benches 1.9 / 1.6.
+
+Cause: signoff runs as many benches at once as the cores that the process
+may use (its -j defaults to the CPU affinity), and the CI machine ran about
+six at a time (204.2 CPU minutes in 1909 s). Each macro deck keeps about
+600 MB in use (ngspice reports 677 MB at most for the array deck), nearly
+all of it the kit's models, which every transistor instance carries with
+it (the array deck expands to 910803 lines), and device evaluation, about
+90 % of the array deck's analysis time, reads them at every iteration. The more such runs share the
+machine, the more CPU the kernel counts for the same work. Hand runs of run
+H's power-up deck at tt, each pinned to its own core of this machine's
+eight, in batches one after another: one copy 112.0 CPU s, two 99.6 and
+107.6 s, four 117.1 to 120.2 s, six 117.5 to 137.5 s, and one copy again
+124.9 s. A mismatch sample (ss_hot, seed 39) took 20.9 s beside six array
+decks and a sequencer run, and 12.4 and 13.1 s alone. In the CI run the
+benches that ran with few others beside them counted least over run H
+(sequencer 1.07 times, flow 1.10), the macro decks more (array 1.21, sleep
+1.24) and the small mismatch samples most (1.31).
+
+Fix: .ci/run gives signoff run the machine's cores but at most two (-j),
+as on a machine of this project's kind, and prints how many it runs at
+once; on two cores nothing changes. The wall time then stays near half the
+CPU time (run H: 88.6 minutes for 169.8 CPU minutes), so a run within its
+CPU budget also ends within the 120 minutes. No deck, row or figure
+changed.
+
+Attempts to cut the work itself, none taken (hand runs of run H's signoff
+run decks, only the control block changed, each pinned to one core with up
+to seven other runs on the machine; the iteration counts are exact, the CPU
+seconds only rough):
+
+* Array bench with the truncation-error factor at 7 after the split at
+  111 ns, in place of 3: 17478 transient iterations against 20792 at tt
+  (-16 %) and 15845 against 19145 at ss_hot (-17 %), every flag the same.
+  But against run H the worst search delay moved by +10.0 ps at ss_hot and
+  one search's delay by +11.7 ps, over the 10 ps tolerance (section 36),
+  as section 37's trial found against the older reference. At tt the
+  changes were +3.4 ps, energy +0.12 % and ML supply ratio +0.20 %.
+* The same factor at 5: 18568 iterations at tt (-11 %), but one search's
+  delay moved by +10.8 ps. At 4: 19567 iterations (-5.9 %), delays within
+  5.2 ps at tt; too small a saving to be run at the other corners.
+* Array bench at reltol 1e-3 before the split: the run stopped at 43.4 ns
+  with "Timestep too small ... trouble with node ibias", after singular
+  matrix warnings at a bit-line driver's node (xmacro.xbl1_7.we_t).
+* Array bench with reltol 5e-4 set by option at the resume, with the factor
+  at 7: the same 17478 iterations as the factor alone, so ngspice keeps the
+  reltol that it started with.
+* Power-up deck with itl4 at 30 or 5, or abstol 100 pA: the same 430
+  accepted and 79 rejected time points and 1816 or 1807 iterations, so its
+  rejected points are the truncation error's, as section 37 found for the
+  array.
+
+Profile of the power-up deck at tt (perf, 200 samples a second, the whole
+run of 147 s): the kit's PSP model took 55 % of the samples, the maths
+library 11 % and ngspice's own code 21 %. strcmp took 6.7 %, all of it in
+the first 30 s, which hold the parsing and the subcircuit expansion (19.9 s
+by ngspice's own count); the work there grows with the kit's models that
+each device instance carries, which the project does not set.
+
+Open point: the count also moves with what else the host runs. Alone on
+its core, the same power-up deck counted 112.0 and then 124.9 CPU s within
+half an hour here, against 88 to 96 s a corner in run H. A CI machine whose
+cores run slower than this machine's did in run H may still count the run
+over 180 minutes with two benches at a time.

@@ -159,7 +159,10 @@ it (kernel_cpu_s, from tools/kernel_cpu.py), and CI prints them summed a
 bench at a time, with the whole run's, at its end. A whole run over its
 budget of 180 CPU minutes fails CI unless signoff/pending lists
 ci_cpu_minutes, and a run that lists the row and meets the budget fails
-too, since the row must then go.
+too, since the row must then go. CI lets signoff run at most two benches
+at a time, as on a machine of this project's kind, because the kernel
+counts more CPU for the same deck the more of them share a machine (design
+notes, section 40).
 
 The project needs `signoff`, the sign-off command installed on this
 machine, with ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys,
