@@ -8,15 +8,13 @@ Reads array.dat (ngspice wrdata, one time column, vector names on the first
 line) and run.log from RUN_FOLDER (default $SIGNOFF_DIR) and prints the
 figures of the array bench as 'name = value'."""
 
-import json
-import os
 import pathlib
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import Unreadable, cpu_seconds, crossings, integral, latch_time, read_waves, value_at, wave   # noqa: E402
+from measure import Unreadable, cpu_seconds, crossings, integral, latch_time, post_main, value_at, wave   # noqa: E402
 
 
 SUPPLIES = {"vdd": ("v(vdd)", "i(vvdd)"), "vddml": ("v(vddml)", "i(vvddml)"), "ibias": ("v(ibsup)", "i(vibias)")}
@@ -171,18 +169,7 @@ def figures(plan, time, waves, log):
 
 
 def main(argv):
-    if not argv:
-        sys.exit(__doc__)
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    try:
-        plan = json.loads(pathlib.Path(argv[0]).read_text())
-        time, waves = read_waves(folder / "array.dat")
-        log = (folder / "run.log").read_text(errors="replace")
-        for name, value in figures(plan, time, waves, log).items():
-            print(f"{name} = {value:.6g}")
-    except (Unreadable, OSError, KeyError, ValueError) as error:
-        print(f"array_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    post_main(argv, __doc__, "array", figures)
 
 
 if __name__ == "__main__":

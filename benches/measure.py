@@ -1,8 +1,11 @@
 # ------------------------------------------------------------------------------
 # measure.py  waveform reading and measures shared by the benches
 # ------------------------------------------------------------------------------
+import json
+import os
 import pathlib
 import re
+import sys
 
 import numpy as np
 
@@ -91,3 +94,26 @@ def cpu_seconds(log):
     if not found:
         raise Unreadable("run.log holds no kernel CPU time")
     return float(found[-1])
+
+
+# ------------------------------------------------------------------------------
+# a post script's command line
+# ------------------------------------------------------------------------------
+
+def post_main(argv, usage, bench, figures):
+    """Runs a bench's post script: argv is PLAN.json [RUN_FOLDER] (default
+    $SIGNOFF_DIR). Reads BENCH.dat and run.log there, prints each figure that
+    figures(plan, time, waves, log) returns as 'name = value', and exits 1 on
+    anything it cannot read."""
+    if not argv:
+        sys.exit(usage)
+    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    try:
+        plan = json.loads(pathlib.Path(argv[0]).read_text())
+        time, waves = read_waves(folder / f"{bench}.dat")
+        log = (folder / "run.log").read_text(errors="replace")
+        for name, value in figures(plan, time, waves, log).items():
+            print(f"{name} = {value:.6g}")
+    except (Unreadable, OSError, KeyError, ValueError) as error:
+        print(f"{bench}_post: {error}", file=sys.stderr)
+        sys.exit(1)

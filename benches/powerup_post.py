@@ -11,8 +11,6 @@ which must be the first edge that READY allows after the reset's release.
 Its delay runs, as in the array bench, from the first search line's rise to
 the later of lat2's closing and the last MATCH rise."""
 
-import json
-import os
 import pathlib
 import sys
 
@@ -20,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from array_post import first_edge                                          # noqa: E402
-from measure import Unreadable, cpu_seconds, latch_time, read_waves, value_at, wave   # noqa: E402
+from measure import Unreadable, cpu_seconds, latch_time, post_main, value_at, wave   # noqa: E402
 
 READY_LEAD = 0.2e-9      # ready is read this long before the edge that takes a command
 
@@ -67,18 +65,7 @@ def figures(plan, time, waves, log):
 
 
 def main(argv):
-    if not argv:
-        sys.exit(__doc__)
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    try:
-        plan = json.loads(pathlib.Path(argv[0]).read_text())
-        time, waves = read_waves(folder / "powerup.dat")
-        log = (folder / "run.log").read_text(errors="replace")
-        for name, value in figures(plan, time, waves, log).items():
-            print(f"{name} = {value:.6g}")
-    except (Unreadable, OSError, KeyError, ValueError) as error:
-        print(f"powerup_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    post_main(argv, __doc__, "powerup", figures)
 
 
 if __name__ == "__main__":

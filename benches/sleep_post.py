@@ -7,15 +7,13 @@
 Reads sleep.dat and run.log from RUN_FOLDER (default $SIGNOFF_DIR) and prints
 the figures of the sleep bench as 'name = value'."""
 
-import json
-import os
 import pathlib
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import Unreadable, cpu_seconds, integral, latch_time, read_waves, value_at, wave   # noqa: E402
+from measure import Unreadable, cpu_seconds, integral, latch_time, post_main, value_at, wave   # noqa: E402
 
 READY_LEAD = 0.2e-9      # ready is read this long before the edge that takes a command
 
@@ -82,18 +80,7 @@ def figures(plan, time, waves, log):
 
 
 def main(argv):
-    if not argv:
-        sys.exit(__doc__)
-    folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
-    try:
-        plan = json.loads(pathlib.Path(argv[0]).read_text())
-        time, waves = read_waves(folder / "sleep.dat")
-        log = (folder / "run.log").read_text(errors="replace")
-        for name, value in figures(plan, time, waves, log).items():
-            print(f"{name} = {value:.6g}")
-    except (Unreadable, OSError, KeyError, ValueError) as error:
-        print(f"sleep_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    post_main(argv, __doc__, "sleep", figures)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,7 @@ import pytest
 from bench_modules import NS, ROOT, VDD, load
 
 post = load("array_post")
+measure = load("measure")
 
 
 def ramp(time, start, level_from, level_to, width=0.1 * NS):
@@ -199,14 +200,14 @@ def write_dat(folder, names, rows):
 
 def test_garbled_waveform_file_fails(tmp_path):
     (tmp_path / "array.dat").write_text("time v(a)\n0 1\n1e-9 nonsense\n")
-    with pytest.raises(post.Unreadable):
-        post.read_waves(tmp_path / "array.dat")
+    with pytest.raises(measure.Unreadable):
+        measure.read_waves(tmp_path / "array.dat")
 
 
 def test_ragged_waveform_file_fails(tmp_path):
     write_dat(tmp_path, ["time", "v(a)"], [[0, 1], [1e-9, 1, 2]])
-    with pytest.raises(post.Unreadable):
-        post.read_waves(tmp_path / "array.dat")
+    with pytest.raises(measure.Unreadable):
+        measure.read_waves(tmp_path / "array.dat")
 
 
 def test_cpu_is_the_kernel_figure_and_never_the_analysis_clock():
