@@ -1991,8 +1991,26 @@ the first 30 s, which hold the parsing and the subcircuit expansion (19.9 s
 by ngspice's own count); the work there grows with the kit's models that
 each device instance carries, which the project does not set.
 
-Open point: the count also moves with what else the host runs. Alone on
-its core, the same power-up deck counted 112.0 and then 124.9 CPU s within
-half an hour here, against 88 to 96 s a corner in run H. A CI machine whose
-cores run slower than this machine's did in run H may still count the run
-over 180 minutes with two benches at a time.
+Run I is .ci/run on a clean clone of commit 17d571f with an empty HOME,
+on this machine's eight cores with nothing else of this project running,
+signoff two benches at a time. It failed (rc 1) on the CPU budget alone:
+207.6 CPU minutes, over 180, in 102.7 minutes of wall time (6159 s). 284
+tests passed, signoff/sense_core.toml ended SIGNOFF PASS and
+signoff/topaz.toml SIGNOFF OPEN with its 25 rows and 3 faults passed and
+only the two goals that add the sequencer open. Every figure that the
+array, sleep and power-up posts printed, at every corner, was the same as
+in run H but the CPU lines. By bench, run I against run H (CPU minutes):
+array 97.4 / 80.2, sleep 43.0 / 34.5, mismatch 21.0 / 14.4, model 11.5 /
+9.7, sequencer 9.8 / 8.9, powerup 8.6 / 7.6, flow 3.8 / 3.9, slice 2.3 /
+1.9, sense_core 2.0 / 1.2, faults 5.8 / 6.0, outside the benches 2.4 / 1.6.
+Two at a time in both runs, the same macro decks counted 21 to 46 % more
+a day later (array, sleep, mismatch), the command benches 10 to 19 % more
+and the flow 3 % less: the host was slower, as the power-up deck alone had
+shown before the run (112.0 and 124.9 CPU s against 88 to 96 s in run H).
+
+The row ci_cpu_minutes is listed in signoff/pending again with run I's
+figure. The same work counts from 170 to 208 CPU minutes here with the
+host's state, so the budget is met or missed by the host, and the cuts
+tried beyond those taken moved a figure past its tolerance, stopped the run
+or saved too little (sections 37, 38 and this one). A run that meets the budget with the row
+listed fails CI, as the row must then go.
