@@ -1940,16 +1940,17 @@ six at a time (204.2 CPU minutes in 1909 s). Each macro deck keeps about
 600 MB in use (ngspice reports 677 MB at most for the array deck), nearly
 all of it the kit's models, which every transistor instance carries with
 it (the array deck expands to 910803 lines), and device evaluation, about
-90 % of the array deck's analysis time, reads them at every iteration. The more such runs share the
-machine, the more CPU the kernel counts for the same work. Hand runs of run
+90 % of the array deck's analysis time, reads them at every iteration.
+The more such runs share the machine, the more CPU the kernel counts for
+the same work. Hand runs of run
 H's power-up deck at tt, each pinned to its own core of this machine's
 eight, in batches one after another: one copy 112.0 CPU s, two 99.6 and
 107.6 s, four 117.1 to 120.2 s, six 117.5 to 137.5 s, and one copy again
 124.9 s. A mismatch sample (ss_hot, seed 39) took 20.9 s beside six array
 decks and a sequencer run, and 12.4 and 13.1 s alone. In the CI run the
-benches that ran with few others beside them counted least over run H
-(sequencer 1.07 times, flow 1.10), the macro decks more (array 1.21, sleep
-1.24) and the small mismatch samples most (1.31).
+command benches counted least over run H (sequencer 1.07 times, flow
+1.10), the macro decks more (array 1.21, powerup 1.21, sleep 1.24) and
+the small mismatch samples most (1.31).
 
 Fix: .ci/run gives signoff run the machine's cores but at most two (-j),
 as on a machine of this project's kind, and prints how many it runs at
@@ -2003,14 +2004,15 @@ in run H but the CPU lines. By bench, run I against run H (CPU minutes):
 array 97.4 / 80.2, sleep 43.0 / 34.5, mismatch 21.0 / 14.4, model 11.5 /
 9.7, sequencer 9.8 / 8.9, powerup 8.6 / 7.6, flow 3.8 / 3.9, slice 2.3 /
 1.9, sense_core 2.0 / 1.2, faults 5.8 / 6.0, outside the benches 2.4 / 1.6.
-Two at a time in both runs, the same macro decks counted 21 to 46 % more
-a day later (array, sleep, mismatch), the command benches 10 to 19 % more
-and the flow 3 % less: the host was slower, as the power-up deck alone had
-shown before the run (112.0 and 124.9 CPU s against 88 to 96 s in run H).
+Two at a time in both runs, the array, sleep and mismatch decks counted
+21 to 46 % more a day later, the power-up deck 13 %, the model and
+sequencer benches 19 and 10 %, and the flow 3 % less: the host was slower,
+as the power-up deck alone had shown before the run (112.0 and 124.9 CPU s
+against 88 to 96 s a corner in run H).
 
 The row ci_cpu_minutes is listed in signoff/pending again with run I's
 figure. The same work counts from 170 to 208 CPU minutes here with the
 host's state, so the budget is met or missed by the host, and the cuts
 tried beyond those taken moved a figure past its tolerance, stopped the run
-or saved too little (sections 37, 38 and this one). A run that meets the budget with the row
-listed fails CI, as the row must then go.
+or saved too little (sections 37, 38 and this one). A run that meets the
+budget with the row listed fails CI, as the row must then go.
