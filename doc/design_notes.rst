@@ -2016,3 +2016,7 @@ host's state, so the budget is met or missed by the host, and the cuts
 tried beyond those taken moved a figure past its tolerance, stopped the run
 or saved too little (sections 37, 38 and this one). A run that meets the
 budget with the row listed fails CI, as the row must then go.
+
+Run J is the same run of commit 438ab9e, which lists the row. It passed
+(rc 0) in 106.0 minutes (6359 s) and 215.4 CPU minutes, over 180 and
+listed; 284 tests passed and both configurations ended as in run I.

@@ -61,7 +61,7 @@ The commits after 3f49b59 change the benches' solver settings and the CI's
 CPU accounting, not the circuits (design notes, section 36). Run E, the CI
 run of commit da4b7db limited to two cores on 2026-12-25, ran them.
 It passed (rc 0) in 104.6 minutes of wall time (6276 s) and 203.9 CPU minutes, over the budget of 180, which signoff/pending then listed; signoff/sense_core.toml ended SIGNOFF PASS and signoff/topaz.toml SIGNOFF OPEN with the same two goals open. The project's CI then ran commit ef25a9c and counted 172.3 CPU minutes, within the budget, so the row is gone; run F, the same run of commit e70fbe6 on this machine's two cores, counted 213.0 in 110.8 minutes and failed on the budget alone, with every row, fault and figure as in run E (design notes, section 37). Run G, the same run of commit d39618e, whose array and sleep benches were cut again (design notes, section 38), passed every step on two cores in 82.1 minutes (4928 s) and 159.1 CPU minutes, with the same rows, faults and flags; against run D its search delays lie within 3.5 ps, its energy, ML supply ratio and sleep current within 0.16 %, its word-line peaks (corrected measure) within 0.6 mV and its wake within 8.1 ps. The project's CI had counted 249.4 minutes for commit 6b948ba; a CI machine as slow as that one may count this run over 180. Its flags are those of run D at every corner, and its figures lie
-within the tolerances of that section. Run H, the same run of commit 98f9f0f, added the power-up bench (datasheet, section 4.4): it passed (rc 0) on two cores in 88.6 minutes (5313 s) and 169.8 CPU minutes, with 25 rows and 3 faults passed, the same two goals open and run G's figures to the digits printed. The power-up rows below are run H's. Run I, the same run of commit 17d571f on this machine's eight cores with signoff two benches at a time, failed (rc 1) on the CPU budget alone: 207.6 CPU minutes in 102.7 minutes of wall time (6159 s), with run H's rows, faults and figures; the host was slower that day, and the budget row is listed in signoff/pending again (design notes, section 40). The word-line row below is run E's,
+within the tolerances of that section. Run H, the same run of commit 98f9f0f, added the power-up bench (datasheet, section 4.4): it passed (rc 0) on two cores in 88.6 minutes (5313 s) and 169.8 CPU minutes, with 25 rows and 3 faults passed, the same two goals open and run G's figures to the digits printed. The power-up rows below are run H's. Run I, the same run of commit 17d571f on this machine's eight cores with signoff two benches at a time, failed (rc 1) on the CPU budget alone: 207.6 CPU minutes in 102.7 minutes of wall time (6159 s), with run H's rows, faults and figures; the host was slower that day, and the budget row is listed in signoff/pending again (design notes, section 40). Run J, the same run of commit 438ab9e with the row listed, passed (rc 0) in 106.0 minutes (6359 s) and 215.4 CPU minutes. The word-line row below is run E's,
 read with the corrected measure, because run D's figures were a point on
 each line's own falling edge.
 
